@@ -1,0 +1,46 @@
+# Neclume channel: build, main job and checks.
+#   make            build what the decks need (the sequencer's co-simulation library and
+#                   the ota_loop bench's probed copy of ctia)
+#   make acquire    main job: a typical acquisition in both ranges on transistors,
+#                   printing the full-scale swings and plotting one frame
+#   make check      the project's sign-off: signoff run on each configuration in signoff/,
+#                   then the list of what is not met (signoff/pending)
+SHELL := /bin/bash
+NGSPICE ?= ngspice
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim bench acquire check deps clean
+all: cosim bench
+
+cosim: build/cosim/seq_cosim.so
+
+# the sequencer through Verilator, as a d_cosim library (ngspice's vlnggen script)
+build/cosim/seq_cosim.so: rtl/sequencer.sv tb/seq_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && $(NGSPICE) -- vlnggen -Wno-fatal --top-module seq_cosim \
+	  ../../tb/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "make: $@ was not built"; exit 1; }
+
+bench: build/bench/ctia_probe.spice
+
+build/bench/ctia_probe.spice: spice/ctia.spice scripts/probe_ctia.sh
+	mkdir -p build/bench
+	scripts/probe_ctia.sh spice/ctia.spice > $@.tmp && mv $@.tmp $@
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+acquire: all deps
+	signoff sim signoff/channel.toml frame --corner tt
+	$(PYTHON) scripts/plot_frame.py build/signoff/channel.sim.frame/spec/frame/tt/frame_wave.txt build/frame.png
+
+check: all
+	@command -v signoff >/dev/null || { echo "make check: the signoff command is not installed"; exit 1; }
+	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	  echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

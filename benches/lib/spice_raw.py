@@ -1,0 +1,86 @@
+"""Reader for ngspice raw files in ASCII form (set filetype=ascii; write FILE ...).
+
+Every plot in the file is read; a file cut short, with a missing section, a count
+that does not match or a value that does not parse raises RawError, never returns
+part of the data.
+"""
+import numpy as np
+
+
+class RawError(ValueError):
+    """The raw file is incomplete or malformed."""
+
+
+def _value(text, where):
+    text = text.strip()
+    try:
+        if "," in text:
+            re_, im = text.split(",", 1)
+            return complex(float(re_), float(im))
+        return float(text)
+    except ValueError as exc:
+        raise RawError(f"{where}: cannot read value {text!r}") from exc
+
+
+def read_raw(path):
+    """Return a list of plots; each is a dict with 'name' and 'vectors' (name -> array)."""
+    with open(path, encoding="utf-8", errors="strict") as handle:
+        lines = handle.read().split("\n")
+    plots = []
+    i = 0
+    n = len(lines)
+    while i < n:
+        if not lines[i].strip():
+            i += 1
+            continue
+        head = {}
+        while i < n and not lines[i].startswith("Variables:"):
+            if ":" not in lines[i]:
+                raise RawError(f"line {i + 1}: header line without a key: {lines[i]!r}")
+            key, val = lines[i].split(":", 1)
+            head[key.strip()] = val.strip()
+            i += 1
+        if i >= n:
+            raise RawError("the file ends inside a header (no 'Variables:' section)")
+        for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
+            if key not in head:
+                raise RawError(f"header has no '{key}:' line")
+        try:
+            nvar = int(head["No. Variables"])
+            npts = int(head["No. Points"])
+        except ValueError as exc:
+            raise RawError("unreadable variable or point count") from exc
+        i += 1
+        names = []
+        for _ in range(nvar):
+            if i >= n:
+                raise RawError("the file ends inside the variable list")
+            parts = lines[i].split()
+            if len(parts) < 3:
+                raise RawError(f"line {i + 1}: bad variable line {lines[i]!r}")
+            names.append(parts[1])
+            i += 1
+        if i >= n or not lines[i].startswith("Values:"):
+            raise RawError("no 'Values:' section after the variable list")
+        i += 1
+        cplx = "complex" in head["Flags"]
+        data = np.zeros((npts, nvar), dtype=complex if cplx else float)
+        for p in range(npts):
+            for v in range(nvar):
+                if i >= n:
+                    raise RawError(f"the file ends at point {p} of {npts} (truncated)")
+                line = lines[i]
+                if v == 0:
+                    parts = line.split(None, 1)
+                    if len(parts) != 2 or int(parts[0]) != p:
+                        raise RawError(f"line {i + 1}: expected point {p}, read {line!r}")
+                    text = parts[1]
+                else:
+                    text = line
+                data[p, v] = _value(text, f"line {i + 1}")
+                i += 1
+        plots.append({"name": head["Plotname"],
+                      "vectors": {name: data[:, k] for k, name in enumerate(names)}})
+    if not plots:
+        raise RawError("no plot in the file")
+    return plots

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""noise: output noise of the channel, 10 nA range, no photocurrent (rows output_noise,
+output_noise_typ). An ESTIMATE: ngspice has no periodic noise analysis and its devices
+are silent in transient, so the noise of the clocked channel is summed phase by phase
+from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
+
+  (a) sources quiet after the reset switch opens (reset switch, VREF source impedance):
+      their own generators in .noise in the reset state, read at
+      V(CTIA_OUT) - (1 + k) V(SUM), the charge they leave frozen on SUM;
+  (b) the OTA, once: its output density in the integrate state, S(f) = (1+k)^2 |H_cl|^2
+      v_n^2, weighted by |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2;
+  (c) current noise into SUM (dark and leakage shot): (T/C_f)^2 sinc^2(fT) 2 q I,
+      integrated analytically to q I T / C_f^2, I from the integrate operating point;
+  (d) the S/H switch's own generators at HOLD (kT/C_h), track state;
+  (e) the buffer's own generators at OUT on the ADC's 5 pF.
+k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 10 kHz in integrate. The
+integrate operating point comes from a noiseless 1 GOhm across C_f (noisy=0).
+Runs with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits non-zero when a
+simulation fails or a result is missing.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from spice_raw import read_raw  # noqa: E402
+
+T_INT = 100e-6      # integration time, s
+Q = 1.602176634e-19
+F_START = 1.0       # .noise start frequency, Hz
+F_STOP = 1e9
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def fail(msg):
+    print(f"noise: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        fail(f"${name} is not set (run through signoff)")
+    return val
+
+
+def deck(state, k, out_raw, header, netlist):
+    """One deck: the channel with static phases; state 'int' or 'reset'."""
+    rst = "0" if state == "int" else "{vddd}"
+    rdc = "1e9" if state == "int" else "1e15"
+    return f"""* noise estimate, {state} state
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/ctia.spice
+.include {ROOT}/spice/channel.spice
+.param dark=1 kk={k}
+VDDS vdd 0 {{vdd}}
+VDDD vddd 0 {{vddd}}
+VREFS vref_src 0 dc 2.3 ac 1
+RREF  vref_src vref 1k
+CREF  vref 0 100p
+IBIAS vdd ibias 2u
+CPD   vdd in 2p
+XDPD  in vdd dpantenna w=20u l=20u
+BDARK vdd in I = {{dark}}*20p*pwr(2, (temper-85)/10)
+VRST  rst 0 {rst}
+VSH   sh 0 {{vddd}}
+VS1   sel1 0 {{vddd}}
+VS10  sel10 0 0
+XDUT  vdd 0 vddd in vref ibias out rst sh sel1 sel10 channel
+CADC  out 0 5p
+* bench only: noiseless DC path across C_f, and the frozen-charge read-out
+RDC   in xdut.ctia_out {rdc} noisy=0
+EOBS  obs 0 vol='v(xdut.ctia_out) - (1+kk)*v(in)'
+* bench copy of the feedback array for C_f at this corner
+XCF   0 cf1 cf10 cap_array
+VCF1  cf1 0 dc 0 ac 1
+VCF10 cf10 0 dc 0
+.control
+set num_threads=1
+set filetype=ascii
+op
+print v(in) v(xdut.ctia_out) v(xdut.hold) v(out)
+let idc = (v(in) - v(xdut.ctia_out))/{rdc}
+print idc
+ac lin 1 10k 10k
+let kmeas = mag(v(xdut.ctia_out)/v(vref)) - 1
+let cf = mag(i(vcf1))/(2*pi*10k)
+print kmeas cf
+noise v({'xdut.ctia_out' if state == 'int' else 'obs'}) vrefs dec 20 {F_START} {F_STOP} 1
+write {out_raw}_a.raw noise1.all noise2.all
+noise v(xdut.hold) vrefs dec 20 {F_START} {F_STOP} 1
+write {out_raw}_h.raw noise2.all
+noise v(out) vrefs dec 20 {F_START} {F_STOP} 1
+write {out_raw}_o.raw noise2.all
+.endc
+.end
+"""
+
+
+def run(path, text, workdir):
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    log = path[:-3] + ".log"
+    with open(log, "w", encoding="utf-8") as out:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=out,
+                              stderr=subprocess.STDOUT, check=False)
+    text = open(log, encoding="utf-8", errors="replace").read()
+    if proc.returncode != 0:
+        fail(f"ngspice exited {proc.returncode}; see {log}")
+    for bad in ("Error", "error:", "singular", "Timestep too small"):
+        if bad in text:
+            fail(f"ngspice reported '{bad}'; see {log}")
+    vals = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, _, rest = line.partition(" = ")
+            try:
+                vals[name.strip()] = float(rest.split()[0].rstrip(","))
+            except (ValueError, IndexError):
+                continue
+    return vals
+
+
+def need(vals, name, where):
+    if name not in vals:
+        fail(f"{where}: no value for {name}")
+    return vals[name]
+
+
+def plot(plots, kind):
+    for p in plots:
+        if kind in p["name"].lower():
+            return p["vectors"]
+    fail(f"no {kind} plot in the raw file")
+    return None
+
+
+def total_sq(vectors, prefix):
+    """Sum of squares of the integrated noise of every device under prefix."""
+    tot = 0.0
+    found = 0
+    for name, vec in vectors.items():
+        if not name.startswith("onoise_total_"):
+            continue
+        dev = name[len("onoise_total_"):]
+        # device totals only: skip the per-mechanism entries (dev_flicker, ...)
+        base = dev.split("_")[0] if "." in dev else dev
+        if dev != base and not dev.endswith(".nsg13_hv_nmos") and not dev.endswith(
+                ".nsg13_hv_pmos") and not dev.endswith(".nsg13_lv_nmos") and not dev.endswith(
+                ".nsg13_lv_pmos"):
+            continue
+        if prefix(dev):
+            tot += float(np.real(vec[0])) ** 2
+            found += 1
+    return tot, found
+
+
+def spectrum_sq(vectors, prefix):
+    """Sum of the squared output densities (V^2/Hz) of every device under prefix."""
+    tot = None
+    found = 0
+    for name, vec in vectors.items():
+        if not name.startswith("onoise_") or name.startswith("onoise_total") or name == "onoise_spectrum":
+            continue
+        dev = name[len("onoise_"):]
+        if not (dev.endswith(".nsg13_hv_nmos") or dev.endswith(".nsg13_hv_pmos")):
+            continue
+        if prefix(dev):
+            sq = np.real(vec) ** 2
+            tot = sq if tot is None else tot + sq
+            found += 1
+    return tot, found
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = env("SIGNOFF_DIR")
+
+    # integrate state: k, C_f, leakage, OTA density, S/H and buffer generators
+    vi = run(os.path.join(workdir, "noise_int.sp"),
+             deck("int", 4.0, "noise_int", header, netlist), workdir)
+    k = need(vi, "kmeas", "integrate run")
+    cf = need(vi, "cf", "integrate run")
+    idc = abs(need(vi, "idc", "integrate run"))
+    v_out_int = need(vi, "v(xdut.ctia_out)", "integrate run")
+    v_sum_int = need(vi, "v(in)", "integrate run")
+    pi_ = read_raw(os.path.join(workdir, "noise_int_a.raw"))
+    spec = plot(pi_, "noise spectral")
+    freq = np.real(spec["frequency"])
+    s_ota, n_ota = spectrum_sq(spec, lambda d: ".xctia.xota." in d)
+    if n_ota == 0:
+        fail("no OTA device in the integrate-state noise spectrum")
+    weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
+    v2_ota = np.trapezoid(s_ota * weight, freq)
+    h_sq, n_sh = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_h.raw")),
+                               "integrated"), lambda d: ".xdut.xsh." in d)
+    o_sq, n_buf = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_o.raw")),
+                                "integrated"), lambda d: ".xdut.xbuf." in d)
+    if n_sh == 0 or n_buf == 0:
+        fail("no S/H or buffer device in the noise totals")
+
+    # reset state: generators that go quiet at release, read as frozen charge
+    vr = run(os.path.join(workdir, "noise_rst.sp"),
+             deck("reset", k, "noise_rst", header, netlist), workdir)
+    need(vr, "kmeas", "reset run")
+    r_sq, n_rst = total_sq(plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")),
+                                "integrated"),
+                           lambda d: ".xctia.xrst." in d or d == "rref")
+    if n_rst == 0:
+        fail("no reset-switch device in the reset-state noise totals")
+
+    v2_cur = Q * idc * T_INT / cf ** 2
+    terms = {"reset": r_sq, "ota": v2_ota, "current": v2_cur, "sh": h_sq, "buffer": o_sq}
+    total = np.sqrt(sum(terms.values()))
+    print("# noise_uv is an ESTIMATE: .noise summed over the phases (no periodic noise analysis)")
+    for name, v2 in terms.items():
+        print(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
+    print(f"k = {k:.4g}")
+    print(f"cf_pf = {cf * 1e12:.5g}")
+    print(f"i_sum_pa = {idc * 1e12:.4g}")
+    print(f"int_ctia_out_v = {v_out_int:.5g}")
+    print(f"int_sum_v = {v_sum_int:.5g}")
+    print(f"noise_uv = {total * 1e6:.5g}")
+
+
+if __name__ == "__main__":
+    main()
