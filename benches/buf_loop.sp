@@ -43,8 +43,9 @@ let pmw = vecmin(pm)
 let k = 0
 repeat 8
   let p = pm[k]
-  let l = lv[k]*1000
-  echo "pm_at_$&l\mv = $&p"
+  let l = lv[k]
+  echo "level_v_$&k = $&l"
+  echo "pm_deg_level_$&k = $&p"
   let k = k + 1
 end
 echo "pm_deg = $&pmw"

@@ -3,7 +3,7 @@
 * three cycles and released at 2.7 us; its two-flop synchroniser releases the sequencer
 * at the edge of 4.5 us, so frame n (n = 0, 1, ...) starts at tf(n) = 5.5 us + n*115 us.
 * The sequencer gives no READ in frame 0 (the first after RST_N), so decks read from
-* frame 1 on, at the READ strobe.
+* frame 1 on, at the READ strobe. Decks find frame n's edges as the first after tf(n).
 .param tclk=1u tframe=115u t0=5.5u
 .func tf(n) {t0 + n*tframe}
 
@@ -26,15 +26,18 @@ XDPD  in vdd dpantenna w=20u l=20u
 BDARK vdd in I = {dark}*20p*pwr(2, (temper-85)/10)
 
 * clock with real edges, reset, range
-VCLK  clk 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+* (CLK starts high and falls at t = 0, so the co-simulation's first event is an edge
+* under RST_N and the flops take their reset state at once)
+VCLK  clk 0 pulse({vddd} 0 0 1n 1n 499n 1u)
 VRSTN rst_n 0 pwl(0 0 2.7u 0 2.701u {vddd})
 
 * sequencer in co-simulation (Verilator through d_cosim), one input and one output
 * vector, most significant bit first: din = {range, rst_n, clk},
-* dout = {rng_q, read, sel10, sel1, sh, rst}
+* dout = {rng_q, read, sel10, sel1, sh, rst}; rst and sh cross inverted (tb/seq_cosim.v)
+* so that they read 1, the safe state, at the operating point, before the first event
 AIN   [range rst_n clk] [d_range d_rstn d_clk] seq_in
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-ASEQ  [d_range d_rstn d_clk] [d_rngq d_read d_sel10 d_sel1 d_sh d_rst] seq
+ASEQ  [d_range d_rstn d_clk] [d_rngq d_read d_sel10 d_sel1 ~d_sh ~d_rst] seq
 .model seq d_cosim simulation="$ROOT/build/cosim/seq_cosim.so"
 * logic outputs: 0/VDDD with 0.5 ns edges, through 1 kOhm as a cell would drive them
 AOUT  [d_rngq d_read d_sel10 d_sel1 d_sh d_rst] [rngq read b_sel10 b_sel1 b_sh b_rst] seq_out

@@ -36,9 +36,9 @@ repeat 2
   let j = 0
   repeat 6
     let k = 1 + 6*r + j
-    let kr = k + 1
-    meas tran trst when v(rst)=0.5 fall=$&kr
-    meas tran tread when v(read)=0.5 rise=$&k
+    let td = 5.5u + k*115u
+    meas tran trst when v(rst)=0.5 fall=1 td=$&td
+    meas tran tread when v(read)=0.5 rise=1 td=$&td
     meas tran vrst find v(out) at=trst
     meas tran vread find v(out) at=tread
     let y[j] = vrst - vread

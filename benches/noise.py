@@ -90,12 +90,15 @@ ac lin 1 10k 10k
 let kmeas = mag(v(xdut.ctia_out)/v(vref)) - 1
 let cf = mag(i(vcf1))/(2*pi*10k)
 print kmeas cf
+destroy all
 noise v({'xdut.ctia_out' if state == 'int' else 'obs'}) vrefs dec 20 {F_START} {F_STOP} 1
-write {out_raw}_a.raw noise1.all noise2.all
+write {out_raw}_a.raw noise1.all
+destroy all
 noise v(xdut.hold) vrefs dec 20 {F_START} {F_STOP} 1
-write {out_raw}_h.raw noise2.all
+write {out_raw}_h.raw noise1.all
+destroy all
 noise v(out) vrefs dec 20 {F_START} {F_STOP} 1
-write {out_raw}_o.raw noise2.all
+write {out_raw}_o.raw noise1.all
 .endc
 .end
 """
@@ -139,41 +142,43 @@ def plot(plots, kind):
     return None
 
 
-def total_sq(vectors, prefix):
-    """Sum of squares of the integrated noise of every device under prefix."""
-    tot = 0.0
-    found = 0
+def devices(vectors, lead):
+    """Per-device entries of a noise plot: {device: vector}, for names lead + device.
+    ngspice also lists each device's mechanisms as device_MECH; those are left out, as
+    is any name that another listed device's name followed by '_' begins."""
+    found = {}
     for name, vec in vectors.items():
-        if not name.startswith("onoise_total_"):
-            continue
-        dev = name[len("onoise_total_"):]
-        # device totals only: skip the per-mechanism entries (dev_flicker, ...)
-        base = dev.split("_")[0] if "." in dev else dev
-        if dev != base and not dev.endswith(".nsg13_hv_nmos") and not dev.endswith(
-                ".nsg13_hv_pmos") and not dev.endswith(".nsg13_lv_nmos") and not dev.endswith(
-                ".nsg13_lv_pmos"):
-            continue
-        if prefix(dev):
-            tot += float(np.real(vec[0])) ** 2
-            found += 1
-    return tot, found
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith(lead):
+            found[name[len(lead):]] = vec
+    names = set(found)
+    totals = {}
+    for dev, vec in found.items():
+        parts = dev.split("_")
+        if any("_".join(parts[:j]) in names for j in range(1, len(parts))):
+            continue  # a mechanism of a device listed on its own
+        totals[dev] = vec
+    return totals
 
 
-def spectrum_sq(vectors, prefix):
-    """Sum of the squared output densities (V^2/Hz) of every device under prefix."""
-    tot = None
-    found = 0
-    for name, vec in vectors.items():
-        if not name.startswith("onoise_") or name.startswith("onoise_total") or name == "onoise_spectrum":
-            continue
-        dev = name[len("onoise_"):]
-        if not (dev.endswith(".nsg13_hv_nmos") or dev.endswith(".nsg13_hv_pmos")):
-            continue
-        if prefix(dev):
-            sq = np.real(vec) ** 2
-            tot = sq if tot is None else tot + sq
-            found += 1
-    return tot, found
+def total_sq(vectors, keep):
+    """Integrated output noise power (V^2) of the devices kept, from their densities.
+    (ngspice's own per-device totals in the integrated plot were found unreliable for
+    the kit's OSDI devices, so every term is integrated here from the spectra.)"""
+    s_sq, found = spectrum_sq(vectors, keep)
+    if found == 0:
+        return 0.0, 0
+    return float(np.trapezoid(s_sq, np.real(vectors["frequency"]))), found
+
+
+def spectrum_sq(vectors, keep):
+    """Sum of the squared output densities (V^2/Hz) of the devices kept."""
+    devs = {d: v for d, v in devices(vectors, "onoise_").items()
+            if keep(d) and not d.startswith("total") and d != "spectrum"}
+    if not devs:
+        return None, 0
+    return sum(np.real(v) ** 2 for v in devs.values()), len(devs)
 
 
 def main():
@@ -198,9 +203,9 @@ def main():
     weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
     v2_ota = np.trapezoid(s_ota * weight, freq)
     h_sq, n_sh = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_h.raw")),
-                               "integrated"), lambda d: ".xdut.xsh." in d)
+                               "noise spectral"), lambda d: ".xdut.xsh." in d)
     o_sq, n_buf = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_o.raw")),
-                                "integrated"), lambda d: ".xdut.xbuf." in d)
+                                "noise spectral"), lambda d: ".xdut.xbuf." in d)
     if n_sh == 0 or n_buf == 0:
         fail("no S/H or buffer device in the noise totals")
 
@@ -209,7 +214,7 @@ def main():
              deck("reset", k, "noise_rst", header, netlist), workdir)
     need(vr, "kmeas", "reset run")
     r_sq, n_rst = total_sq(plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")),
-                                "integrated"),
+                                "noise spectral"),
                            lambda d: ".xctia.xrst." in d or d == "rref")
     if n_rst == 0:
         fail("no reset-switch device in the reset-state noise totals")

@@ -19,9 +19,9 @@ tran 20n 580.5u 0 100n
 let fs = vector(5)
 let k = 1
 repeat 4
-  let kr = k + 1
-  meas tran trst when v(rst)=0.5 fall=$&kr
-  meas tran tread when v(read)=0.5 rise=$&k
+  let td = 5.5u + k*115u
+  meas tran trst when v(rst)=0.5 fall=1 td=$&td
+  meas tran tread when v(read)=0.5 rise=1 td=$&td
   meas tran vrst find v(out) at=trst
   meas tran vread find v(out) at=tread
   let fs[k] = vrst - vread

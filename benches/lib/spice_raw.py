@@ -67,6 +67,8 @@ def read_raw(path):
         data = np.zeros((npts, nvar), dtype=complex if cplx else float)
         for p in range(npts):
             for v in range(nvar):
+                while i < n and not lines[i].strip():
+                    i += 1  # ngspice puts a blank line between points
                 if i >= n:
                     raise RawError(f"the file ends at point {p} of {npts} (truncated)")
                 line = lines[i]

@@ -1,0 +1,62 @@
+# Design failures
+
+Each design failure met while building the channel, with its cause and its fix. Figures
+are schematic simulations (signoff sim at the corner named) unless stated.
+
+## OTA and bias
+
+1. **DC gain short at the swing ends.** First cut with NMOS cascodes at l = 1 um and 4 uA
+   branches: A0 83.7 / 82.7 dB at CTIA_OUT 0.6 / 2.35 V (tt), under the 86 dB target.
+   Cause: the NMOS cascode's intrinsic gain (~70 to 130) set the output resistance. Fix:
+   cascodes at l = 2 um and 3 uA output branches; A0 >= 93.3 dB at every corner.
+2. **Integrating noise 147 uV with no output capacitor.** Cause: in the integrate loop the
+   OTA's output noise is set by its load capacitance (out^2 ~ (1+k) 2kT gamma F / C_L),
+   not by gm. Fix: 2 pF MIM at the OTA output, tail raised from 10 to 20 uA to keep the
+   crossover and the ramp error; 113 uV at tt (133 to 135 uV at the hot corners).
+3. **Reset-recovery block deck did not converge at ss_cold** (timestep too small, singular
+   matrix at VBN) with an ideal diode and a floating summing node. Cause: bench, not
+   circuit. Fix: the kit's p+/n-well diode for the photodiode and the reset closed for the
+   operating point.
+4. **DC-gain servo deck had no operating point**: the inverting input hung on an inductor
+   only. Fix: 1 TOhm to ground at that input in the block deck.
+5. **Loop-gain probe sign.** The first Tian-probe formula had a sign error. Fix:
+   Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), checked against a one-pole loop with a
+   known return ratio before use (the same formula serves ota_loop and buf_loop).
+
+## Buffer
+
+1. **Noise read 10 mV.** Cause: the square root of ngspice's onoise_total, which this build
+   already gives in V rms. Fix: read it directly.
+2. **Loop bench converged to a false state** at ss_cold, 2.35 V (output at 3 V, -79 dB)
+   with the loop broken by a 1e9 H inductor and a 1 F capacitor. Fix: voltage injection,
+   an operating-point check printed at each level.
+3. **N/P handover at 1.9 to 2.0 V at ss_cold**, near the P pair's headroom limit. Cause:
+   the switch-over reference sat on the cascode bias at 1.88 V. Fix: its own 1 uA branch
+   (NMOS diode plus PMOS diode); 1.69 V at ss_cold.
+4. **Settling 6.3 us** (limit: read 5 us into hold). Cause: slewing is limited by the
+   smaller of the tail and the folding currents (5 uA tail against 3 uA sources). Fix:
+   tail 4 uA, Cc 5 pF.
+5. **Handover offset step 3.5 mV at 3 sigma.** Cause: the bottom mirror's current changes
+   by the tail current between the two ranges, so its mismatch appears as a step. Fix:
+   mirror 3u/12u x4 (144 um2) and input devices 240 um2; 2.6 mV at 3 sigma (30 seeds).
+6. **Phase margin 56.7 deg at ff_hot** in the N-pair range after fix 5. Cause: the larger
+   mirror's pole-zero pair. Fix: nulling resistor raised to about 13 kOhm; 62 deg.
+7. **Phase margin 57 deg at ff_hot** at one stage: the N pair's gm was 1.2 times the P
+   pair's. Fix: N devices at l = 6 um.
+
+## Channel and benches
+
+1. **Node-name clash in the channel.** The 1.2 V phase pins RST, SH and the VDD-domain gate
+   nets were first both named rst, sh: SPICE node names ignore case, so the level
+   shifter's output drove the logic pin. Fix: gate nets named g_*.
+2. **Operating point failed in the dark and current decks** (no photocurrent). Cause:
+   before the first clock edge the co-simulated flops hold 0, so the reset switch and both
+   banks are open and SUM has no DC path. Fix: the decks' operating point starts SUM at
+   VREF's level (.ic), released at t = 0; the first edge then sets the safe state.
+3. **Per-device noise totals.** ngspice's integrated per-device noise of the kit's OSDI
+   transistors did not equal the sum of their own mechanisms (0.6 V against 18 uV for one
+   switch). Fix: the noise bench integrates every term itself from the per-device
+   spectral densities.
+4. **Noise plots overwritten.** Successive .noise runs in one deck make new plots
+   (noise3, noise4, ...), so a fixed plot name read the first run again. Fix: the plots
+   are cleared before each .noise run.
