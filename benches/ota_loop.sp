@@ -5,7 +5,7 @@
 * The photodiode (2 pF, forward junction, dark current) is on SUM; VREF through its
 * source impedance. Switch gates are held at 0/VDD by the bench.
 * States: reset with no bank, with C1 and with C10 (pm_reset_deg = worst, DR-4);
-* integrate in each range, with a noiseless 1 GOhm DC path across C_f to set the
+* integrate in each range, with a noiseless 100 MOhm DC path across C_f to set the
 * operating point (DR-1); V(CTIA_OUT) and V(SUM) are printed there.
 .include $ROOT/build/bench/ctia_probe.spice
 .param dark=1
@@ -33,7 +33,10 @@ XL    vdd 0 sum vref ctia_out grst grstb gs1 gs1b gs10 gs10b vbn vbnc vbp vbpc c
 XSH   vdd 0 ctia_out hold gsh 0 sh
 XBUF  vdd 0 hold out out vbn vbp buffer
 CADC  out 0 5p
-* noiseless DC path across C_f for the integrate states (1e15 = absent in reset)
+* convergence aid for the operating points: the loop's own levels (a starting guess only)
+.nodeset v(sum)=2.3 v(ctia_out)=2.3 v(vbn)=0.8
+* noiseless DC path across C_f for the integrate states, 100 MOhm (1e15 = absent in reset);
+* its pole, 2.4 kHz with C1, lies three decades below the loop crossover
 RDC   sum ctia_out 1e15 noisy=0
 .control
 set num_threads=1
@@ -59,7 +62,7 @@ repeat 5
     alter vkr dc=0
     alter vk1 dc=1
     alter vk10 dc=0
-    alter rdc 1e9
+    alter rdc 1e8
   end
   if st = 4
     alter vk1 dc=0
