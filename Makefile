@@ -36,7 +36,7 @@ acquire: all deps
 	signoff sim signoff/channel.toml frame --corner tt
 	$(PYTHON) scripts/plot_frame.py build/signoff/channel.sim.frame/spec/frame/tt/frame_wave.txt build/frame.png
 
-check: all
+check: all deps
 	@command -v signoff >/dev/null || { echo "make check: the signoff command is not installed"; exit 1; }
 	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

@@ -87,8 +87,11 @@ which is where this first cut stands.
 
     make acquire          # main job: typical acquisition in both ranges, prints fs10_v and
                           # fs100_v, writes build/frame.png
-    bash .ci/run          # the tests: installs what they use, then `make check`
-                          # (signoff run on each configuration in signoff/, then signoff/pending)
+    make check            # the tests: signoff run on each configuration in signoff/, then
+                          # signoff/pending (CI: .ci/run installs the Debian packages, then this)
+
+Both build what they need from source (the sequencer's co-simulation library through
+Verilator) and install the Python packages of `requirements.txt`.
 
 Single benches while designing: `signoff sim signoff/channel.toml BENCH --corner tt`.
 
