@@ -44,6 +44,23 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 7. **Phase margin 57 deg at ff_hot** at one stage: the N pair's gm was 1.2 times the P
    pair's. Fix: N devices at l = 6 um.
 
+## Switches, S/H and level shifters
+
+1. **Level-shifter outputs overlapped.** With OUT and OUT_B taken from the two latch
+   nodes, the slow rising node delayed OUT_B by about 3 ns, so both were high together
+   (crossing near VDD) and a TG driven by them was briefly half-on both ways. Fix: both
+   outputs from one latch node, one through two inverters, the other through one inverter
+   and an always-on TG of matching delay; crossing now 1.3 to 2.1 V.
+2. **Power-up state not defined by sizing alone.** Without bias capacitors an asymmetric
+   latch left OUT at about 0.23 V after the VDD ramp. Fix: 24 fF MIM from one latch node to
+   VDD and from the other to VSS; OUT <= 33 mV for ramps of 0.1 us to 1 ms at every corner
+   and in 30 mismatch samples a corner.
+3. **Reset-switch dummy over-cancelled.** A 0.7 um dummy gave -0.6 to -0.9 fC (the bare
+   switch leaves +1.6 fC). Fix: 0.5 um; |Q| <= 0.21 fC at every corner.
+4. **S/H lagged the ramp** by 0.44 mV at 15 mV/us at ss_cold with 0.6 um devices, in the
+   1.8 to 2.0 V region where both devices are weak. Fix: 1 um devices with 0.5 um dummies;
+   the pedestal stays below 0.11 mV.
+
 ## Channel and benches
 
 1. **Node-name clash in the channel.** The 1.2 V phase pins RST, SH and the VDD-domain gate
@@ -60,3 +77,7 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 4. **Noise plots overwritten.** Successive .noise runs in one deck make new plots
    (noise3, noise4, ...), so a fixed plot name read the first run again. Fix: the plots
    are cleared before each .noise run.
+5. **ota_loop had no operating point at ss_cold** in the 100 nA integrate state (timestep
+   too small) with the 1 GOhm DC path across C_f. Cause: the high-gain loop closed only
+   through 1 GOhm. Fix: 100 MOhm (noisy=0, within the plan's <= 1 GOhm); its pole, 2.4
+   kHz with C1, lies three decades below the crossover, so the phase margin is unchanged.
