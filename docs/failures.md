@@ -66,10 +66,13 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 1. **Node-name clash in the channel.** The 1.2 V phase pins RST, SH and the VDD-domain gate
    nets were first both named rst, sh: SPICE node names ignore case, so the level
    shifter's output drove the logic pin. Fix: gate nets named g_*.
-2. **Operating point failed in the dark and current decks** (no photocurrent). Cause:
-   before the first clock edge the co-simulated flops hold 0, so the reset switch and both
-   banks are open and SUM has no DC path. Fix: the decks' operating point starts SUM at
-   VREF's level (.ic), released at t = 0; the first edge then sets the safe state.
+2. **Operating point failed in every channel deck** once the final S/H and level shifters
+   were in (dark and current first). Cause: before the co-simulation's first event its
+   flops hold 0, so at the operating point RST = SH = 0: the reset switch, the S/H and both
+   banks are open, and SUM and HOLD float. A starting value on SUM (.ic) was not enough.
+   Fix: the co-simulation top passes rst and sh inverted and the deck inverts them back,
+   so the operating point sees RST = SH = 1, the state RST_N holds the real logic in; CLK
+   starts high, so the first event is an edge under RST_N and no runt phase follows.
 3. **Per-device noise totals.** ngspice's integrated per-device noise of the kit's OSDI
    transistors did not equal the sum of their own mechanisms (0.6 V against 18 uV for one
    switch). Fix: the noise bench integrates every term itself from the per-device
