@@ -5,13 +5,14 @@
 #                   printing the full-scale swings and plotting one frame
 #   make check      the project's sign-off: signoff run on each configuration in signoff/,
 #                   then the list of what is not met (signoff/pending)
+#   make block B=blk_ota_loop C=tt   one block-level deck (benches/blocks/) at one corner
 SHELL := /bin/bash
 NGSPICE ?= ngspice
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim bench acquire check deps clean
+.PHONY: all cosim bench acquire check deps block clean
 all: cosim bench
 
 cosim: build/cosim/seq_cosim.so
@@ -41,6 +42,10 @@ check: all deps
 	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	  echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
+
+block: all
+	@test -n "$(B)" || { echo "make block: give B=BENCH (see benches/blocks/blocks.toml)"; exit 1; }
+	signoff sim benches/blocks/blocks.toml $(B) --corner $(or $(C),tt)
 
 clean:
 	rm -rf build

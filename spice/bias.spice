@@ -10,7 +10,7 @@
 *   Use the cascodes at the same current density as here (k uA -> k x the cascode size), then the
 *   unit below sits at the Vds given below.
 *
-* Schematic figures (decks build/dev/ota/bias_tb.sp, bias_up.sp; tt / ss_cold / ff_hot / ss_hot):
+* Schematic figures (decks benches/blocks/ota/bias_tb.sp, bias_up.sp; tt / ss_cold / ff_hot / ss_hot):
 *   unit + cascode into 1.5 V: NMOS 1.0003 / 1.0003 / 1.0003 / 1.0002 uA,
 *                              PMOS 1.0007 / 1.0005 / 1.0018 / 1.0004 uA
 *   NMOS unit Vds 0.315 / 0.284 / 0.344 / 0.354 V (model Vdsat ~0.21 V)

@@ -5,8 +5,8 @@
 * Miller Cc with a nulling resistor. Bias from the `bias` cell's VBN / VBP 1 uA units only.
 * The channel ties INN to OUT.
 *
-* Schematic figures (decks build/dev/buf/{loop,dc,step,noise,idd}.sp with a diode-fed unit
-* bias; loop also with spice/bias.spice, build/dev/buf/final_bias.sp), tt / ss_cold / ff_hot / ss_hot:
+* Schematic figures (decks benches/blocks/buffer/{loop,dc,step,noise,idd}.sp with a diode-fed unit
+* bias; loop also with spice/bias.spice, benches/blocks/buffer/final_bias.sp), tt / ss_cold / ff_hot / ss_hot:
 *   supply current 23.1 / 23.0 / 23.1 / 23.0 uA (transient; bias cell excluded)
 *   open-loop gain, worst over 0.6..2.35 V: 115 / 120 / 110 / 113 dB
 *   phase margin on 5 pF, worst of 0.6..2.35 V: 75 / 91 / 62 / 72 deg (UGF 0.96..1.35 MHz)

@@ -2,7 +2,7 @@
 * Cross-coupled PMOS latch with NMOS pull-downs, no static current. Powers up in the safe
 * state OUT = 0, OUT_B = VDD while VDDD is 0: MIM capacitors pull latch node N1 up with
 * VDD and hold N2 at VSS during the VDD ramp, and the N1-side PMOS is the stronger one.
-* Schematic figures (decks build/dev/sw/ls.sp, ls_pu.sp; 50 fF per output), per corner
+* Schematic figures (decks benches/blocks/switches/ls.sp, ls_pu.sp; 50 fF per output), per corner
 * tt / ss_cold / ff_hot / ss_hot:
 *   power-up (VDD ramp 0.1 us..1 ms, VDDD = IN = 0, then VDDD ramp): OUT <= 33 mV,
 *     OUT_B = VDD at all corners and in 30 mismatch samples each (10 us ramp)

@@ -3,7 +3,7 @@
 * branches 3 uA each; wide-swing NMOS cascode mirror at the bottom. A 2 pF MIM at OUT sets the
 * integrate-state noise bandwidth (kT/C_L) and keeps the lightest reset loop at >= 62 deg.
 *
-* Schematic figures, corners tt / ss_cold / ff_hot / ss_hot (decks in build/dev/ota/):
+* Schematic figures, corners tt / ss_cold / ff_hot / ss_hot (decks in benches/blocks/ota/):
 *   supply current 25.9 / 25.8 / 25.9 / 25.9 uA (bias excluded)                     dc.sp
 *   A0 at OUT 0.6 V   98.9 / 99.3 / 95.5 / 97.9 dB                                   dc.sp
 *   A0 at OUT 1.5 V  103.0 / 102.6 / 103.2 / 102.2 dB

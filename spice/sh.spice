@@ -1,7 +1,7 @@
 * sh: sample and hold, transmission gate IN -> HOLD and 2 pF MIM from HOLD to VSS.
 * EN = VDD tracks. Half-size dummies on HOLD, gated opposite to the main devices, take
 * back the channel charge each main device leaves on HOLD at opening.
-* Schematic figures (deck build/dev/sw/sh.sp, gates driven by lvlshift, IN ideal), per
+* Schematic figures (deck benches/blocks/switches/sh.sp, gates driven by lvlshift, IN ideal), per
 * corner tt / ss_cold / ff_hot / ss_hot, input 0.6..2.35 V:
 *   pedestal: -0.037..-0.064 / -0.022..-0.054 / -0.058..-0.081 / -0.033..-0.066 mV
 *   pedestal change over the input range: 0.027 / 0.032 / 0.023 / 0.033 mV

@@ -2,7 +2,7 @@
 * EN = VDD closes it. At SUM = 2.3 V the NMOS is nearly off (body effect, gate only
 * 0.7 V above the source at VDD = 3.0 V), so the PMOS carries Ron. A PMOS dummy on the
 * SUM side, gated by EN, takes back the main PMOS's channel charge at opening.
-* Schematic figures (deck build/dev/sw/rst.sp, gates driven by lvlshift), per corner
+* Schematic figures (deck benches/blocks/switches/rst.sp, gates driven by lvlshift), per corner
 * tt / ss_cold / ff_hot / ss_hot:
 *   Ron at A = B = 2.3 V: 5.2k / 5.2k / 4.1k / 6.5k Ohm (max over 2.0..2.6 V: 8.1k, ss_hot)
 *   charge into SUM at opening (2.7 pF + 0.667 pF to a held output): -0.04 / 0.00 /

@@ -94,10 +94,18 @@ Both build what they need from source (the sequencer's co-simulation library thr
 Verilator) and install the Python packages of `requirements.txt`.
 
 Single benches while designing: `signoff sim signoff/channel.toml BENCH --corner tt`.
+Block-level decks, whose figures stand in each cell's header: `make block B=blk_ota_loop
+C=tt` (list in `benches/blocks/blocks.toml`; not run by CI).
+
+Known weak point: in `buf_loop` the buffer's operating point converges at some input
+levels only through ngspice's transient fallback (gmin and source stepping fail on an
+internal node of the buffer); signoff prints this as a note. The margins it gives agree
+with the block decks' within a few degrees, but the buffer's start-up deserves a look.
 
 ## Layout of the repository
 
-`spice/` cells, `benches/` ngspice decks and the noise command bench, `rtl/` the
+`spice/` cells, `benches/` ngspice decks and the noise command bench (`benches/blocks/`
+the block-level decks), `rtl/` the
 sequencer, `tb/` its co-simulation top, `scripts/` generators and the plot,
 `signoff/` the configuration, the locked limits (a copy) and `pending`, `tests/faults/`
 planted faults, `docs/` review table (`review.md`), design failures (`failures.md`) and
