@@ -32,7 +32,10 @@ Cells (one `.subckt` a file in `spice/`): `bias`, `ota`, `sw_rst`, `sw_rng`, `ca
 `sh`, `buffer`, `lvlshift`, `lvinv` (leaves), `ctia` and `channel` (parents). Every level
 shifter powers up with OUT = 0; the reset and S/H phases pass a 1.2 V inverter (`lvinv`)
 and use the shifter's OUT_B, so both switches power up closed and the range switches
-open (the safe state). The sequencer is `rtl/sequencer.sv`.
+open (the safe state). The sequencer is `rtl/sequencer.sv`. Junction areas: the cells
+give none, and the kit's sg13_hv subcircuits compute as/ad/ps/pd from w, l and ng when as
+is 0 (read in the kit's sg13g2_moshv_mod.lib). Wire loads are the kit's cparasitic
+elements, estimated, on SUM, CTIA_OUT, the bank top plates, HOLD and OUT.
 
 ## Results (schematic, estimated wire loads)
 
