@@ -37,6 +37,7 @@ repeat 2
   repeat 6
     let k = 1 + 6*r + j
     let td = 5.5u + k*115u
+    * td = tf(k) of the fixture: frame k starts there
     meas tran trst when v(rst)=0.5 fall=1 td=$&td
     meas tran tread when v(read)=0.5 rise=1 td=$&td
     meas tran vrst find v(out) at=trst

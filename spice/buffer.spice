@@ -10,6 +10,8 @@
 *   supply current 23.1 / 23.0 / 23.1 / 23.0 uA (transient; bias cell excluded)
 *   open-loop gain, worst over 0.6..2.35 V: 115 / 120 / 110 / 113 dB
 *   phase margin on 5 pF, worst of 0.6..2.35 V: 75 / 91 / 62 / 72 deg (UGF 0.96..1.35 MHz)
+*     (diode-fed bias; in the channel's bench buf_loop, with the bias cell and 50 fF of pin
+*     wiring, the row figure: 72.4 / 88.9 / 59.3 / 69.4 deg)
 *   1.5 V step settling to 0.1 mV (up / down): 3.5/3.3, 3.7/3.8, 3.6/2.8, 3.2/3.0 us
 *   unity-gain DC error over 0.6..2.35 V (no mismatch): -33 / -19 / -54 / -47 uV worst
 *   output noise 1 Hz..10 MHz: 76 / 74 / 87 / 88 uV rms (budget ~60 uV: missed, see report)

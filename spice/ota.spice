@@ -14,6 +14,9 @@
 *     (b) reset, 6.67 pF        80.3 / 81.8 / 78.7 / 78.8 deg
 *     (c) integrate, 10 nA      87.9 / 88.0 / 87.7 / 87.8 deg, crossover 1.1..1.35 MHz
 *     (d) integrate, 100 nA     78.0 / 77.8 / 78.0 / 78.5 deg
+*     (the brief's resistor stand-ins for the switches; in the channel, with the real switch
+*     cells, bench ota_loop of signoff/channel.toml holds the rows: reset worst of three
+*     77.1..78.0, integrate 10 nA 88.1..90.4, 100 nA 85.8..87.6 deg)
 *   reset recovery from OUT clipped at 0 V, SUM at VDD + 0.4..0.8 V, to 0.1 mV:       rec.sp
 *     (a) 1.36 / 1.62 / 1.11 / 1.35 us; (b) 1.38 / 1.72 / 1.05 / 1.34 us (4 us allowed)
 *   input-referred noise at tt: 84.5 nV/rtHz at 1 kHz, 17.8 nV/rtHz at 100 kHz, 16.1 white;
