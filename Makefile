@@ -1,6 +1,5 @@
 # Neclume channel: build, main job and checks.
-#   make            build what the decks need (the sequencer's co-simulation library and
-#                   the ota_loop bench's probed copy of ctia)
+#   make            build what the decks need (the sequencer's co-simulation library)
 #   make acquire    main job: a typical acquisition in both ranges on transistors,
 #                   printing the full-scale swings and plotting one frame
 #   make check      the project's sign-off: signoff run on each configuration in signoff/,
@@ -12,8 +11,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim bench acquire check deps block clean
-all: cosim bench
+.PHONY: all cosim acquire check deps block clean
+all: cosim
 
 cosim: build/cosim/seq_cosim.so
 
@@ -23,12 +22,6 @@ build/cosim/seq_cosim.so: rtl/sequencer.sv tb/seq_cosim.v
 	cd build/cosim && $(NGSPICE) -- vlnggen -Wno-fatal --top-module seq_cosim \
 	  ../../tb/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "make: $@ was not built"; exit 1; }
-
-bench: build/bench/ctia_probe.spice
-
-build/bench/ctia_probe.spice: spice/ctia.spice scripts/probe_ctia.sh
-	mkdir -p build/bench
-	scripts/probe_ctia.sh spice/ctia.spice > $@.tmp && mv $@.tmp $@
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

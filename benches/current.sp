@@ -3,7 +3,6 @@
 * block, the IBIAS reference current (fed from VDD) and the photocurrent. Frame 1 at
 * half of full scale in the 10 nA range; the average runs from tf(1) to tf(2).
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4

@@ -3,7 +3,6 @@
 * and switch leakage, untrimmed. dark_mv = |OUT at READ - OUT at the end of reset|,
 * frame 1 (frame 0 is the first after RST_N and gives no READ).
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=0
 .option method=gear reltol=1e-4

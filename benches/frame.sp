@@ -5,7 +5,6 @@
 * I*T/C_f, with T measured between the reset and S/H gate edges inside the channel and
 * C_f measured in this deck on a bench copy of cap_array (design review DR-8).
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4
@@ -13,8 +12,9 @@
 VRNG  range 0 pwl(0 0 {tf(2)-10u} 0 {tf(2)-10u+1n} {vddd})
 * photocurrent into IN, changed during frame 2's reset
 IPH   vdd in pwl(0 10n {tf(2)+1u} 10n {tf(2)+1u+10n} 100n)
-* bench copy of the feedback array: C_f of this corner by charge on a 1 V step
-XCF   0 cf1 cf10 cap_array
+* bench copy of the feedback array (LR-3): C_f of this corner by charge on a 1 V step
+.include $ROOT/spice/cap_array.spice
+XCF   0 cf1 cf10 0 cap_array
 VCF1  cf1 0 pwl(0 0 1u 0 1.1u 1)
 VCF10 cf10 0 pwl(0 0 1u 0 1.1u 1)
 .control

@@ -6,7 +6,6 @@
 * fs = OUT at the end of reset - OUT at READ. A least-squares line through (I, fs);
 * inl = largest residual over min(1.5 V, fitted swing at full scale), in % (DR-12).
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4

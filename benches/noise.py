@@ -15,6 +15,13 @@ from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
   (e) the buffer's own generators at OUT on the ADC's 5 pF.
 k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 10 kHz in integrate. The
 integrate operating point comes from a noiseless 1 GOhm across C_f (noisy=0).
+The OTA and the reset switch are found by their terminals in the ctia cell of
+$SIGNOFF_NETLIST, flat or not (design review LR-2): the reset switch is every MOS
+gated by rst or rst_b with its channel between SUM and CTIA_OUT; the OTA is every MOS
+that touches no switch gate, bank plate or CTIA_OUT and not only rails. Their total
+gate widths must agree with the schematic's within 1%.
+NOISE_RDC (ohms) and NOISE_F_START (Hz) replace the DC path and the start frequency
+for the recorded checks of DR-1.
 Runs with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits non-zero when a
 simulation fails or a result is missing.
 """
@@ -26,10 +33,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from spice_raw import read_raw  # noqa: E402
+import netlist  # noqa: E402
 
 T_INT = 100e-6      # integration time, s
 Q = 1.602176634e-19
-F_START = 1.0       # .noise start frequency, Hz
+F_START = float(os.environ.get("NOISE_F_START", "1"))    # .noise start frequency, Hz
+R_DC = os.environ.get("NOISE_RDC", "1e9")                 # noiseless DC path in integrate
 F_STOP = 1e9
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -50,11 +59,10 @@ def env(name):
 def deck(state, k, out_raw, header, netlist):
     """One deck: the channel with static phases; state 'int' or 'reset'."""
     rst = "0" if state == "int" else "{vddd}"
-    rdc = "1e9" if state == "int" else "1e15"
+    rdc = R_DC if state == "int" else "1e15"
     return f"""* noise estimate, {state} state
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/ctia.spice
 .include {ROOT}/spice/channel.spice
 .param dark=1 kk={k}
 VDDS vdd 0 {{vdd}}
@@ -75,8 +83,9 @@ CADC  out 0 5p
 * bench only: noiseless DC path across C_f, and the frozen-charge read-out
 RDC   in xdut.ctia_out {rdc} noisy=0
 EOBS  obs 0 vol='v(xdut.ctia_out) - (1+kk)*v(in)'
-* bench copy of the feedback array for C_f at this corner
-XCF   0 cf1 cf10 cap_array
+* bench copy of the feedback array for C_f at this corner (LR-3)
+.include {ROOT}/spice/cap_array.spice
+XCF   0 cf1 cf10 0 cap_array
 VCF1  cf1 0 dc 0 ac 1
 VCF10 cf10 0 dc 0
 .control
@@ -181,10 +190,47 @@ def spectrum_sq(vectors, keep):
     return sum(np.real(v) ** 2 for v in devs.values()), len(devs)
 
 
+SWITCH_NETS = {"rst", "rst_b", "s1", "s1_b", "s10", "s10_b", "t1", "t10", "ctia_out"}
+RAILS = {"vdd", "vss"}
+
+
+def core_blocks(path):
+    """{'ota': [device paths], 'reset': [...]} in the ctia cell of the netlist at path,
+    with the total gate width of each block."""
+    devices = netlist.mos(netlist.flatten(netlist.read_subckts(path), "ctia"))
+    blocks = {"ota": [], "reset": []}
+    widths = {"ota": 0.0, "reset": 0.0}
+    for name, _model, drain, gate, source, _bulk, width in devices:
+        terms = {drain, gate, source}
+        if gate in ("rst", "rst_b") and {drain, source} <= {"sum", "ctia_out"}:
+            block = "reset"
+        elif not terms & SWITCH_NETS and not terms <= RAILS:
+            block = "ota"
+        else:
+            continue
+        blocks[block].append(name)
+        widths[block] += width
+    return blocks, widths
+
+
+def generator_filter(paths):
+    """Keep a noise generator of the channel's ctia instance whose device is listed."""
+    marks = tuple(f".xdut.xctia.{p}." for p in paths)
+    return lambda d: any(m in f".{d}." for m in marks)
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = env("SIGNOFF_DIR")
+    blocks, widths = core_blocks(netlist)
+    _, schematic = core_blocks(os.path.join(ROOT, "spice", "ctia.spice"))
+    for block in ("ota", "reset"):
+        if abs(widths[block] - schematic[block]) > 0.01 * schematic[block]:
+            fail(f"{block}: {widths[block] * 1e6:.4g} um of gate in the simulated ctia, "
+                 f"{schematic[block] * 1e6:.4g} um in the schematic")
+    keep_ota = generator_filter(blocks["ota"])
+    keep_reset = generator_filter(blocks["reset"])
 
     # integrate state: k, C_f, leakage, OTA density, S/H and buffer generators
     vi = run(os.path.join(workdir, "noise_int.sp"),
@@ -197,7 +243,7 @@ def main():
     pi_ = read_raw(os.path.join(workdir, "noise_int_a.raw"))
     spec = plot(pi_, "noise spectral")
     freq = np.real(spec["frequency"])
-    s_ota, n_ota = spectrum_sq(spec, lambda d: ".xctia.xota." in d)
+    s_ota, n_ota = spectrum_sq(spec, keep_ota)
     if n_ota == 0:
         fail("no OTA device in the integrate-state noise spectrum")
     weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
@@ -215,7 +261,7 @@ def main():
     need(vr, "kmeas", "reset run")
     r_sq, n_rst = total_sq(plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")),
                                 "noise spectral"),
-                           lambda d: ".xctia.xrst." in d or d == "rref")
+                           lambda d: keep_reset(d) or d == "rref")
     if n_rst == 0:
         fail("no reset-switch device in the reset-state noise totals")
 
@@ -230,6 +276,8 @@ def main():
     print(f"i_sum_pa = {idc * 1e12:.4g}")
     print(f"int_ctia_out_v = {v_out_int:.5g}")
     print(f"int_sum_v = {v_sum_int:.5g}")
+    print(f"ota_devices = {len(blocks['ota'])}")
+    print(f"reset_devices = {len(blocks['reset'])}")
     print(f"noise_uv = {total * 1e6:.5g}")
 
 

@@ -1,13 +1,11 @@
 * ota_loop: the OTA's loop gain in the CTIA by a Tian probe at CTIA_OUT (rows pm_ota_*)
-* The loop is the product ctia cell with a probe between the OTA output and CTIA_OUT
-* (bench copy ctia_probe, generated from spice/ctia.spice by scripts/probe_ctia.sh),
-* loaded as in the channel: the S/H tracking into 2 pF and the buffer on the ADC's 5 pF.
+* The loop is the ctia cell (extracted where drawn) with the probe between its ports
+* OTA_O and CTIA_OUT, which the channel joins (LR-4), loaded as in the channel: the S/H tracking into 2 pF and the buffer on the ADC's 5 pF.
 * The photodiode (2 pF, forward junction, dark current) is on SUM; VREF through its
 * source impedance. Switch gates are held at 0/VDD by the bench.
 * States: reset with no bank, with C1 and with C10 (pm_reset_deg = worst, DR-4);
 * integrate in each range, with a noiseless 100 MOhm DC path across C_f to set the
 * operating point (DR-1); V(CTIA_OUT) and V(SUM) are printed there.
-.include $ROOT/build/bench/ctia_probe.spice
 .param dark=1
 VDDS vdd 0 {vdd}
 VREFS vref_src 0 2.3
@@ -29,7 +27,10 @@ BG10 gs10  0 V = v(k10)*v(vdd)
 BG10B gs10b 0 V = (1-v(k10))*v(vdd)
 VSHON gsh 0 {vdd}
 XBIAS vdd 0 ibias vbn vbnc vbp vbpc bias
-XL    vdd 0 sum vref ctia_out grst grstb gs1 gs1b gs10 gs10b vbn vbnc vbp vbpc ctia_probe
+XL    vdd 0 sum vref ota_o ctia_out grst grstb gs1 gs1b gs10 gs10b vbn vbnc vbp vbpc ctia
+* Tian probe: 0 V and 0 A sources for AC injection
+VTIAN ota_o ctia_out dc 0 ac 0
+ITIAN 0 ctia_out dc 0 ac 0
 XSH   vdd 0 ctia_out hold gsh 0 sh
 XBUF  vdd 0 hold out out vbn vbp buffer
 CADC  out 0 5p
@@ -72,15 +73,15 @@ repeat 5
   op
   let vop_out = v(ctia_out)
   let vop_sum = v(sum)
-  alter v.xl.vtian acmag=1
-  alter i.xl.itian acmag=0
+  alter vtian acmag=1
+  alter itian acmag=0
   ac dec 40 10 1g
-  alter v.xl.vtian acmag=0
-  alter i.xl.itian acmag=1
+  alter vtian acmag=0
+  alter itian acmag=1
   ac dec 40 10 1g
-  alter i.xl.itian acmag=0
-  let tv = -ac1.v(xl.ota_o)/ac1.v(ctia_out)
-  let ti = -ac2.i(v.xl.vtian)/(1+ac2.i(v.xl.vtian))
+  alter itian acmag=0
+  let tv = -ac1.v(ota_o)/ac1.v(ctia_out)
+  let ti = -ac2.i(vtian)/(1+ac2.i(vtian))
   let tl = (tv*ti-1)/(tv+ti+2)
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)

@@ -4,7 +4,6 @@
 * Frames: 0 (no READ) and 1 at 1 nA, 2 at 9 nA in the 10 nA range; 3 at 10 nA and
 * 4 at 90 nA in the 100 nA range (RANGE taken at frame 3's cycle 0).
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4

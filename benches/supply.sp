@@ -3,7 +3,6 @@
 * range, frame 2 at 100 nA in the 100 nA range (frame 0 gives no READ).
 * fs_shift_pct = worst range |fs(3.6 V) - fs(3.0 V)| over the 1.5 V full scale, in %.
 .include $ROOT/benches/fixture.inc
-.include $ROOT/spice/ctia.spice
 .include $ROOT/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4

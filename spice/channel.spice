@@ -11,7 +11,7 @@
 * gate nets g_* (VDD domain); the 1.2 V phase pins keep their own names (SPICE node
 * names ignore case, so the two must differ)
 XBIAS VDD VSS IBIAS VBN VBNC VBP VBPC bias
-XCTIA VDD VSS IN VREF CTIA_OUT g_rst g_rst_b g_s1 g_s1_b g_s10 g_s10_b VBN VBNC VBP VBPC ctia
+XCTIA VDD VSS IN VREF CTIA_OUT CTIA_OUT g_rst g_rst_b g_s1 g_s1_b g_s10 g_s10_b VBN VBNC VBP VBPC ctia
 XSH   VDD VSS CTIA_OUT HOLD g_sh g_sh_b sh
 XBUF  VDD VSS HOLD OUT OUT VBN VBP buffer
 * phase drivers (identical paths for RST and SH, so T = RST fall to SH fall is exact)
