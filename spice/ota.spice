@@ -2,27 +2,6 @@
 * Biased from `bias` (1 uA units, see bias.spice): tail 20 uA, PMOS sources 13 uA each, output
 * branches 3 uA each; wide-swing NMOS cascode mirror at the bottom. A 2 pF MIM at OUT sets the
 * integrate-state noise bandwidth (kT/C_L) and keeps the lightest reset loop at >= 62 deg.
-*
-* Schematic figures, corners tt / ss_cold / ff_hot / ss_hot (decks in benches/blocks/ota/):
-*   supply current 25.9 / 25.8 / 25.9 / 25.9 uA (bias excluded)                     dc.sp
-*   A0 at OUT 0.6 V   98.9 / 99.3 / 95.5 / 97.9 dB                                   dc.sp
-*   A0 at OUT 1.5 V  103.0 / 102.6 / 103.2 / 102.2 dB
-*   A0 at OUT 2.35 V  95.0 / 94.0 / 95.7 / 93.3 dB
-*   gm of each input device 192 / 214 / 173 / 166 uS                                noise.sp
-*   phase margin, Tian probe at OUT, CTIA configurations of the brief:               loop.sp
-*     (a) reset, no bank        63.1 / 62.5 / 63.4 / 64.3 deg, crossover 3.8..4.2 MHz
-*     (b) reset, 6.67 pF        80.3 / 81.8 / 78.7 / 78.8 deg
-*     (c) integrate, 10 nA      87.9 / 88.0 / 87.7 / 87.8 deg, crossover 1.1..1.35 MHz
-*     (d) integrate, 100 nA     78.0 / 77.8 / 78.0 / 78.5 deg
-*     (the brief's resistor stand-ins for the switches; in the channel, with the real switch
-*     cells, bench ota_loop of signoff/channel.toml holds the rows: reset worst of three
-*     77.1..78.0, integrate 10 nA 88.1..90.4, 100 nA 85.8..87.6 deg)
-*   reset recovery from OUT clipped at 0 V, SUM at VDD + 0.4..0.8 V, to 0.1 mV:       rec.sp
-*     (a) 1.36 / 1.62 / 1.11 / 1.35 us; (b) 1.38 / 1.72 / 1.05 / 1.34 us (4 us allowed)
-*   input-referred noise at tt: 84.5 nV/rtHz at 1 kHz, 17.8 nV/rtHz at 100 kHz, 16.1 white;
-*     1 Hz..10 MHz 52 uV rms; output noise integrating 10 nA range 113 / 94 / 133 / 135 uV rms  noise.sp
-*   input offset sigma 0.73 mV (30 mismatch samples, tt, bias included)             offs.sp
-*
 .subckt ota VDD VSS INP INN OUT VBN VBNC VBP VBPC
 * input pair: 160 um2 each for 1/f and offset (sigma ~0.5 mV each), gm/Id ~19 at 10 uA (moderate inversion)
 XM1 FA INP TAIL VSS sg13_hv_nmos w=80u l=2u ng=8
