@@ -12,6 +12,7 @@ GATE_Y = -0.65          # gate contacts below the diffusions
 BAR_Y = 0.25            # A (Metal3) and B (Metal2) bars, inside the narrowest diffusion
 TOP, BOTTOM = 4.7, -2.2 # the cell's stub ends
 RAIL = 0.4              # rail width
+A_LINK_Y = -1.15        # the NMOS-PMOS link of A, between the gate contacts and VSS
 WIDTH = 10.5            # cell pitch in a row
 X0 = -2.0               # the cell's left edge
 
@@ -34,7 +35,7 @@ def _pads(cell, x, y, metals):
 def _strip_via(cell, top, x):
     kit.via(cell, 'Metal1', top, x, BAR_Y)
     if top == 'Metal3':
-        _pads(cell, x, BAR_Y, ('Metal2',))
+        _pads(cell, x, BAR_Y, ('Metal2', 'Metal3'))
 
 
 def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
@@ -73,8 +74,14 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
         _strip_via(cell, 'Metal3', x)
     for x in (xn_b, xp_b):
         _strip_via(cell, 'Metal2', x)
+    # A joins the NMOS and PMOS on Metal1 below the diffusions, so that no A metal
+    # lies over B (the off switch's A-B capacitance adds to C_f); Metal3 joins the
+    # PMOS's A to the dummy and carries the stubs
+    for x in (xn_a, xp_a):
+        kit.rect(cell, 'Metal1', x - 0.08, A_LINK_Y - 0.1, x + 0.08, 0.0)
+    kit.rect(cell, 'Metal1', xn_a - 0.08, A_LINK_Y - 0.1, xp_a + 0.08, A_LINK_Y + 0.1)
     a_right = max(a_strips[-1], xp + 1.7)
-    a_bar = (a_strips[0] - 0.15, BAR_Y - 0.15, a_right + 0.15, BAR_Y + 0.15)
+    a_bar = (xp_a - 0.15, BAR_Y - 0.15, a_right + 0.15, BAR_Y + 0.15)
     b_bar = (xn_b - 0.145, BAR_Y - 0.1, xp_b + 0.145, BAR_Y + 0.1)
     kit.rect(cell, 'Metal3', *a_bar)
     kit.rect(cell, 'Metal2', *b_bar)
@@ -87,7 +94,7 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     # stubs: A down or up at the bar's ends, B up from its bar's middle on Metal2, then
     # Metal3; gates up on Metal4 (EN from the gap between NMOS and PMOS)
     if a_side == 'down':
-        a_pin = (a_bar[0], BOTTOM, a_bar[0] + 0.3, BAR_Y)
+        a_pin = (xn_a - 0.15, BOTTOM, xn_a + 0.15, BAR_Y)
     else:
         a_pin = (a_bar[2] - 0.3, BAR_Y, a_bar[2], TOP)
     kit.rect(cell, 'Metal3', *a_pin)
@@ -119,7 +126,7 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     kit.rect(cell, 'ThickGateOx', xp - 0.62, -0.62, xt + 1.62, 1.62)
     kit.via(cell, 'Metal1', 'Metal2', xt + 0.5, 0.5, 2, 2)
     # rails: VSS below, VDD above, across the whole cell
-    vss = (X0, BOTTOM + 0.6, X0 + WIDTH, BOTTOM + 0.6 + RAIL)
+    vss = (X0, BOTTOM + 0.2, X0 + WIDTH, BOTTOM + 0.2 + RAIL)
     vdd = (X0, TOP - 0.2 - RAIL, X0 + WIDTH, TOP - 0.2)
     kit.rect(cell, 'Metal1', *vss)
     kit.rect(cell, 'Metal1', *vdd)

@@ -1,12 +1,6 @@
 * sw_rng: range switch, transmission gate A-B, EN = VDD closes it. Used as the series S
 * switch (bank top plate to SUM at ~2.3 V, inside the loop, Ron <= 5 kOhm) and as the
 * shunt H switch (top plate to CTIA_OUT, 0.5..2.4 V). The series use sets the PMOS.
-* Schematic figures (deck benches/blocks/switches/rng.sp), tt / ss_cold / ff_hot / ss_hot:
-*   Ron at 2.3 V: 3.1k / 3.1k / 2.3k / 3.9k Ohm
-*   Ron max over 0.5..2.4 V: 3.1k / 4.1k / 2.4k / 4.8k Ohm (peak near 1.8..2.0 V)
-*   off leakage into A at 2.3 V: 0.37 pA ff_hot, 0.17 pA ss_hot; signal part < 7 fA
-*   off capacitance A-B: ~0 in the model; wiring sets it
-*   charge at opening into 3.4 pF (information; it switches only in reset): 2.4..2.5 fC
 .subckt sw_rng A B EN EN_B VDD VSS
 * PMOS: ~9 kOhm*um at 2.3 V, ss_hot -> 2.4 um gives ~3.8 kOhm
 XP A EN_B B VDD sg13_hv_pmos w=2.4u l=0.4u ng=1

@@ -2,14 +2,6 @@
 * EN = VDD closes it. At SUM = 2.3 V the NMOS is nearly off (body effect, gate only
 * 0.7 V above the source at VDD = 3.0 V), so the PMOS carries Ron. A PMOS dummy on the
 * SUM side, gated by EN, takes back the main PMOS's channel charge at opening.
-* Schematic figures (deck benches/blocks/switches/rst.sp, gates driven by lvlshift), per corner
-* tt / ss_cold / ff_hot / ss_hot:
-*   Ron at A = B = 2.3 V: 5.2k / 5.2k / 4.1k / 6.5k Ohm (max over 2.0..2.6 V: 8.1k, ss_hot)
-*   charge into SUM at opening (2.7 pF + 0.667 pF to a held output): -0.04 / 0.00 /
-*     -0.21 / +0.01 fC; 30 mismatch samples at tt and ss_hot within -0.09..+0.04 fC
-*   off leakage into SUM (B swept 0.3..2.6 V): 0.37 pA at ff_hot, 0.18 pA at ss_hot;
-*     signal-dependent part < 6 fA
-*   off capacitance A-B: ~0 in the model (no direct source-drain term); wiring sets it
 .subckt sw_rst A B EN EN_B VDD VSS
 * main PMOS: Ron at 2.3 V, ss_hot 3.0 V, ~9 kOhm per um -> 1.4 um for margin below 10 kOhm
 XP A EN_B B VDD sg13_hv_pmos w=1.4u l=0.4u ng=1

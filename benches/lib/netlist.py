@@ -87,8 +87,9 @@ def flatten(subckts, cell, path="", nets=None):
     for line in body:
         name, terms, model, params = _instance(line)
         if line[0] in "cr":
+            # C1 A B value: the last plain word is the value, not a model
+            params = {**params, "value": model}
             model = line[0]
-            terms = terms[:2] if len(terms) >= 2 else terms
         local = [nets.get(t, path.replace(".", "_") + t) for t in terms]
         if line[0] == "x" and model in subckts:
             inner_ports = subckts[model][0]
@@ -106,3 +107,14 @@ def mos(devices):
     in metres times m."""
     return [(p, m, *t[:4], value(k.get("w", "0")) * value(k.get("m", "1")))
             for p, m, t, k in devices if "mos" in m and len(t) >= 4]
+
+
+def capacitance(devices, first, second):
+    """Total of the capacitors (C elements) between two sets of nets, in farads."""
+    total = 0.0
+    for _path, model, terms, params in devices:
+        if model == "c":
+            a, b = terms[:2]
+            if (a in first and b in second) or (a in second and b in first):
+                total += value(params["value"])
+    return total
