@@ -13,8 +13,10 @@ from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
       integrated analytically to q I T / C_f^2, I from the integrate operating point;
   (d) the S/H switch's own generators at HOLD (kT/C_h), track state;
   (e) the buffer's own generators at OUT on the ADC's 5 pF.
-k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 10 kHz in integrate. The
-integrate operating point comes from a noiseless 1 GOhm across C_f (noisy=0).
+k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz in integrate. The
+integrate operating point comes from a noiseless 100 MOhm across C_f (noisy=0); with
+1 GOhm the operating point of the extracted core failed at ss_cold (ngspice fell back on
+a transient one that had not settled), which is a failed run here.
 The OTA and the reset switch are found by their terminals in the ctia cell of
 $SIGNOFF_NETLIST, flat or not (design review LR-2): the reset switch is every MOS
 gated by rst or rst_b with its channel between SUM and CTIA_OUT; the OTA is every MOS
@@ -38,7 +40,8 @@ import netlist  # noqa: E402
 T_INT = 100e-6      # integration time, s
 Q = 1.602176634e-19
 F_START = float(os.environ.get("NOISE_F_START", "1"))    # .noise start frequency, Hz
-R_DC = os.environ.get("NOISE_RDC", "1e9")                 # noiseless DC path in integrate
+R_DC = os.environ.get("NOISE_RDC", "1e8")                 # noiseless DC path in integrate
+F_K = "30k"         # k is read here: 12x the DC path's pole, 1/40 of the loop's bandwidth
 F_STOP = 1e9
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -95,9 +98,9 @@ op
 print v(in) v(xdut.ctia_out) v(xdut.hold) v(out)
 let idc = (v(in) - v(xdut.ctia_out))/{rdc}
 print idc
-ac lin 1 10k 10k
+ac lin 1 {F_K} {F_K}
 let kmeas = mag(v(xdut.ctia_out)/v(vref)) - 1
-let cf = mag(i(vcf1))/(2*pi*10k)
+let cf = mag(i(vcf1))/(2*pi*{F_K})
 print kmeas cf
 destroy all
 noise v({'xdut.ctia_out' if state == 'int' else 'obs'}) vrefs dec 20 {F_START} {F_STOP} 1
@@ -123,7 +126,9 @@ def run(path, text, workdir):
     text = open(log, encoding="utf-8", errors="replace").read()
     if proc.returncode != 0:
         fail(f"ngspice exited {proc.returncode}; see {log}")
-    for bad in ("Error", "error:", "singular", "Timestep too small"):
+    # a failed operating point silently becomes a transient one, which need not have
+    # settled the integrate state's slow DC path: that is a failed run here
+    for bad in ("Error", "error:", "singular", "Timestep too small", "Transient op started"):
         if bad in text:
             fail(f"ngspice reported '{bad}'; see {log}")
     vals = {}

@@ -84,3 +84,23 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    too small) with the 1 GOhm DC path across C_f. Cause: the high-gain loop closed only
    through 1 GOhm. Fix: 100 MOhm (noisy=0, within the plan's <= 1 GOhm); its pole, 2.4
    kHz with C1, lies three decades below the crossover, so the phase margin is unchanged.
+
+## Layout of the CTIA core
+
+1. **Array COM links beside C10's top-plate edges.** The bottom-plate (COM) links between
+   neighbouring C10 units were first drawn on Metal5 across the gaps, next to the C10 top
+   plates, which C1 never sees: C10 to COM outside the units 2.97 fF on the array alone
+   (ratio +0.035 %). Fix: the links on Metal4 under the gaps; 2.17 fF (+0.023 %).
+2. **OTA well ties: NW.e1.** The first DRC of the OTA failed eight times: an ntap1 inside
+   ThickGateOx needs 0.62 um of NWell around its diffusion, and the PCell draws 0.24 um.
+   Fix: the OTA's NWell reaches 0.7 um beyond its ntap1 strips. The ntap1's own nBuLay
+   (0.24 um around it; NBL.b asks 1.5 um between pieces) keeps separate tie strips at
+   least 2 um apart, joined by Metal1.
+3. **Switch port labels shorted the switch.** The first switch cell labelled VDD, EN and
+   EN_B on Metal2 boxes that crossed the B stub, and LVS found B shorted to all three.
+   Cause: the pin dictionary named the wrong metal for the rails and the gate stubs.
+   Fix: each pin on the metal of its stub (rails Metal1, gates Metal4).
+4. **Off switch A-B capacitance 0.33 fF.** The A terminal's Metal3 bar ran over the B bar
+   (Metal2) from the NMOS to the PMOS; in the 10 nA range that capacitance of the shunt
+   switch H1 adds to C1. Fix: A joins the two devices on Metal1 below the diffusions;
+   0.27 fF, and the core's stray across C1 from 2.82 to 2.66 fF.
