@@ -1,5 +1,5 @@
-"""The CTIA core, drawn as one cell: the OTA at the bottom, the row of switches above it,
-the capacitor array on top. SUM runs in the channel between the OTA and the switches,
+"""The CTIA core, drawn as one cell: the OTA at the bottom, the row of switches (and the
+anti-saturation clamp) above it, the capacitor array on top. SUM runs in the channel between the OTA and the switches,
 on Metal2 between two VSS lines over a Metal1 VSS plane; the bank top plates T1 and T10
 and CTIA_OUT run on Metal2 in the channel between the switches and the array, and the
 switch gates on Metal5 above them, out to the left edge. Writes build/gds/ctia.gds;
@@ -51,7 +51,7 @@ def draw(layout):
 
     # switches: RST, S1, H1, S10, H10 from left to right; H1's A stub under C1's pin
     cells = {'RST': switch.sw_rst(layout), 'S': switch.sw_rng(layout, 'down', 'sw_rng'),
-             'H': switch.sw_rng(layout, 'up', 'sw_rng_shunt')}
+             'H': switch.sw_rng(layout, 'up', 'sw_rng_shunt'), 'CLAMP': switch.clamp(layout)}
     array_cell, array_pins = cap_array.draw(layout)
     row_y = ota_top + ROW_Y
     row_top = row_y + switch.TOP
@@ -59,8 +59,9 @@ def draw(layout):
     h1_a = centre_x(cells['H'][1]['A'][1])
     x0 = centre_x(array_pins['C1'][1]) - h1_a - 2 * switch.WIDTH
     row = {}
-    for index, (name, kind) in enumerate([('RST', 'RST'), ('S1', 'S'), ('H1', 'H'), ('S10', 'S'), ('H10', 'H')]):
-        x = x0 + index * switch.WIDTH
+    slots = [('CLAMP', 'CLAMP'), ('RST', 'RST'), ('S1', 'S'), ('H1', 'H'), ('S10', 'S'), ('H10', 'H')]
+    for index, (name, kind) in enumerate(slots):
+        x = x0 + (index - 1) * switch.WIDTH
         kit.place(cell, cells[kind][0], x, row_y)
         row[name] = {port: shifted(pin, x, row_y) for port, pin in cells[kind][1].items()}
     kit.place(cell, array_cell, 0, array_y)
@@ -70,7 +71,7 @@ def draw(layout):
     # SUM: the series switches' and reset switch's A stubs and the OTA's INN, on Metal2
     # between VSS lines, over a Metal1 VSS plane, out to the left edge
     sum_y = ota_top + SUM_Y
-    taps = [centre_x(row[s]['A'][1]) for s in ('RST', 'S1', 'S10')]
+    taps = [centre_x(row[s]['A'][1]) for s in ('RST', 'S1', 'S10')] + [centre_x(row['CLAMP']['D'][1])]
     inn = centre_x(ota_pins['INN'][1])
     sum_right = max(taps + [inn]) + 1.0
     hline(cell, 'Metal2', 0, sum_right, sum_y)
@@ -98,7 +99,8 @@ def draw(layout):
     nets = {
         'T1': (row_top + T1_Y, [row['S1']['B'], row['H1']['A']], array['C1']),
         'T10': (row_top + T10_Y, [row['S10']['B'], row['H10']['A']], array['C10']),
-        'CTIA_OUT': (row_top + OUT_Y, [row['RST']['B'], row['H1']['B'], row['H10']['B']], array['COM']),
+        'CTIA_OUT': (row_top + OUT_Y, [row['CLAMP']['S'], row['RST']['B'], row['H1']['B'], row['H10']['B']],
+                     array['COM']),
     }
     for net, (y, stubs, top) in nets.items():
         xs = []
@@ -130,9 +132,21 @@ def draw(layout):
         hline(cell, 'Metal5', 0, max(xs), y)
         ports[gate] = ('Metal5', (0, y - WIRE / 2, 1.0, y + WIRE / 2))
 
+    # the clamp's gate: VBN from the OTA's bias pin, up the left side on Metal4 to a
+    # Metal5 line under the gate lines
+    vbn_y = row_top + GATE_Y0 - GATE_PITCH
+    vbn_x = centre_x(ota_pins['VBN'][1])
+    kit.via(cell, 'Metal3', 'Metal4', vbn_x, centre_y(ota_pins['VBN'][1]))
+    vline(cell, 'Metal4', vbn_x, centre_y(ota_pins['VBN'][1]), vbn_y, width=0.3)
+    kit.via(cell, 'Metal4', 'Metal5', vbn_x, vbn_y)
+    gate = row['CLAMP']['G'][1]
+    vline(cell, 'Metal4', centre_x(gate), gate[3] - 0.5, vbn_y, width=0.3)
+    kit.via(cell, 'Metal4', 'Metal5', centre_x(gate), vbn_y)
+    hline(cell, 'Metal5', vbn_x, centre_x(gate), vbn_y)
+
     # supplies: the row's Metal1 rails; VSS joins the SUM plane and the array's VSS pin,
     # VDD the OTA's VDD pin, both out to the edges
-    rail_vss = row['RST']['VSS'][1]
+    rail_vss = row['CLAMP']['VSS'][1]
     rail_vdd = row['RST']['VDD'][1]
     row_right = row['H10']['VSS'][1][2]
     kit.rect(cell, 'Metal1', rail_vss[0] - 3.0, sum_y + SHIELD_PITCH, rail_vss[0] - 2.0, rail_vss[3])

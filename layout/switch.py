@@ -138,6 +138,35 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     return cell, pins
 
 
+def clamp(layout):
+    """The anti-saturation clamp (spice/ctia.spice, XCLAMP): one NMOS, drain (SUM) down
+    on Metal3, source (CTIA_OUT) up on Metal3, gate (VBN) up on Metal4; rails as the
+    switches'. Pins 'D', 'S', 'G', 'VSS'."""
+    cell = layout.create_cell('clamp')
+    nmos = kit.pcell(layout, 'nmosHV', w='1u', l='2u', ng='1')
+    kit.place(cell, nmos, 0, 0)
+    x_drain, x_source, x_gate = 0.15, 2.53, 1.34
+    _gate_contact(cell, x_gate, GATE_Y, 0.34, 2.34, -0.18)
+    _strip_via(cell, 'Metal3', x_drain)
+    _strip_via(cell, 'Metal3', x_source)
+    d_pin = (x_drain - 0.15, BOTTOM, x_drain + 0.15, BAR_Y)
+    s_pin = (x_source - 0.15, BAR_Y, x_source + 0.15, TOP)
+    kit.rect(cell, 'Metal3', *d_pin)
+    kit.rect(cell, 'Metal3', *s_pin)
+    kit.via(cell, 'Metal2', 'Metal4', x_gate, GATE_Y)
+    _pads(cell, x_gate, GATE_Y, ('Metal3', 'Metal4'))
+    # the gate stub climbs beside the source stub, 0.9 um clear of it
+    g_pin = (x_gate - 0.15, GATE_Y, x_gate + 0.15, TOP)
+    kit.rect(cell, 'Metal4', *g_pin)
+    ptap = kit.pcell(layout, 'ptap1', w='1u', l='1u')
+    kit.place(cell, ptap, -1.6, 0)
+    vss = (X0, BOTTOM + 0.2, X0 + WIDTH, BOTTOM + 0.2 + RAIL)
+    kit.rect(cell, 'Metal1', *vss)
+    kit.rect(cell, 'Metal1', -1.5, vss[1], -0.7, 0.5)
+    return cell, {'D': ('Metal3', d_pin), 'S': ('Metal3', s_pin), 'G': ('Metal4', g_pin),
+                  'VSS': ('Metal1', vss)}
+
+
 def sw_rst(layout):
     # sizes as spice/sw_rst.spice; A (SUM) leaves downward
     return draw(layout, 'sw_rst', '1.4u', '0.5u', dummy_w='0.5u')
@@ -149,7 +178,7 @@ def sw_rng(layout, a_side='down', name='sw_rng'):
 
 
 if __name__ == '__main__':
-    for make in (sw_rst, sw_rng):
+    for make in (sw_rst, sw_rng, clamp):
         layout = kit.new_layout()
         cell, pins = make(layout)
         kit.label_pins(cell, pins)
