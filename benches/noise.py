@@ -68,6 +68,9 @@ def deck(state, k, out_raw, header, netlist):
 .include {netlist}
 .include {ROOT}/spice/channel.spice
 .param dark=1 kk={k}
+* 1e15 Ohm from every node to ground (2.3 fA at SUM) lets the operating point converge
+* at ss_cold on the extracted core, where gmin and source stepping fail
+.option rshunt=1e15
 VDDS vdd 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 VREFS vref_src 0 dc 2.3 ac 1

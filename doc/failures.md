@@ -104,3 +104,10 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    (Metal2) from the NMOS to the PMOS; in the 10 nA range that capacitance of the shunt
    switch H1 adds to C1. Fix: A joins the two devices on Metal1 below the diffusions;
    0.27 fF, and the core's stray across C1 from 2.82 to 2.66 fF.
+5. **Noise bench at ss_cold on the extracted core.** The integrate state's operating
+   point failed (gmin and source stepping), and ngspice's transient fallback had not
+   settled the 1 GOhm DC path: CTIA_OUT at 1.19 V and a 36.5 mV estimate. Fix: the DC
+   path at 100 MOhm (k then read at 30 kHz, 12 times above its pole; read at 10 kHz the
+   estimate moved by 1.2 % between 100 MOhm and 1 GOhm), and a transient operating point
+   now fails the run. Once the clamp was in, the reset state's operating point failed the
+   same way at ss_cold; rshunt = 1e15 Ohm (2.3 fA at SUM) lets both converge.
