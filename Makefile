@@ -56,3 +56,95 @@ block: all
 
 clean:
 	rm -rf build
+
+# RECORDED RUNS
+# Runs outside CI whose figures stand in doc/recorded_runs.md, each in a section that
+# scripts/recorded_runs.py writes from the run's output (failures too). Channel benches
+# run as signoff/channel.toml lists the cells (the extracted core where it is drawn);
+# SIM_FLAGS=--schematic holds every cell to its schematic. RUN_CORES bounds the cores of
+# one run (its mismatch samples); run one target at a time.
+#   make crossings         each block's shortest deck at the crossings of the ranges
+#   make inl-mismatch      inl over 10 seeds at tt (DR-5)
+#   make buffer-mismatch   the buffer's unity-gain DC error over 30 seeds (DR-5)
+#   make dark-mismatch     dark over 30 seeds at tt and ff_hot
+#   make overrange         150% and 1000% FS then 2%, device voltages at 3.6 V (DR-6)
+#   make powerup           VDD, then VDDD, then RST_N (DR-9)
+#   make noise-checks      the noise estimate against its DC path and start frequency (DR-1)
+#   make vref-noise        seeded VREF noise over 100 frames against the estimate (DR-2)
+#   make ratio-ibias       the range ratio with IBIAS doubled (DR-10)
+#   make recorded-runs     all of them
+RUN_CORES ?= 2
+SIM_FLAGS ?=
+RUNS := build/runs
+RECORD := $(PYTHON) scripts/recorded_runs.py
+RUN := scripts/run_sim.sh
+CORNERS := tt ss_cold ff_hot ss_hot
+CROSSINGS := ff_hot_3v0_bcs ff_hot_3v0_wcs ss_cold_3v6 ss_cold_3v0_bcs
+CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk_sh \
+  blk_buf_loop buf_loop blk_ls blk_inv
+NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
+
+.PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch overrange powerup \
+  noise-checks vref-noise ratio-ibias recorded-runs
+
+crossings: all
+	rm -rf $(RUNS)/crossings
+	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  $(RUN) $(RUNS)/crossings $$b.$$c benches/blocks/crossings.toml $$b --corner $$c -j 1; done; done
+	$(RECORD) crossings $(RUNS)/crossings doc/recorded_runs.md
+
+inl-mismatch: all
+	rm -rf $(RUNS)/inl-mismatch
+	$(RUN) $(RUNS)/inl-mismatch inl.tt signoff/channel.toml inl --corner tt --samples 10 \
+	  -j $(RUN_CORES) $(SIM_FLAGS)
+	$(RECORD) inl_mismatch $(RUNS)/inl-mismatch doc/recorded_runs.md
+
+buffer-mismatch: all
+	rm -rf $(RUNS)/buffer-mismatch
+	for c in $(CORNERS); do $(RUN) $(RUNS)/buffer-mismatch blk_buf_handover.$$c \
+	  benches/blocks/blocks.toml blk_buf_handover --corner $$c --samples 30 -j $(RUN_CORES); done
+	$(RECORD) buffer_mismatch $(RUNS)/buffer-mismatch doc/recorded_runs.md
+
+dark-mismatch: all
+	rm -rf $(RUNS)/dark-mismatch
+	for c in tt ff_hot; do $(RUN) $(RUNS)/dark-mismatch dark.$$c signoff/channel.toml dark \
+	  --corner $$c --samples 30 -j $(RUN_CORES) $(SIM_FLAGS); done
+	$(RECORD) dark_mismatch $(RUNS)/dark-mismatch doc/recorded_runs.md
+
+overrange: all
+	rm -rf $(RUNS)/overrange
+	for c in $(CORNERS); do \
+	  $(RUN) $(RUNS)/overrange overrange.$$c signoff/channel.toml overrange --corner $$c \
+	    -j 1 $(SIM_FLAGS) & \
+	  $(RUN) $(RUNS)/overrange overrange.$$c.vdd3v6 signoff/channel.toml overrange --corner $$c \
+	    --at vdd=3.6 -j 1 $(SIM_FLAGS); wait; done
+	$(RECORD) overrange $(RUNS)/overrange doc/recorded_runs.md
+
+powerup: all
+	rm -rf $(RUNS)/powerup
+	for c in $(CORNERS); do $(RUN) $(RUNS)/powerup powerup.$$c signoff/channel.toml powerup \
+	  --corner $$c -j 1 $(SIM_FLAGS); done
+	$(RECORD) powerup $(RUNS)/powerup doc/recorded_runs.md
+
+noise-checks: all deps
+	rm -rf $(RUNS)/noise-checks
+	for c in tt ff_hot; do for p in $(NOISE_CHECKS); do \
+	  NOISE_RDC=$${p%%:*} NOISE_F_START=$${p##*:} $(RUN) $(RUNS)/noise-checks \
+	    noise.$$c.rdc$${p%%:*}.f$${p##*:} signoff/channel.toml noise --corner $$c -j 1 $(SIM_FLAGS); \
+	done; done
+	$(RECORD) noise_checks $(RUNS)/noise-checks doc/recorded_runs.md
+
+vref-noise: all deps
+	rm -rf $(RUNS)/vref-noise
+	$(RUN) $(RUNS)/vref-noise vref_noise.tt signoff/channel.toml vref_noise --corner tt -j 1 $(SIM_FLAGS)
+	$(RECORD) vref_noise $(RUNS)/vref-noise doc/recorded_runs.md
+
+ratio-ibias: all
+	rm -rf $(RUNS)/ratio-ibias
+	for c in $(CORNERS); do $(RUN) $(RUNS)/ratio-ibias ratio_ibias.$$c signoff/channel.toml \
+	  ratio_ibias --corner $$c -j 1 $(SIM_FLAGS); done
+	$(RECORD) ratio_ibias $(RUNS)/ratio-ibias doc/recorded_runs.md
+
+recorded-runs: crossings buffer-mismatch powerup ratio-ibias overrange noise-checks \
+  inl-mismatch dark-mismatch vref-noise
+# END RECORDED RUNS

@@ -7,6 +7,10 @@ from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
   (a) sources quiet after the reset switch opens (reset switch, VREF source impedance):
       their own generators in .noise in the reset state, read at
       V(CTIA_OUT) - (1 + k) V(SUM), the charge they leave frozen on SUM;
+  (a') the VREF source in the integrate state, unweighted: VREF keeps driving the
+      OTA's input through the integration, and its white noise at READ is not
+      correlated with what it left frozen at release (the seeded transient of DR-2
+      gave 27.0 uV at READ against 20.2 uV for (a) alone and 27.9 uV for (a) + (a'));
   (b) the OTA, once: its output density in the integrate state, S(f) = (1+k)^2 |H_cl|^2
       v_n^2, weighted by |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2;
   (c) current noise into SUM (dark and leakage shot): (T/C_f)^2 sinc^2(fT) 2 q I,
@@ -256,6 +260,9 @@ def main():
         fail("no OTA device in the integrate-state noise spectrum")
     weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
     v2_ota = np.trapezoid(s_ota * weight, freq)
+    v2_vref, n_vref = total_sq(spec, lambda d: d == "rref")
+    if n_vref == 0:
+        fail("no VREF source resistor in the integrate-state noise spectrum")
     h_sq, n_sh = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_h.raw")),
                                "noise spectral"), lambda d: ".xdut.xsh." in d)
     o_sq, n_buf = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_o.raw")),
@@ -274,7 +281,8 @@ def main():
         fail("no reset-switch device in the reset-state noise totals")
 
     v2_cur = Q * idc * T_INT / cf ** 2
-    terms = {"reset": r_sq, "ota": v2_ota, "current": v2_cur, "sh": h_sq, "buffer": o_sq}
+    terms = {"reset": r_sq, "vref": v2_vref, "ota": v2_ota, "current": v2_cur, "sh": h_sq,
+             "buffer": o_sq}
     total = np.sqrt(sum(terms.values()))
     print("# noise_uv is an ESTIMATE: .noise summed over the phases (no periodic noise analysis)")
     for name, v2 in terms.items():

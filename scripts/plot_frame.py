@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the frame bench's waveforms (wrdata columns: t, OUT, t, CTIA_OUT, t, RST, t, SH,
 t, READ) for the main job: the three frames of the typical acquisition, 10 nA range then
-100 nA range, on transistors (schematic), from `signoff sim signoff/channel.toml frame`.
+100 nA range, on transistors (the extracted CTIA core, the other blocks schematic), from `signoff sim signoff/channel.toml frame`.
 usage: plot_frame.py WAVE.txt OUT.png"""
 import sys
 
@@ -25,7 +25,7 @@ def main():
     ax1.set_ylabel("V")
     ax1.legend(loc="lower left")
     ax1.set_title("Typical acquisition, tt: 10 nA in the 10 nA range (frames 0-1), "
-                  "100 nA in the 100 nA range (frame 2)\nschematic, signoff sim frame",
+                  "100 nA in the 100 nA range (frame 2)\nextracted CTIA core, other blocks schematic; signoff sim frame",
                   fontsize=9)
     ax1.grid(alpha=0.3)
     for col, name, off in ((5, "RST", 0.0), (7, "SH", 1.5), (9, "READ", 3.0)):

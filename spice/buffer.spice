@@ -7,16 +7,19 @@
 *
 * Schematic figures (decks benches/blocks/buffer/{loop,dc,step,noise,idd}.sp with a diode-fed unit
 * bias; loop also with spice/bias.spice, benches/blocks/buffer/final_bias.sp), tt / ss_cold / ff_hot / ss_hot:
-*   supply current 23.1 / 23.0 / 23.1 / 23.0 uA (transient; bias cell excluded)
-*   open-loop gain, worst over 0.6..2.35 V: 115 / 120 / 110 / 113 dB
-*   phase margin on 5 pF, worst of 0.6..2.35 V: 75 / 91 / 62 / 72 deg (UGF 0.96..1.35 MHz)
+*   supply current 23.1 / 23.0 / 23.1 / 23.1 uA (transient; bias cell excluded)
+*   open-loop gain, worst over 0.6..2.35 V: 116 / 120 / 110 / 113 dB
+*   phase margin on 5 pF, worst of 0.6..2.35 V: 80 / 98 / 65 / 77 deg (UGF 0.97..1.64 MHz)
 *     (diode-fed bias; in the channel's bench buf_loop, with the bias cell and 50 fF of pin
-*     wiring, the row figure: 72.4 / 88.9 / 59.3 / 69.4 deg)
-*   1.5 V step settling to 0.1 mV (up / down): 3.5/3.3, 3.7/3.8, 3.6/2.8, 3.2/3.0 us
-*   unity-gain DC error over 0.6..2.35 V (no mismatch): -33 / -19 / -54 / -47 uV worst
-*   output noise 1 Hz..10 MHz: 76 / 74 / 87 / 88 uV rms (budget ~60 uV: missed, see report)
-*   mismatch, 30 seeds: N/P handover offset step sigma 0.86 mV (tt), 0.89 mV (ss_hot);
-*   offset sigma 1.03 mV (P pair range), 0.69 mV (N pair range)
+*     wiring, the row figure: 77.7 / 95.3 / 62.4 / 74.2 deg; 62.5 deg at ff, 85 C, 3.0 V)
+*   operating point at every input level without ngspice's transient fallback (buf_loop)
+*   1.5 V step settling to 0.1 mV (up / down): 3.4/3.4, 3.9/4.0, 3.5/2.7, 3.2/3.2 us
+*   unity-gain DC error over 0.6..2.35 V (no mismatch): -32 / -19 / -53 / -46 uV worst
+*   output noise 1 Hz..10 MHz: 78 / 81 / 86 / 89 uV rms (over the ~60 uV share of the budget)
+*   mismatch, 30 seeds, bias cell included (benches/blocks/buffer/handover.sp): N/P handover
+*     step sigma 0.87 / 0.80 / 0.91 / 0.90 mV; residual at the inl bench's six levels
+*     0.61 / 0.50 / 0.56 / 0.59 mV worst (share 1.0 mV); offset sigma at tt 1.08 mV (P pair,
+*     1.0 V), 0.83 mV (N pair, 2.1 V)
 *
 .subckt buffer VDD VSS INP INN OUT VBN VBP
 * ---- internal bias: cascode gates and the current-switch reference (3 uA)
@@ -34,6 +37,7 @@ XP2   FN1 INN TP TP sg13_hv_pmos w=80u l=3u                $ 240 um2, separate i
 XSW   NT VREF TP TP sg13_hv_pmos w=80u l=3u                $ current switch, pair-sized: takes the tail for inputs above VREF
 XNT1  NT NT VSS VSS sg13_hv_nmos w=2u l=4u m=4             $ 1:1 mirror of the switch current ...
 XNT2  TN NT VSS VSS sg13_hv_nmos w=2u l=4u m=4             $ ... into the N pair's tail (0..4 uA)
+XPK   NT VBP VDD VDD sg13_hv_pmos w=0.6u l=16u             $ ~28 nA trickle: with the switch off, NT and TN otherwise float on fA of leakage at -40 C
 XN1   FP2 INP TN VSS sg13_hv_nmos w=40u l=6u               $ 240 um2 (DR-5); L=6u sets gm near the P pair's (equal UGF both ends)
 XN2   FP1 INN TN VSS sg13_hv_nmos w=40u l=6u               $ 240 um2, separate instance
 * ---- folded-cascode summing stage
@@ -48,7 +52,7 @@ XNM2  FN2 D1 VSS VSS sg13_hv_nmos w=3u l=12u m=4           $   low gm/Id for noi
 * ---- output stage and compensation
 XPO   OUT VBP VDD VDD sg13_hv_pmos w=6u l=4u m=10          $ 10 PMOS units: 10 uA class-A source, ~1.4 V/us rising on 5 pF
 XNO   OUT Y VSS VSS sg13_hv_nmos w=20u l=1u                $ output device, gm ~170 uS: second pole ~5 MHz on 5 pF
-XRZ   Y YZ VSS rhigh w=0.5u l=4.5u                         $ ~13 kOhm nulling resistor: zero into the LHP (+8 deg PM at ff_hot)
+XRZ   Y YZ VSS rhigh w=0.5u l=5.5u                         $ ~16 kOhm nulling resistor: zero into the LHP (13 kOhm left 59 deg at ff_hot)
 XCC   YZ OUT cap_cmim w=58u l=58u                          $ Cc ~5 pF: GBW ~1 MHz, slew 4 uA/5 pF, noise ~kT/Cc; bottom plate on OUT
 XW1   Y VSS cparasitic c=20f                               $ wire load, high-impedance node
 XW2   OUT VSS cparasitic c=20f                             $ wire load

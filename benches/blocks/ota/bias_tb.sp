@@ -16,7 +16,8 @@ op
 let ibt = -i(VDD)
 let itn = i(VTN)
 let itp = -i(VTP)
-let ibias_self = ibt - itp
+* the test PMOS unit draws from VDD too: take its current out
+let ibias_self = ibt - abs(itp)
 let vdsp = vddp - v(tp)
 echo "vbn = $&v(vbn)"
 echo "vbnc = $&v(vbnc)"
@@ -27,5 +28,11 @@ echo "i_punit = $&itp"
 echo "vds_nunit = $&v(tn)"
 echo "vsd_punit = $&vdsp"
 echo "i_bias_total = $&ibias_self"
+let i_nunit_ua = abs(itn)*1e6
+let i_punit_ua = abs(itp)*1e6
+let i_bias_total_ua = ibias_self*1e6
+echo "i_nunit_ua = $&i_nunit_ua"
+echo "i_punit_ua = $&i_punit_ua"
+echo "i_bias_total_ua = $&i_bias_total_ua"
 .endc
 .end

@@ -17,6 +17,7 @@ VAC ac 0 dc 0 ac 1
 CL out 0 5p
 .control
 save out inn inp vdd#branch vddo#branch xo.fa xo.fb xo.xa xo.ya xo.yb xo.tail
+let a0min = 1000
 foreach vt 0.6 1.5 2.35
  alter VT dc = $vt
  op
@@ -29,6 +30,10 @@ foreach vt 0.6 1.5 2.35
  let a = vdb(out) - vdb(inn)
  meas ac a0 find a at=0.1
  echo "a0_db_at_$vt = $&a0"
+ if a0 < a0min
+  let a0min = a0
+ end
 end
+echo "a0_db_min = $&a0min"
 .endc
 .end

@@ -173,5 +173,16 @@ let gmarg_e = -gm_e
 echo "gain_margin_db_e = $&gmarg_e"
 echo "pm_e = $&pm_e"
 echo "ugf_e_hz = $&ugf_e" 
+let pm_min = pm_a
+if pm_b < pm_min
+  let pm_min = pm_b
+end
+if pm_c < pm_min
+  let pm_min = pm_c
+end
+if pm_d < pm_min
+  let pm_min = pm_d
+end
+echo "pm_min_deg = $&pm_min"
 .endc
 .end

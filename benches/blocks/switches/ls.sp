@@ -41,6 +41,9 @@ let qsw = -(q_vdd - idd_st*4u)
 let qswd = -(q_vddd - iddd_st*4u)
 echo "out_pu_v = $&out_pu"
 echo "outb_pu_v = $&outb_pu"
+meas tran vdd_pu find v(vdd) at=11u
+let outb_pu_drop = vdd_pu - outb_pu
+echo "outb_pu_drop_v = $&outb_pu_drop"
 echo "out_max_before_vddd_v = $&out_max_ramp"
 echo "outb_min_after_pu_v = $&outb_min_post"
 echo "out_after_vddd_v = $&out_pu2"

@@ -48,6 +48,10 @@ meas dc ileak_min min il
 let ileak_sig = ileak_max - ileak_min
 echo "ileak_into_a_a = $&ileak_a"
 echo "ileak_sig_0v3_2v6_a = $&ileak_sig"
+let ileak_pa = abs(ileak_a)*1e12
+let ileak_sig_pa = ileak_sig*1e12
+echo "ileak_abs_pa = $&ileak_pa"
+echo "ileak_sig_pa = $&ileak_sig_pa"
 ac lin 1 1meg 1meg
 let coff = abs(imag(i(VAO)))/(2*pi*1e6)
 echo "coff_ab_f = $&coff"

@@ -39,6 +39,10 @@ meas dc il_lo find il at=0.5
 let ileak_sig = ileak_max - ileak_min
 echo "ileak_into_sum_a = $&ileak_sum"
 echo "ileak_sig_0v3_2v6_a = $&ileak_sig"
+let ileak_pa = abs(ileak_sum)*1e12
+let ileak_sig_pa = ileak_sig*1e12
+echo "ileak_abs_pa = $&ileak_pa"
+echo "ileak_sig_pa = $&ileak_sig_pa"
 ac lin 1 1meg 1meg
 let coff = abs(imag(i(VAO)))/(2*pi*1e6)
 echo "coff_ab_f = $&coff"
@@ -56,5 +60,7 @@ let qinj = (v1 - v0)*(2.7p+0.667p)
 let dvuv = (v1-v0)*1e6
 echo "dv_sum_uv = $&dvuv"
 echo "qinj_sum_c = $&qinj"
+let qinj_fc = abs(qinj)*1e15
+echo "qinj_abs_fc = $&qinj_fc"
 .endc
 .end

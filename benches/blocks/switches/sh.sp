@@ -18,6 +18,7 @@ X2 vdd 0 rsig rhold en en_b sh
 compose lv values 0.6 0.8 1.2 1.5 1.8 2.0 2.2 2.35
 let n = length(lv)
 let ped = vector(n)
+let droop = vector(n)
 let i = 0
 while i < n
   let x = lv[i]
@@ -30,6 +31,7 @@ while i < n
   let dr = (h2 - h1)*1e3
   let tr = (h0 - x)*1e3
   let ped[i] = p
+  let droop[i] = abs(dr)
   echo "level_v_$&i = $&x"
   echo "ped_mv_$&i = $&p"
   echo "droop_5us_mv_$&i = $&dr"
@@ -42,6 +44,10 @@ let pchg = pmax - pmin
 echo "ped_max_mv = $&pmax"
 echo "ped_min_mv = $&pmin"
 echo "ped_change_0v6_2v35_mv = $&pchg"
+let pabs = vecmax(abs(ped))
+let dmax = vecmax(droop)
+echo "ped_abs_max_mv = $&pabs"
+echo "droop_max_mv = $&dmax"
 * ramp copy: lag while tracking, and held value against the input at the opening
 foreach ve 0.8 1.9 2.2
   alterparam vend = $ve

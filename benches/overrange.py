@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""overrange: the overrange deck (benches/overrange.sp) run with the largest gate-source,
+gate-drain and drain-source voltage of every hv device added, over the over-range frames
+(2 to 5) and, for comparison, over the clean 2% frame (1).
+
+The devices are found by flattening the channel from the deck's top level through the
+subcircuits of $SIGNOFF_NETLIST and spice/channel.spice; a kit sg13_hv_nmos or
+sg13_hv_pmos instance (ports d g s b) is a device. Prints the deck's own figures, then
+stress_vgs_v, stress_vgd_v, stress_vds_v (over-range, worst device), normal_* (frame 1),
+and beyond_rail_devices: devices that see more than VDD + 50 mV on any of the three
+during over-range, and 50 mV more than in the clean frame. Exits non-zero when ngspice fails or a figure is missing.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "overrange.sp")
+HV = ("sg13_hv_nmos", "sg13_hv_pmos")
+WINDOWS = {"stress": ("235.5u", "695.5u"), "normal": ("120.5u", "235.5u")}
+
+
+def fail(msg):
+    print(f"overrange: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set (run through signoff)")
+    return value
+
+
+def statements(text):
+    """SPICE statements with continuation lines joined; comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(text):
+    """{name: (ports, [instance statements])}, lower case."""
+    found, current = {}, None
+    for line in statements(text):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            words = low.split()
+            current = words[1]
+            found[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif low.startswith(".ends"):
+            current = None
+        elif current is not None and low[0] == "x":
+            found[current][1].append(low)
+    return found
+
+
+def instance(line):
+    words = [w for w in re.sub(r"\s*=\s*", "=", line).split() if "=" not in w]
+    return words[0], words[1:-1], words[-1]
+
+
+def flatten(cells, lines, path="", nets=None):
+    """[(device path, model, [d, g, s, b] as ngspice node names)] below these lines."""
+    nets = nets or {}
+    devices = []
+    for line in lines:
+        name, terms, model = instance(line)
+        mapped = [nets.get(t, t if not path or t == "0" else f"{path}{t}") for t in terms]
+        if model in HV:
+            if len(mapped) != 4:
+                fail(f"{path}{name}: {len(mapped)} terminals on an hv MOS")
+            devices.append((f"{path}{name}", model, mapped))
+        elif model in cells:
+            ports, body = cells[model]
+            if len(ports) != len(mapped):
+                fail(f"{path}{name}: {len(mapped)} nets for {model}'s {len(ports)} ports")
+            devices += flatten(cells, body, f"{path}{name}.", dict(zip(ports, mapped)))
+    return devices
+
+
+def node(net):
+    return "0" if net in ("0", "gnd") else f"v({net})"
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = env("SIGNOFF_DIR")
+
+    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
+    channel = open(os.path.join(ROOT, "spice", "channel.spice"), encoding="utf-8").read()
+    deck = open(DECK, encoding="utf-8").read()
+    head, _, rest = deck.partition(".control")
+    control, _, _ = rest.partition(".endc")
+    body = head.split("\n", 1)[1]
+    body = body.replace(".include $ROOT/benches/fixture.inc", fixture.replace("$ROOT", ROOT))
+    body = body.replace(".include $ROOT/spice/channel.spice", channel)
+    if "$ROOT" in body or ".include" in body.lower():
+        fail("the overrange deck includes something this script does not inline")
+
+    cells = subckts(open(netlist, encoding="utf-8").read())
+    cells.update({k: v for k, v in subckts(channel).items() if k not in cells})
+    top, depth = [], 0
+    for line in statements(body):
+        low = line.lower()
+        depth += low.startswith(".subckt") - low.startswith(".ends")
+        if depth == 0 and low[0] == "x":
+            top.append(low)
+    devices = flatten(cells, top)
+    if not devices:
+        fail("no hv device found in the channel")
+
+    nets = sorted({n for _, _, terms in devices for n in terms if n != "0"})
+    lines = []
+    for k, (_, _, (d, g, s, _)) in enumerate(devices):
+        lines.append(f"let gs{k} = abs({node(g)} - {node(s)})")
+        lines.append(f"let gd{k} = abs({node(g)} - {node(d)})")
+        lines.append(f"let ds{k} = abs({node(d)} - {node(s)})")
+        for window, (start, stop) in WINDOWS.items():
+            for kind in ("gs", "gd", "ds"):
+                lines.append(f"meas tran {window}_{kind}{k} max {kind}{k} from={start} to={stop}")
+    control = re.sub(r"(?m)^save (.*)$", lambda m: "save " + m.group(1) + " " +
+                     " ".join(f"v({n})" for n in nets), control, count=1)
+
+    text = (f"* overrange with device voltages\n.include {header}\n.include {netlist}\n{body}\n"
+            f".control{control}" + "\n".join(lines) + "\n.endc\n.end\n")
+    path = os.path.join(workdir, "overrange_stress.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    log = os.path.join(workdir, "overrange_stress.log")
+    with open(log, "w", encoding="utf-8") as out:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=out,
+                              stderr=subprocess.STDOUT, check=False)
+    result = open(log, encoding="utf-8", errors="replace").read()
+    if proc.returncode != 0:
+        fail(f"ngspice exited {proc.returncode}; see {log}")
+    for bad in ("Error", "error:", "Timestep too small"):
+        if bad in result:
+            fail(f"ngspice reported '{bad}'; see {log}")
+
+    values = {}
+    for line in result.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            try:
+                values[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                continue
+
+    for name in ("clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after150_mv",
+                 "rstlevel_after1000_mv", "read_after150_pct", "read_after1000_pct",
+                 "recovery_clean_us",
+                 "recovery_after150_us", "recovery_after1000_us", "from_select_after1000_us",
+                 "margin_after1000_us", "sum_max_v", "ctia_out_min_v"):
+        if name not in values:
+            fail(f"no value for {name}; see {log}")
+        print(f"{name} = {values[name]:.6g}")
+
+    vdd = float(env("SIGNOFF_VDD"))
+    beyond = set()
+    for window in WINDOWS:
+        for kind, label in (("gs", "vgs"), ("gd", "vgd"), ("ds", "vds")):
+            worst, where = -1.0, None
+            for k, (path_, model, _) in enumerate(devices):
+                key = f"{window}_{kind}{k}"
+                if key not in values or f"normal_{kind}{k}" not in values:
+                    fail(f"no value for {key}; see {log}")
+                if (window == "stress" and values[key] > vdd + 0.05
+                        and values[key] > values[f"normal_{kind}{k}"] + 0.05):
+                    beyond.add(path_)
+                if values[key] > worst:
+                    worst, where = values[key], f"{path_} ({model})"
+            print(f"# {window} {label}: {worst:.4g} V at {where}")
+            print(f"{window}_{label}_v = {worst:.5g}")
+    for path_ in sorted(beyond):
+        print(f"# beyond VDD + 50 mV during over-range: {path_}")
+    print(f"hv_devices = {len(devices)}")
+    print(f"beyond_rail_devices = {len(beyond)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""vref_noise: the noise estimate's term for the VREF source against a seeded transient
+(design review DR-2). ngspice's devices are silent in transient, so the VREF source's
+noise is injected: a seeded white-noise current into VREF of density 4kT/R, which is the
+Norton form of the source resistor's own 4kTR in series with VREF, scaled up by SCALE in
+amplitude so that the READ samples stand well clear of the transient's tolerance (the
+circuit is linear at that level). The noise runs only in two windows of each frame, from
+3 us before the reset opens to 4 us after, and from 5 us before the S/H opens to 2 us
+after: the held sample has no memory of VREF outside them (loop crossovers of 1 to 4 MHz,
+VREF's 100 ns pole), so its variance is that of stationary noise, at a fraction of the
+time steps.
+
+Prints, in uV rms at OUT:
+  vref_estimate_uv   the estimate's term for this source as the noise bench forms it: the
+                     source resistor's generator in .noise in the reset state, read as
+                     frozen charge (the noise bench's decks, run here at this corner)
+  vref_as_ota_uv     the same generator weighted as the OTA's is, integrate state,
+                     |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2
+  vref_integrate_uv  the same generator at CTIA_OUT in the integrate state, unweighted:
+                     what it adds after the reset opens, (1+k) times its level at T
+  vref_both_uv       vref_estimate_uv and vref_integrate_uv added as variances
+  vref_transient_uv  the rms of OUT at READ over FRAMES frames (CHUNKS runs of fixed
+                     seeds, each about its own mean), over SCALE
+  floor_uv           the same over FLOOR frames with no noise injected, over SCALE
+Exits non-zero when a simulation fails or a value is missing.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import noise  # noqa: E402  (the noise bench: its decks and spectrum sums)
+
+FRAMES = int(os.environ.get("VREF_NOISE_FRAMES", "100"))
+FLOOR = int(os.environ.get("VREF_NOISE_FLOOR", "10"))
+SEED = 1
+CHUNKS = 2                                         # independent runs of FRAMES/CHUNKS frames,
+JOBS = int(os.environ.get("VREF_NOISE_JOBS", "2"))  # seeds SEED, SEED + 1, ...
+SCALE = 100.0
+STEP = 20e-9
+R_SOURCE = 1e3
+K_BOLTZMANN = 1.380649e-23
+T0, T_FRAME = 5.5e-6, 115e-6                       # the fixture's tf(n) = T0 + n*T_FRAME
+WINDOWS = ((2e-6, 9e-6), (100e-6, 107e-6))         # reset opens at 5 us, S/H at 105 us
+
+
+def fail(msg):
+    print(f"vref_noise: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def injection(frames, sigma, rng):
+    """PWL points (t, current) of the windowed noise, zero outside the windows."""
+    points = [(0.0, 0.0)]
+    for n in range(frames + 1):
+        for start, stop in WINDOWS:
+            times = np.arange(T0 + n * T_FRAME + start, T0 + n * T_FRAME + stop, STEP)
+            values = rng.normal(0.0, sigma, len(times)) / R_SOURCE
+            values[0] = values[-1] = 0.0
+            points += list(zip(times, values))
+    return points
+
+
+def prepare(workdir, name, frames, sigma, seed, header, netlist):
+    """Write one transient deck: OUT at each READ of frames 1..frames, less 2.3 V, in uV."""
+    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
+    if not re.search(r"(?m)^RREF\s+vref_src\s+vref\s+1k\s*$", fixture):
+        fail("the fixture's VREF source is no longer 1 kOhm from vref_src to vref")
+    points = injection(frames, sigma, np.random.default_rng(seed))
+    pwl = "\n".join("+ " + " ".join(f"{t:.9e} {i:.6e}" for t, i in points[j:j + 8])
+                    for j in range(0, len(points), 8))
+    stop = T0 + (frames + 1) * T_FRAME
+    text = f"""* vref_noise transient, {frames} frames, seed {seed}
+.include {header}
+.include {netlist}
+{fixture.replace('$ROOT', ROOT)}
+.include {ROOT}/spice/channel.spice
+.param dark=1
+.option method=gear reltol=1e-4
+VRNG  range 0 0
+IPH   vdd in 0
+INZ   0 vref pwl(
+{pwl}
++ )
+.control
+set num_threads=1
+save out read
+tran 20n {stop:.6e} 0 100n
+let k = 1
+repeat {frames}
+  let td = {T0:.6e} + k*{T_FRAME:.6e}
+  meas tran tread when v(read)=0.5 rise=1 td=$&td
+  meas tran vread find v(out) at=tread
+  let dv = (vread - 2.3)*1e6
+  echo "read_uv_$&k = $&dv"
+  let k = k + 1
+end
+.endc
+.end
+"""
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    return path
+
+
+def simulate(paths, workdir):
+    """Run the decks, JOBS at a time (one thread each)."""
+    waiting, running = list(paths), []
+    while waiting or running:
+        while waiting and len(running) < JOBS:
+            path = waiting.pop(0)
+            out = open(path[:-3] + ".log", "w", encoding="utf-8")
+            running.append((path, out, subprocess.Popen(["ngspice", "-b", path], cwd=workdir,
+                                                        stdout=out, stderr=subprocess.STDOUT)))
+        path, out, proc = running.pop(0)
+        proc.wait()
+        out.close()
+        result = open(path[:-3] + ".log", encoding="utf-8", errors="replace").read()
+        if proc.returncode != 0:
+            fail(f"ngspice exited {proc.returncode}; see {path[:-3]}.log")
+        for bad in ("Error", "error:", "Timestep too small"):
+            if bad in result:
+                fail(f"ngspice reported '{bad}'; see {path[:-3]}.log")
+
+
+def reads(path, frames):
+    """Deviations of OUT at READ from their own mean, uV."""
+    result = open(path[:-3] + ".log", encoding="utf-8", errors="replace").read()
+    found = {int(m.group(1)): float(m.group(2))
+             for m in re.finditer(r"(?m)^read_uv_(\d+) = ([-+0-9.eE]+)", result)}
+    if sorted(found) != list(range(1, frames + 1)):
+        fail(f"READ found in {len(found)} of {frames} frames; see {path[:-3]}.log")
+    values = np.array([found[n] for n in range(1, frames + 1)])
+    return values - values.mean()
+
+
+def main():
+    header = noise.env("SIGNOFF_HEADER")
+    netlist = noise.env("SIGNOFF_NETLIST")
+    workdir = noise.env("SIGNOFF_DIR")
+    kelvin = float(noise.env("SIGNOFF_TEMP")) + 273.15
+    if FRAMES < 10 or FLOOR < 3:
+        fail("too few frames for an rms")
+
+    # the estimate's decks at this corner
+    vi = noise.run(os.path.join(workdir, "noise_int.sp"),
+                   noise.deck("int", 4.0, "noise_int", header, netlist), workdir)
+    k = noise.need(vi, "kmeas", "integrate run")
+    noise.run(os.path.join(workdir, "noise_rst.sp"),
+              noise.deck("reset", k, "noise_rst", header, netlist), workdir)
+    keep = lambda d: d == "rref"  # noqa: E731  (the VREF source's resistor)
+    reset = noise.plot(noise.read_raw(os.path.join(workdir, "noise_rst_a.raw")), "noise spectral")
+    v2_estimate, found = noise.total_sq(reset, keep)
+    integrate = noise.plot(noise.read_raw(os.path.join(workdir, "noise_int_a.raw")), "noise spectral")
+    s_int, found_int = noise.spectrum_sq(integrate, keep)
+    if not found or not found_int:
+        fail("no generator of the VREF source resistor (rref) in the noise spectra")
+    freq = np.real(integrate["frequency"])
+    weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * noise.T_INT)) ** 2 / (1 + k) ** 2
+    v2_as_ota = np.trapezoid(s_int * weight, freq)
+    v2_integrate = np.trapezoid(s_int, freq)
+
+    # the transient with the injected noise, and without
+    sigma = SCALE * np.sqrt(4 * K_BOLTZMANN * kelvin * R_SOURCE / (2 * STEP))
+    chunks = [(f"vref_noise_tran{n}", FRAMES // CHUNKS + (n < FRAMES % CHUNKS), SEED + n)
+              for n in range(CHUNKS)]
+    paths = [prepare(workdir, name, frames, sigma, seed, header, netlist)
+             for name, frames, seed in chunks]
+    floor = prepare(workdir, "vref_noise_floor", FLOOR, 0.0, SEED, header, netlist)
+    simulate(paths + [floor], workdir)
+    deviations = np.concatenate([reads(path, frames) for path, (_, frames, _) in zip(paths, chunks)])
+    quiet = reads(floor, FLOOR)
+
+    print("# the estimate's terms are .noise figures; the transient injects SCALE x the source's density")
+    print(f"vref_estimate_uv = {np.sqrt(v2_estimate) * 1e6:.4g}")
+    print(f"vref_as_ota_uv = {np.sqrt(v2_as_ota) * 1e6:.4g}")
+    print(f"vref_integrate_uv = {np.sqrt(v2_integrate) * 1e6:.4g}")
+    print(f"vref_both_uv = {np.sqrt(v2_estimate + v2_integrate) * 1e6:.4g}")
+    print(f"vref_transient_uv = {np.sqrt(np.sum(deviations ** 2) / (FRAMES - CHUNKS)) / SCALE:.4g}")
+    print(f"floor_uv = {np.std(quiet, ddof=1) / SCALE:.4g}")
+    print(f"k = {k:.4g}")
+    print(f"frames = {FRAMES}")
+    print(f"scale = {SCALE:g}")
+    print(f"seeds = {CHUNKS}")
+
+
+if __name__ == "__main__":
+    main()

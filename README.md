@@ -8,9 +8,11 @@ pin. It runs from a 3.0 to 3.6 V rail at -40 to 85 C, on the kit's sg13_hv devic
 integrate-reset-hold acquisition sequenced by a SystemVerilog block in the 1.2 V domain.
 Transfer: Vout = Vreset - I*T/C_f*|sinc(fT)|, T = 100 us.
 
-This is the first cut of the whole channel: every block on transistors, at schematic
-level with estimated wire loads; nothing is drawn yet. What is not met or not built
-stands in `signoff/pending`.
+Every block is on transistors. The CTIA core (OTA, reset and range switches, the
+feedback capacitor array and their wiring) is drawn, checked and extracted as one cell,
+and every channel figure below comes from that extracted core; the other blocks (bias,
+S/H, buffer, level shifters) are schematics with estimated wire loads. What is not met or
+not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -21,6 +23,7 @@ stands in `signoff/pending`.
            +-------------+--- IN = SUM -----+-[sw_rng S10]-+-C10--+      when deselected
                                |            |              +-[sw_rng H10]-+
                                |            +-[sw_rst]--------------------+
+                               |            +-[clamp: NMOS, gate VBN]-----+  anti-saturation
                                +-(-) ota -------------------------------- +-- CTIA_OUT --[sh: TG + 2 pF]-- HOLD --(+)buffer--> OUT -- ADC 5 pF
                   VREF (pin) --(+) folded cascode, NMOS pair                                                  unity gain
  IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer
@@ -29,56 +32,65 @@ stands in `signoff/pending`.
 ```
 
 Cells (one `.subckt` a file in `spice/`): `bias`, `ota`, `sw_rst`, `sw_rng`, `cap_array`,
-`sh`, `buffer`, `lvlshift`, `lvinv` (leaves), `ctia` and `channel` (parents). Every level
-shifter powers up with OUT = 0; the reset and S/H phases pass a 1.2 V inverter (`lvinv`)
-and use the shifter's OUT_B, so both switches power up closed and the range switches
-open (the safe state). The sequencer is `rtl/sequencer.sv`. Junction areas: the cells
-give none, and the kit's sg13_hv subcircuits compute as/ad/ps/pd from w, l and ng when as
-is 0 (read in the kit's sg13g2_moshv_mod.lib). Wire loads are the kit's cparasitic
-elements, estimated, on SUM, CTIA_OUT, the bank top plates, HOLD and OUT.
+`sh`, `buffer`, `lvlshift`, `lvinv` (leaves), `ctia` (the drawn core, which includes
+its leaves) and `channel` (parent). Every level shifter powers up with OUT = 0; the reset
+and S/H phases pass a 1.2 V inverter (`lvinv`) and use the shifter's OUT_B, so both
+switches power up closed and the range switches open (the safe state). The sequencer is
+`rtl/sequencer.sv`. An anti-saturation clamp in the core (an NMOS from SUM to CTIA_OUT,
+gate on VBN) conducts only once CTIA_OUT falls to about 0.15 V, so an over-range frame
+never opens the loop. Junction areas: the schematic cells give none, and the kit's
+sg13_hv subcircuits compute as/ad/ps/pd from w, l and ng when as is 0 (read in the kit's
+sg13g2_moshv_mod.lib); the extracted core carries Magic's. Wire loads of the schematic
+cells are the kit's cparasitic elements, estimated, on HOLD and OUT.
 
-## Results (schematic, estimated wire loads)
+## The drawn core
 
-Each figure comes from `signoff run signoff/channel.toml` (the CI run; one whole run took
-6 min wall time on 8 cores), on the schematic netlists, worst of the four locked corners
-(tt, ss_cold, ff_hot, ss_hot) unless a corner is named.
+![the CTIA core](doc/ctia_layout.png)
+
+*The core `ctia`, 162 x 211 um, drawn by `layout/ctia.py` (picture: `make layout-png`).*
+
+`layout/ctia.py` places the kit's PCells and draws the wiring itself: the OTA
+(`layout/ota.py`) at the bottom, the row of switches and the clamp (`layout/switch.py`)
+above it, the 7 x 5 capacitor array (`layout/cap_array.py`) on top. In the array C1 sits
+at the centre with dummies on its four sides, C10's ten units around it point-symmetric,
+a ring of dummies outside, every dummy on VSS, and each active unit reached by the same
+TopMetal2 strap. SUM runs on Metal2 between two VSS lines over a Metal1 VSS plane, from
+the OTA's input to the reset, series and clamp devices. The OTA's input pair, fold
+sources and mirror are common-centroid with end dummies.
+
+`signoff run signoff/ctia.toml` (in CI) checks it: DRC on the kit's KLayout deck 0
+errors, LVS a match (59 devices, 16 ports), extraction (capacitance only; 623 fF of
+wiring), and on the core alone:
 
 | row (limit) | figure | where |
 |---|---|---|
-| function_typ: full-scale error against 1.5 V (<= 2 %) | 0.23 % (fs10 1.4965 V, fs100 1.4998 V) | tt |
-| function: swing against I*T/C_f with the corner's C_f (<= 2 %) | 0.24 % | ss_cold |
-| inl_10n (<= 0.2 % FS) | 0.017 % | ff_hot |
-| inl_100n (<= 0.2 % FS) | 0.014 % | ff_hot |
-| range_ratio, mean +- 3 sigma, 30 seeds (9.9 to 10.1) | 9.963 to 9.992; 9.976 without mismatch | tt |
-| dark_output (<= 40 mV) | 0.67 mV | ff_hot |
-| fs_shift 3.0 to 3.6 V (<= 0.5 % FS) | 0.010 % | ss_hot |
-| pm_ota_reset, worst of none / C1 / C10 (>= 55 deg) | 77.1 deg | ss_hot |
-| pm_ota_int10 (>= 55 deg) | 88.1 deg | ff_hot |
-| pm_ota_int100 (>= 55 deg) | 85.8 deg | ff_hot |
-| pm_buffer, worst level 0.6 to 2.35 V (>= 55 deg) | 59.3 deg | ff_hot |
-| output_noise, an ESTIMATE from .noise summed over the phases (<= 600 uV) | 245 uV rms | ss_hot |
-| supply_current, frame average (<= 90 uA) | 55.2 uA | tt |
-| stretch: output_noise_typ, estimate (<= 300 uV) | 205 uV rms | tt |
-| stretch: dark_output_hot (<= 10 mV) | 0.67 mV | ff_hot |
-| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | not built yet (pending) | |
+| pm_core_reset: OTA in reset, photodiode and S/H attached, worst of no bank / C1 / C10 (>= 55 deg) | RESULT_PMCORE | extracted |
+| core_stray_c1: SUM and T1 against CTIA_OUT and T10 (<= 3 fF, the plan's budget) | RESULT_STRAY | extracted |
+| core_rst_imbalance: rst against rst_b, to SUM and T1 (<= 1 fF) | RESULT_IMBAL | extracted |
 
-Noise estimate terms at tt (uV rms): reset switch and VREF source 139, OTA 124, S/H 29,
-buffer 82, current shot 11; k = 3.66 measured on the circuit. At ss_hot: 163, 151, 33,
-92, 32 (k = 4.10).
+The stray includes Magic's 1.24 fF plate-to-plate fringe of the C1 unit itself, which
+every unit has alike.
 
-Supply current, 55.2 uA at tt from the `current` bench, against the plan's budget (block
-shares from the block designers' own operating-point decks at tt, not a CI run): `ota`
-25.9 uA (budget 30), `buffer` 23.1 uA (25), `bias` 4.1 uA plus the 2 uA IBIAS reference
-(10), switches and level shifters about 0.03 uA average (2).
+## Results
 
-Bench run times in that run (one ngspice thread each, seconds): frame 30 to 38 (three
-frames, so one frame is about 10 s at tt on one core), inl 118 to 160 (13 frames), ratio
-43 to 46 a sample (5 frames, 30 samples), dark 18 to 22, supply 54 to 73 (six frames),
-current 20, ota_loop 5 to 16, buf_loop 1 to 3, noise 13 to 14.
+Each figure comes from `signoff run signoff/channel.toml` (the CI run), worst of the four
+locked corners (tt, ss_cold, ff_hot, ss_hot) unless a corner is named. Every figure is on
+the extracted core with the other blocks' schematics ("extracted" below); the last
+schematic-only figures, from the first landing, are in the history of this file.
 
-![one acquisition at tt](docs/frame_tt.png)
+RESULTS_TABLE
 
-*Typical acquisition at tt, schematic: `make acquire` (signoff sim of the frame bench).*
+RESULTS_NOTES
+
+Runs beyond the locked corners (the crossings of the specification's ranges, mismatch,
+over-range, power-up, the noise checks and the ratio with IBIAS doubled) are make targets
+whose figures stand in the document Recorded runs, each with the
+run that made it.
+
+![one acquisition at tt](doc/frame_tt.png)
+
+*Typical acquisition at tt, extracted core with the other blocks' schematics: `make
+acquire` (signoff sim of the frame bench).*
 
 ## Using it
 
