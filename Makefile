@@ -4,7 +4,8 @@
 #   make acquire    main job: a typical acquisition in both ranges on transistors,
 #                   printing the full-scale swings and plotting one frame
 #   make check      the project's sign-off: signoff run on each configuration in signoff/,
-#                   then the list of what is not met (signoff/pending)
+#                   the list of what is not met (signoff/pending), then the tests of the
+#                   project's own measurement code (pytest, tests/)
 #   make block B=blk_ota_loop C=tt   one block-level deck (benches/blocks/) at one corner
 SHELL := /bin/bash
 NGSPICE ?= ngspice
@@ -48,7 +49,9 @@ check: all deps
 	@command -v signoff >/dev/null || { echo "make check: the signoff command is not installed"; exit 1; }
 	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
-	  echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$rc
+	  echo "== signoff/pending (what is not met yet)"; cat signoff/pending; \
+	  echo "== tests of the project's own measurement code"; \
+	  $(PYTHON) -m pytest -q tests || rc=1; exit $$rc
 
 block: all
 	@test -n "$(B)" || { echo "make block: give B=BENCH (see benches/blocks/blocks.toml)"; exit 1; }

@@ -34,7 +34,9 @@ check could be wrong; low, a document or a margin.
      - The OTA once, through abs((1+k) - k exp(-j 2 pi f T))^2; the reset term only from
        sources quiet after release; k measured on the circuit
      - CI: ``noise`` prints k and each term; recorded: ``make vref-noise``, seeded white
-       noise in series with VREF over 100 frames against the estimate's term
+       noise in series with VREF over 100 frames: 27.0 uV at READ against 20.2 uV for
+       the VREF reset term alone, 27.9 uV with its integrate-state term, which the noise
+       bench now adds (L-4)
    * - DR-3 The model took C_in from the OTA alone
      - medium
      - The model uses the measured 1 + k
@@ -48,14 +50,15 @@ check could be wrong; low, a document or a margin.
    * - DR-5 Buffer: the N/P input-pair handover lies inside the signal range
      - medium
      - Input devices >= 150 um2; phase margin taken at the worst input level
-     - CI: ``buf_loop`` (row pm_buffer); recorded: ``make inl-mismatch`` (10 seeds at
-       tt) and ``make buffer-mismatch`` (30 seeds a corner)
+     - CI: ``buf_loop`` (row pm_buffer); recorded: ``make inl-mismatch``, worst INL
+       0.028 % FS over 10 seeds at tt, and ``make buffer-mismatch``, handover step sigma
+       0.80 to 0.91 mV over 30 seeds a corner
    * - DR-6 Over-range, hold-phase overshoot and a stopped clock leave virtual ground
      - high
      - Bench photodiode with its forward junction; INL levels out of order; reset
        recovery from clipping; a stopped clock is a datasheet limitation. See L-2 for what
        the over-range run found
-     - Recorded: ``make overrange`` at every corner and at 3.6 V
+     - Recorded: ``make overrange`` at every corner and at 3.6 V (L-2)
    * - DR-7 Three corners missed the linearity worst case
      - high
      - Fourth corner ss_hot in the locked limits
@@ -69,7 +72,8 @@ check could be wrong; low, a document or a margin.
      - Level shifters power up in the safe state; READ low in the safe state and the
        first frame after RST_N; RNG_Q gives the range of the frame read
      - CI: ``powerup`` (project row powerup_fs_error, every corner); recorded: ``make
-       powerup``; the logic bench over all 115 cycle positions is not built yet (pending)
+       powerup``, the safe state held to 17 uV through the ramps; the logic bench over
+       all 115 cycle positions is not built yet (pending)
    * - DR-10 Range ratio: the finite-gm ramp error was missing from the budget
      - high
      - A deselected bank is shorted to CTIA_OUT
@@ -79,7 +83,8 @@ check could be wrong; low, a document or a margin.
      - low
      - Signal-dependent leakage <= 2 pA, total into SUM <= 10 pA at 85 C
      - CI: ``dark`` at both hot corners; recorded: ``make crossings`` (switch leakage
-       shares), ``make dark-mismatch`` (30 seeds at tt and ff_hot)
+       shares), ``make dark-mismatch``, worst 0.49 mV at tt and 0.75 mV at ff_hot over 30
+       seeds
    * - DR-12 INL normalised by the fitted swing is lenient at the fast corner
      - low
      - Divide by min(1.5 V, fitted swing)
@@ -125,8 +130,8 @@ check could be wrong; low, a document or a margin.
    * - R-2 ``buf_loop``'s operating point converged at some input levels only through
        ngspice's transient fallback
      - medium
-     - See the buffer's entry in the design failures
-     - CI: ``buf_loop`` with no fallback note
+     - The cause was the buffer's current-switch mirror (L-5), mended in the circuit
+     - CI: ``buf_loop`` with no fallback note at any corner
    * - R-3 The drawn cells' headers carried per-corner figures that go stale once the core
        is extracted
      - low
@@ -143,7 +148,12 @@ check could be wrong; low, a document or a margin.
    * - L-2 Over-range: after a clipped frame the reset does not recover in time, and the
        devices on SUM see more than the kit's rating
      - high
-     - OVERRANGE_FIX
+     - An anti-saturation clamp in the core: an NMOS from SUM to CTIA_OUT, gate on VBN,
+       w 1 um, l 2 um; it conducts once CTIA_OUT falls to about 0.15 V, so the loop never
+       opens. Before it (schematic): the 2 % frame after 1000 % was 8.8 to 18.2 % FS off
+       and S1's PMOS saw 4.12 V at 3.6 V; after it: within 0.0034 % FS after 150 % and
+       1000 %, recovery 3.6 to 4.1 us of the 5 us reset, V(SUM) at most 2.31 V, no device
+       above its clean-frame voltage; INL and dark output unchanged
      - Recorded: ``make overrange``
    * - L-3 At VDD = 3.6 V every switch gate and the level shifters see 3.6 V gate-source,
        above the 3.3 V maximum of the kit's process specification (sections HV-NMOS and

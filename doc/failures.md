@@ -44,6 +44,17 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 7. **Phase margin 57 deg at ff_hot** at one stage: the N pair's gm was 1.2 times the P
    pair's. Fix: N devices at l = 6 um.
 
+8. **Operating point only through ngspice's transient fallback** in `buf_loop` at
+   ss_cold and the cold crossings, input 1.1 V. Cause: with the current switch off at
+   -40 C, its mirror diode and the N pair's tail carried only fA of leakage; the fallback
+   settled that node at 0.48 V where continuation gives 0.22 V. Fix: a ~28 nA trickle
+   into the mirror (PMOS on VBP, w 0.6 um, l 16 um); every level converges directly.
+9. **Phase margin under the 60 deg share** at ff_hot (59.1 to 59.3 deg) and at the fast,
+   hot, low-rail crossing (59.4 deg). Fix: nulling resistor from about 13 to 16 kOhm;
+   62.4 and 62.5 deg, kept in CI as the project row pm_buffer_low_rail.
+10. **Bias deck printed 2 uA too much**: its total current took the test PMOS's current
+    with the wrong sign. Fixed; 6.12 uA.
+
 ## Switches, S/H and level shifters
 
 1. **Level-shifter outputs overlapped.** With OUT and OUT_B taken from the two latch
@@ -84,6 +95,14 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    too small) with the 1 GOhm DC path across C_f. Cause: the high-gain loop closed only
    through 1 GOhm. Fix: 100 MOhm (noisy=0, within the plan's <= 1 GOhm); its pole, 2.4
    kHz with C1, lies three decades below the crossover, so the phase margin is unchanged.
+
+6. **Two deck traps.** `{vdd}` inside `.control` is the node vector, not the parameter
+   (use `.csparam`), and `reset` undoes an earlier `alter` (alter after reset).
+7. **Over-range left the loop open.** Both over-range frames clipped CTIA_OUT at 0 V; SUM
+   climbed to the photodiode's forward junction above VDD (4.12 V across S1's PMOS at
+   3.6 V), the buffer followed HOLD below its input range and slewed back too slowly, and
+   the 2 % frame after 1000 % read 8.8 to 18.2 % FS off. Fix: the anti-saturation clamp
+   in the core (NMOS from SUM to CTIA_OUT, gate on VBN); within 0.0034 % FS.
 
 ## Layout of the CTIA core
 

@@ -33,7 +33,7 @@ Commands: `make crossings`, `make buffer-mismatch`, `make powerup`, `make ratio-
 | `make dark-mismatch` | dark_output | met, the stretch bar too |
 | `make ratio-ibias` | DR-10 | met at every corner |
 | `make noise-checks` | DR-1 | met, with k read at 30 kHz |
-| `make vref-noise` | DR-2 | not met: the estimate's term for the VREF source is short; the fix is the noise bench's |
+| `make vref-noise` | DR-2 | the estimate's first VREF term was short; the noise bench now adds the source's integrate-state term, and the two together agree with the transient within 3 % |
 | `make powerup` | DR-9 | met at every corner; the project row powerup_fs_error holds it in CI |
 | `make overrange` | DR-6 | met at every corner with the core's anti-saturation clamp; the 3.6 V rail itself is above the kit's 3.3 V V_GS maximum |
 
@@ -319,17 +319,18 @@ Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvlshift
 Source: commit 78da851 with uncommitted changes. CPU time of the target: 1490 s (signoff and ngspice, user + system); the runs' wall times add up to 822 s.
 <!-- END vref_noise -->
 
-Not met: the estimate's term for the VREF source is short of the transient, which
-agrees instead with `vref_both_uv` within the run's statistical spread (about 7% for 100
-frames). The VREF source is not quiet after the reset opens: the OTA holds SUM at VREF
-through the integration, so its noise reaches the held sample twice, as k times its level
-at the reset's opening (frozen on SUM: the estimate's term, read in the reset state) and
-as (1 + k) times its level when the S/H opens (`vref_integrate_uv`, read in the integrate
-state). Weighting the integrate state as the OTA's is (`vref_as_ota_uv`) falls short too:
-it takes the opening's sample through the integrate state's narrower bandwidth. The fix
-is the noise bench's (not made here): add the VREF source's generators in the integrate
-state, unweighted, to its reset term. At tt that adds `vref_integrate_uv` in quadrature
-to the estimate, under 0.5% of it.
+The estimate's first VREF term was short of the transient, which agrees instead with
+`vref_both_uv` within the run's statistical spread (about 7% for 100 frames). The VREF
+source is not quiet after the reset opens: the OTA holds SUM at VREF through the
+integration, so its noise reaches the held sample twice, as k times its level at the
+reset's opening (frozen on SUM: the reset-state term) and as (1 + k) times its level when
+the S/H opens (`vref_integrate_uv`, read in the integrate state). Weighting the integrate
+state as the OTA's is (`vref_as_ota_uv`) falls short too: it takes the opening's sample
+through the integrate state's narrower bandwidth. Fixed in the noise bench: it now adds
+the VREF source's integrate-state generators, unweighted (its term `noise_vref_uv`, 19.5
+uV at tt on the extracted core), so the estimate's VREF part is `vref_both_uv`, 27.9 uV
+against 27.0 uV in the transient (3 %, inside the spread). The total moved from 206.9 to
+207.8 uV at tt. This table is from before the fix; `make vref-noise` reruns it.
 
 ## Power-up (DR-9)
 
