@@ -4,8 +4,8 @@ gate-drain and drain-source voltage of every hv device added, over the over-rang
 (2 to 5) and, for comparison, over the clean 2% frame (1).
 
 The devices are found by flattening the channel from the deck's top level through the
-subcircuits of $SIGNOFF_NETLIST and spice/channel.spice; a kit sg13_hv_nmos or
-sg13_hv_pmos instance (ports d g s b) is a device. Prints the deck's own figures, then
+subcircuits of $SIGNOFF_NETLIST and spice/channel.spice (benches/lib/netlist.py); a kit
+sg13_hv_nmos or sg13_hv_pmos instance (ports d g s b) is a device. Prints the deck's own figures, then
 stress_vgs_v, stress_vgd_v, stress_vds_v (over-range, worst device), normal_* (frame 1),
 and beyond_rail_devices: devices that see more than VDD + 50 mV on any of the three
 during over-range, and 50 mV more than in the clean frame. Exits non-zero when ngspice fails or a figure is missing.
@@ -14,6 +14,9 @@ import os
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import netlist as spice_netlist  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "overrange.sp")
@@ -31,60 +34,6 @@ def env(name):
     if not value:
         fail(f"${name} is not set (run through signoff)")
     return value
-
-
-def statements(text):
-    """SPICE statements with continuation lines joined; comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def subckts(text):
-    """{name: (ports, [instance statements])}, lower case."""
-    found, current = {}, None
-    for line in statements(text):
-        low = line.lower()
-        if low.startswith(".subckt"):
-            words = low.split()
-            current = words[1]
-            found[current] = ([w for w in words[2:] if "=" not in w], [])
-        elif low.startswith(".ends"):
-            current = None
-        elif current is not None and low[0] == "x":
-            found[current][1].append(low)
-    return found
-
-
-def instance(line):
-    words = [w for w in re.sub(r"\s*=\s*", "=", line).split() if "=" not in w]
-    return words[0], words[1:-1], words[-1]
-
-
-def flatten(cells, lines, path="", nets=None):
-    """[(device path, model, [d, g, s, b] as ngspice node names)] below these lines."""
-    nets = nets or {}
-    devices = []
-    for line in lines:
-        name, terms, model = instance(line)
-        mapped = [nets.get(t, t if not path or t == "0" else f"{path}{t}") for t in terms]
-        if model in HV:
-            if len(mapped) != 4:
-                fail(f"{path}{name}: {len(mapped)} terminals on an hv MOS")
-            devices.append((f"{path}{name}", model, mapped))
-        elif model in cells:
-            ports, body = cells[model]
-            if len(ports) != len(mapped):
-                fail(f"{path}{name}: {len(mapped)} nets for {model}'s {len(ports)} ports")
-            devices += flatten(cells, body, f"{path}{name}.", dict(zip(ports, mapped)))
-    return devices
 
 
 def node(net):
@@ -107,15 +56,19 @@ def main():
     if "$ROOT" in body or ".include" in body.lower():
         fail("the overrange deck includes something this script does not inline")
 
-    cells = subckts(open(netlist, encoding="utf-8").read())
-    cells.update({k: v for k, v in subckts(channel).items() if k not in cells})
-    top, depth = [], 0
-    for line in statements(body):
-        low = line.lower()
-        depth += low.startswith(".subckt") - low.startswith(".ends")
-        if depth == 0 and low[0] == "x":
-            top.append(low)
-    devices = flatten(cells, top)
+    try:
+        cells = spice_netlist.read_subckts(netlist)
+        cells.update({k: v for k, v in spice_netlist.parse(channel)[0].items() if k not in cells})
+        top = spice_netlist.parse(body)[1]
+        found = spice_netlist.expand(cells, top, inner=spice_netlist.ngspice_name)
+    except spice_netlist.NetlistError as exc:
+        fail(str(exc))
+    devices = []
+    for path_, model, terms, _ in found:
+        if model in HV:
+            if len(terms) != 4:
+                fail(f"{path_}: {len(terms)} terminals on an hv MOS")
+            devices.append((path_, model, terms))
     if not devices:
         fail("no hv device found in the channel")
 

@@ -24,6 +24,30 @@ def _lines(text):
     return joined
 
 
+def parse(text, include=None):
+    """({name: (ports, [instance lines])}, [top-level instance lines]), lower case;
+    include(name) gives the subcircuits of an .include line (None: an error)."""
+    subckts, top = {}, []
+    current = None
+    for line in _lines(text):
+        low = line.lower()
+        if low.startswith(".include"):
+            if include is None:
+                raise NetlistError(f"an .include this reader does not follow: {line}")
+            subckts.update(include(line.split(None, 1)[1].strip().strip("'\"")))
+        elif low.startswith(".subckt"):
+            words = low.split()
+            if len(words) < 2:
+                raise NetlistError(".subckt with no name")
+            current = words[1]
+            subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif low.startswith(".ends"):
+            current = None
+        elif low[0] in "xmcr":
+            (subckts[current][1] if current is not None else top).append(low)
+    return subckts, top
+
+
 def read_subckts(path, seen=None):
     """{name: (ports, [instance lines])}, lower case, following .include lines."""
     seen = set() if seen is None else seen
@@ -35,25 +59,8 @@ def read_subckts(path, seen=None):
         text = open(path, encoding="utf-8").read()
     except OSError as exc:
         raise NetlistError(f"cannot read {path}: {exc}") from exc
-    subckts = {}
-    current = None
-    for line in _lines(text):
-        low = line.lower()
-        if low.startswith(".include"):
-            name = line.split(None, 1)[1].strip().strip("'\"")
-            subckts.update(read_subckts(os.path.join(os.path.dirname(path), name), seen))
-        elif low.startswith(".subckt"):
-            words = low.split()
-            if len(words) < 2:
-                raise NetlistError(f"{path}: .subckt with no name")
-            current = words[1]
-            ports = [w for w in words[2:] if "=" not in w]
-            subckts[current] = (ports, [])
-        elif low.startswith(".ends"):
-            current = None
-        elif current is not None and low[0] in "xmcr":
-            subckts[current][1].append(low)
-    return subckts
+    here = os.path.dirname(path)
+    return parse(text, lambda name: read_subckts(os.path.join(here, name), seen))[0]
 
 
 def _instance(line):
@@ -76,27 +83,43 @@ def value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def flatten(subckts, cell, path="", nets=None):
+def extracted_name(path, net):
+    """An inner net as an extracted netlist names it: x1/n is x1_n."""
+    return path.replace(".", "_") + net
+
+
+def ngspice_name(path, net):
+    """An inner net as ngspice names it: x1.n (ground stays 0)."""
+    return net if net == "0" else path + net
+
+
+def flatten(subckts, cell, path="", nets=None, inner=extracted_name):
     """Devices of cell: [(path, model, [nets], parameters)], nets named at the cell's
-    level (an inner net of instance x1 is x1_net, as in an extracted netlist)."""
+    level by inner(path, net) (default: as in an extracted netlist)."""
     if cell not in subckts:
         raise NetlistError(f"no subcircuit {cell}")
     ports, body = subckts[cell]
     nets = {p: p for p in ports} if nets is None else nets
+    return expand(subckts, body, path, nets, inner)
+
+
+def expand(subckts, lines, path="", nets=None, inner=extracted_name):
+    """Devices below these instance lines, through the subcircuits given."""
+    nets = {} if nets is None else nets
     devices = []
-    for line in body:
+    for line in lines:
         name, terms, model, params = _instance(line)
         if line[0] in "cr":
             # C1 A B value: the last plain word is the value, not a model
             params = {**params, "value": model}
             model = line[0]
-        local = [nets.get(t, path.replace(".", "_") + t) for t in terms]
+        local = [nets.get(t, inner(path, t)) for t in terms]
         if line[0] == "x" and model in subckts:
             inner_ports = subckts[model][0]
             if len(inner_ports) != len(local):
-                raise NetlistError(f"{name}: {len(local)} nets for {model}'s {len(inner_ports)} ports")
-            devices += flatten(subckts, model, f"{path}{name}.",
-                               {**{p: n for p, n in zip(inner_ports, local)}})
+                raise NetlistError(f"{path}{name}: {len(local)} nets for {model}'s {len(inner_ports)} ports")
+            devices += expand(subckts, subckts[model][1], f"{path}{name}.",
+                              dict(zip(inner_ports, local)), inner)
         else:
             devices.append((path + name, model, local, params))
     return devices

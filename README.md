@@ -98,7 +98,8 @@ Tools the project needs, all on the kit's machine: ngspice 45 with XSPICE d_cosi
 Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and matplotlib, and
 **`signoff`, the project's sign-off command**. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list,
-which is where this first cut stands.
+which is where the channel stands until the model, the logic's own checks and the
+datasheet are built.
 
     make acquire          # main job: typical acquisition in both ranges, prints fs10_v and
                           # fs100_v, writes build/frame.png
@@ -106,22 +107,24 @@ which is where this first cut stands.
                           # signoff/pending (CI: .ci/run installs the Debian packages, then this)
 
 Both build what they need from source (the sequencer's co-simulation library through
-Verilator) and install the Python packages of `requirements.txt`.
+Verilator, the core's GDS through KLayout's Python module, `$PYTHON_EXE`) and install
+the Python packages of `requirements.txt`. Magic, netgen and KLayout serve the core's
+DRC, LVS and extraction inside `signoff`.
 
 Single benches while designing: `signoff sim signoff/channel.toml BENCH --corner tt`.
-Block-level decks, whose figures stand in each cell's header: `make block B=blk_ota_loop
-C=tt` (list in `benches/blocks/blocks.toml`; not run by CI).
-
-Known weak point: in `buf_loop` the buffer's operating point converges at some input
-levels only through ngspice's transient fallback (gmin and source stepping fail on an
-internal node of the buffer); signoff prints this as a note. The margins it gives agree
-with the block decks' within a few degrees, but the buffer's start-up deserves a look.
+Block-level decks: `make block B=blk_ota_loop C=tt` (list in `benches/blocks/blocks.toml`;
+not run by CI). The drawn core: `make layout` writes its GDS, `signoff run
+signoff/ctia.toml` checks it, `signoff extract signoff/ctia.toml ctia` writes its
+extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about an
+hour and a half of CPU in all.
 
 ## Layout of the repository
 
-`spice/` cells, `benches/` ngspice decks and the noise command bench (`benches/blocks/`
-the block-level decks), `rtl/` the
-sequencer, `tb/` its co-simulation top, `scripts/` generators and the plot,
-`signoff/` the configuration, the locked limits (a copy) and `pending`, `tests/faults/`
-planted faults, `docs/` review table (`review.md`), design failures (`failures.md`) and
-plots. Design reasoning: each cell's header and the comments beside its devices.
+`spice/` cells; `layout/` the core's drawing scripts (`ctia.py` and its blocks, `kit.py`
+the kit's PCells and layers); `benches/` ngspice decks and command benches
+(`benches/blocks/` the block-level decks and the crossings); `rtl/` the sequencer, `tb/`
+its co-simulation top; `scripts/` the plot and the recorded runs' generator;
+`signoff/` the two configurations, the locked limits (copies) and `pending`; `tests/`
+pytest tests, their inputs (`cases/`) and the planted faults (`faults/`); `doc/` the
+review table, the design failures, the recorded runs and the plots. Design reasoning: the
+comments beside each cell's devices.
