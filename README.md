@@ -64,9 +64,9 @@ wiring), and on the core alone:
 
 | row (limit) | figure | where |
 |---|---|---|
-| pm_core_reset: OTA in reset, photodiode and S/H attached, worst of no bank / C1 / C10 (>= 55 deg) | RESULT_PMCORE | extracted |
-| core_stray_c1: SUM and T1 against CTIA_OUT and T10 (<= 3 fF, the plan's budget) | RESULT_STRAY | extracted |
-| core_rst_imbalance: rst against rst_b, to SUM and T1 (<= 1 fF) | RESULT_IMBAL | extracted |
+| pm_core_reset: OTA in reset, photodiode and S/H attached, worst of no bank / C1 / C10 (>= 55 deg) | 72.0 deg (ss_hot) | extracted |
+| core_stray_c1: SUM and T1 against CTIA_OUT and T10 (<= 3 fF, the plan's budget) | 2.70 fF | extracted |
+| core_rst_imbalance: rst against rst_b, to SUM and T1 (<= 1 fF) | 0.34 fF | extracted |
 
 The stray includes Magic's 1.24 fF plate-to-plate fringe of the C1 unit itself, which
 every unit has alike.
@@ -78,9 +78,42 @@ locked corners (tt, ss_cold, ff_hot, ss_hot) unless a corner is named. Every fig
 the extracted core with the other blocks' schematics ("extracted" below); the last
 schematic-only figures, from the first landing, are in the history of this file.
 
-RESULTS_TABLE
+| row (limit) | figure | where |
+|---|---|---|
+| function_typ: full-scale error against 1.5 V (<= 2 %) | 0.59 % (fs10 1.4911 V, fs100 1.4962 V) | tt |
+| function: swing against I*T/C_f with the corner's C_f (<= 2 %) | 0.60 % | tt |
+| inl_10n (<= 0.2 % FS) | 0.019 % | ff_hot |
+| inl_100n (<= 0.2 % FS) | 0.016 % | ff_hot |
+| range_ratio, mean +- 3 sigma, 30 seeds (9.9 to 10.1) | 9.956 to 9.989 | tt |
+| dark_output (<= 40 mV) | 1.19 mV | ff_hot |
+| fs_shift 3.0 to 3.6 V (<= 0.5 % FS) | 0.016 % | tt |
+| pm_ota_reset, worst of none / C1 / C10 (>= 55 deg) | 76.4 deg | ss_hot |
+| pm_ota_int10 (>= 55 deg) | 88.0 deg | ff_hot |
+| pm_ota_int100 (>= 55 deg) | 85.5 deg | ff_hot |
+| pm_buffer, worst level 0.6 to 2.35 V (>= 55 deg) | 62.4 deg | ff_hot |
+| output_noise, an ESTIMATE from .noise summed over the phases (<= 600 uV) | 247 uV rms | ss_hot |
+| supply_current, frame average (<= 90 uA) | 55.2 uA | tt |
+| stretch: output_noise_typ, estimate (<= 300 uV) | 208 uV rms | tt |
+| stretch: dark_output_hot (<= 10 mV) | 1.19 mV | ff_hot |
+| project row powerup_fs_error: first READ frame after power-up (<= 2 %) | 0.60 % | tt |
+| project row pm_buffer_low_rail: buffer at VDD 3.0 V (>= 60 deg, its share) | 62.5 deg | ff_hot |
+| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | not built yet (pending) | |
 
-RESULTS_NOTES
+Noise estimate terms (uV rms, an ESTIMATE), tt / ss_cold / ff_hot / ss_hot: reset switch
+and VREF source frozen at release 139 / 114 / 167 / 163, VREF source in integrate 19 /
+16 / 22 / 22, OTA 124 / 103 / 143 / 151, S/H 29 / 25 / 32 / 33, buffer 85 / 92 / 91 / 95,
+current shot 11 / 8 / 34 / 32; k = 3.71 / 3.38 / 4.10 / 4.16, measured on the circuit.
+
+Supply current, 55.2 uA at tt from the `current` bench, against the plan's budget (block
+shares from the block decks at tt, not a CI run): `ota` 25.9 uA (budget 30), `buffer`
+23.1 uA (25), `bias` 4.1 uA plus the 2 uA IBIAS reference (10), switches and level
+shifters about 0.03 uA average (2).
+
+The whole CI run (`.ci/run` on a clean clone, both configurations and the tests) took
+10 min wall time on 8 cores (67 min of CPU): the channel's rows 526 s, its planted fault
+46 s, the core's DRC, LVS, extraction, rows and fault about 20 s. One frame costs about
+14 s on one core at tt with the extracted core (`frame`, three frames, 42 s), against
+about 10 s with the schematic core of the first landing.
 
 Runs beyond the locked corners (the crossings of the specification's ranges, mismatch,
 over-range, power-up, the noise checks and the ratio with IBIAS doubled) are make targets
