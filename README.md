@@ -75,29 +75,29 @@ every unit has alike.
 
 Each figure comes from `signoff run signoff/channel.toml` (the CI run), worst of the four
 locked corners (tt, ss_cold, ff_hot, ss_hot) unless a corner is named. Every figure is on
-the extracted core with the other blocks' schematics ("extracted" below); the last
-schematic-only figures, from the first landing, are in the history of this file.
+the extracted core with the other blocks' schematics ("extracted core" below); the
+schematic-only figures of the first landing are in the history of this file.
 
-| row (limit) | figure | where |
-|---|---|---|
-| function_typ: full-scale error against 1.5 V (<= 2 %) | 0.59 % (fs10 1.4911 V, fs100 1.4962 V) | tt |
-| function: swing against I*T/C_f with the corner's C_f (<= 2 %) | 0.60 % | tt |
-| inl_10n (<= 0.2 % FS) | 0.019 % | ff_hot |
-| inl_100n (<= 0.2 % FS) | 0.016 % | ff_hot |
-| range_ratio, mean +- 3 sigma, 30 seeds (9.9 to 10.1) | 9.956 to 9.989 | tt |
-| dark_output (<= 40 mV) | 1.19 mV | ff_hot |
-| fs_shift 3.0 to 3.6 V (<= 0.5 % FS) | 0.016 % | tt |
-| pm_ota_reset, worst of none / C1 / C10 (>= 55 deg) | 76.4 deg | ss_hot |
-| pm_ota_int10 (>= 55 deg) | 88.0 deg | ff_hot |
-| pm_ota_int100 (>= 55 deg) | 85.5 deg | ff_hot |
-| pm_buffer, worst level 0.6 to 2.35 V (>= 55 deg) | 62.4 deg | ff_hot |
-| output_noise, an ESTIMATE from .noise summed over the phases (<= 600 uV) | 247 uV rms | ss_hot |
-| supply_current, frame average (<= 90 uA) | 55.2 uA | tt |
-| stretch: output_noise_typ, estimate (<= 300 uV) | 208 uV rms | tt |
-| stretch: dark_output_hot (<= 10 mV) | 1.19 mV | ff_hot |
-| project row powerup_fs_error: first READ frame after power-up (<= 2 %) | 0.60 % | tt |
-| project row pm_buffer_low_rail: buffer at VDD 3.0 V (>= 60 deg, its share) | 62.5 deg | ff_hot |
-| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | not built yet (pending) | |
+| row (limit) | figure | where | netlist |
+|---|---|---|---|
+| function_typ: full-scale error against 1.5 V (<= 2 %) | 0.59 % (fs10 1.4911 V, fs100 1.4962 V) | tt | extracted core |
+| function: swing against I*T/C_f with the corner's C_f (<= 2 %) | 0.60 % | tt | extracted core |
+| inl_10n (<= 0.2 % FS) | 0.019 % | ff_hot | extracted core |
+| inl_100n (<= 0.2 % FS) | 0.016 % | ff_hot | extracted core |
+| range_ratio, mean +- 3 sigma, 30 seeds (9.9 to 10.1) | 9.956 to 9.989 | tt | extracted core |
+| dark_output (<= 40 mV) | 1.19 mV | ff_hot | extracted core |
+| fs_shift 3.0 to 3.6 V (<= 0.5 % FS) | 0.016 % | tt | extracted core |
+| pm_ota_reset, worst of none / C1 / C10 (>= 55 deg) | 76.4 deg | ss_hot | extracted core |
+| pm_ota_int10 (>= 55 deg) | 88.0 deg | ff_hot | extracted core |
+| pm_ota_int100 (>= 55 deg) | 85.5 deg | ff_hot | extracted core |
+| pm_buffer, worst level 0.6 to 2.35 V (>= 55 deg) | 62.4 deg | ff_hot | extracted core |
+| output_noise, an ESTIMATE from .noise summed over the phases (<= 600 uV) | 247 uV rms | ss_hot | extracted core |
+| supply_current, frame average (<= 90 uA) | 55.2 uA | tt | extracted core |
+| stretch: output_noise_typ, estimate (<= 300 uV) | 208 uV rms | tt | extracted core |
+| stretch: dark_output_hot (<= 10 mV) | 1.19 mV | ff_hot | extracted core |
+| project row powerup_fs_error: first READ frame after power-up (<= 2 %) | 0.60 % | tt | extracted core |
+| project row pm_buffer_low_rail: buffer at VDD 3.0 V (>= 60 deg, its share) | 62.5 deg | ff_hot | extracted core |
+| model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | not built yet (pending) | | |
 
 Noise estimate terms (uV rms, an ESTIMATE), tt / ss_cold / ff_hot / ss_hot: reset switch
 and VREF source frozen at release 139 / 114 / 167 / 163, VREF source in integrate 19 /
