@@ -28,15 +28,15 @@ check could be wrong; low, a document or a margin.
        30 kHz, clear of the DC path's pole (L-1)
      - CI: ``noise`` prints the integrate operating point (``int_ctia_out_v``,
        ``int_sum_v``); recorded: ``make noise-checks`` (1e8 / 1e9 Ohm, 0.1 / 1 Hz),
-       spread 0.34 % at tt and 0.37 % at ff_hot
+       spread 0.35 % at tt and 0.37 % at ff_hot (extracted core)
    * - DR-2 Noise method counted the OTA's release sample twice
      - medium
      - The OTA once, through abs((1+k) - k exp(-j 2 pi f T))^2; the reset term only from
        sources quiet after release; k measured on the circuit
      - CI: ``noise`` prints k and each term; recorded: ``make vref-noise``, seeded white
-       noise in series with VREF over 100 frames: 27.0 uV at READ against 20.2 uV for
-       the VREF reset term alone, 27.9 uV with its integrate-state term, which the noise
-       bench now adds (L-4)
+       noise in series with VREF over 100 frames: 27.5 uV at READ against 20.7 uV for
+       the VREF reset term alone, 28.4 uV with its integrate-state term, which the noise
+       bench now adds (L-4; extracted core)
    * - DR-3 The model took C_in from the OTA alone
      - medium
      - The model uses the measured 1 + k
@@ -51,7 +51,7 @@ check could be wrong; low, a document or a margin.
      - medium
      - Input devices >= 150 um2; phase margin taken at the worst input level
      - CI: ``buf_loop`` (row pm_buffer); recorded: ``make inl-mismatch``, worst INL
-       0.028 % FS over 10 seeds at tt, and ``make buffer-mismatch``, handover step sigma
+       0.037 % FS over 10 seeds at tt (extracted core), and ``make buffer-mismatch``, handover step sigma
        0.80 to 0.91 mV over 30 seeds a corner
    * - DR-6 Over-range, hold-phase overshoot and a stopped clock leave virtual ground
      - high
@@ -72,19 +72,19 @@ check could be wrong; low, a document or a margin.
      - Level shifters power up in the safe state; READ low in the safe state and the
        first frame after RST_N; RNG_Q gives the range of the frame read
      - CI: ``powerup`` (project row powerup_fs_error, every corner); recorded: ``make
-       powerup``, the safe state held to 17 uV through the ramps; the logic bench over
+       powerup``, the safe state held to 65 uV through the ramps (extracted core); the logic bench over
        all 115 cycle positions is not built yet (pending)
    * - DR-10 Range ratio: the finite-gm ramp error was missing from the budget
      - high
      - A deselected bank is shorted to CTIA_OUT
      - CI: ``ratio`` (row range_ratio, 30 seeds); recorded: ``make ratio-ibias``, the
-       ratio moves by 0.024 to 0.032 % with IBIAS doubled (limit 0.05 %)
+       ratio moves by 0.025 to 0.035 % with IBIAS doubled (limit 0.05 %; extracted core)
    * - DR-11 Leakage targets were inconsistent
      - low
      - Signal-dependent leakage <= 2 pA, total into SUM <= 10 pA at 85 C
      - CI: ``dark`` at both hot corners; recorded: ``make crossings`` (switch leakage
-       shares), ``make dark-mismatch``, worst 0.49 mV at tt and 0.75 mV at ff_hot over 30
-       seeds
+       shares), ``make dark-mismatch``, worst 1.24 mV at tt and 1.26 mV at ff_hot over 30
+       seeds (extracted core)
    * - DR-12 INL normalised by the fitted swing is lenient at the fast corner
      - low
      - Divide by min(1.5 V, fitted swing)

@@ -11,17 +11,21 @@ sections is ours.
 
 Netlists:
 
-- Block decks (`benches/blocks/`) simulate the leaf cells' schematics.
-- The channel runs below were made with `SIM_FLAGS=--schematic`: every cell as its
-  schematic, the CTIA core included. The drawn core's schematic carries no estimated wire
-  loads (the extraction gives them), so these figures are the schematic's without wiring.
-- `make recorded-runs` without that flag simulates the cells as `signoff/channel.toml`
-  lists them, the extracted core included: the rerun for the extracted core.
+- Block decks (`benches/blocks/`) simulate the leaf cells' schematics (crossings, buffer
+  handover).
+- The channel runs (inl, dark, ratio with IBIAS doubled, noise checks, VREF noise,
+  power-up, over-range) simulate the cells as `signoff/channel.toml` lists them: the
+  extracted CTIA core with the other blocks' schematics. signoff names only the
+  schematic cells in each section's "Netlists" line; the core not named there is the
+  extracted one.
+- The first round of these runs used `SIM_FLAGS=--schematic` (every cell as its
+  schematic, the core without wiring); its figures stand in the text where they differ
+  (the over-range runs before the clamp, the VREF noise check before the noise bench's fix).
 
 Commands: `make crossings`, `make buffer-mismatch`, `make powerup`, `make ratio-ibias`,
 `make overrange`, `make noise-checks`, `make inl-mismatch`, `make dark-mismatch`,
-`make vref-noise` (each with `SIM_FLAGS=--schematic` for the figures here), or
-`make -k recorded-runs` for all. `RUN_CORES` (default 2) bounds the cores of one run.
+`make vref-noise`, or `make -k recorded-runs` for all. `RUN_CORES` (default 2) bounds the
+cores of one run.
 
 ## Summary
 
@@ -178,26 +182,26 @@ The `inl` bench over 10 fixed seeds at tt, mismatch on (DR-5); `make inl-mismatc
 
 | run (bench.corner) | figure | no mismatch | samples | seeds | mean | sigma | abs(mean) + 3 sigma | worst |
 |---|---|---|---|---|---|---|---|---|
-| inl.tt | inl10_pct | 0.0063822 | 10 | 1..10 | 0.01891 | 0.00649 | 0.0384 | 0.02836 |
-| inl.tt | inl100_pct | 0.0056461 | 10 | 1..10 | 0.01815 | 0.00643 | 0.0374 | 0.02792 |
+| inl.tt | inl10_pct | 0.006905 | 10 | 1..10 | 0.01587 | 0.0101 | 0.0462 | 0.0368 |
+| inl.tt | inl100_pct | 0.0058896 | 10 | 1..10 | 0.01474 | 0.01 | 0.0449 | 0.03513 |
 
 Each seed, inl.tt:
 
 | seed | inl10_pct | inl100_pct |
 |---|---|---|
-| 1 | 0.01008 | 0.009399 |
-| 2 | 0.01816 | 0.0176 |
-| 3 | 0.02836 | 0.02792 |
-| 4 | 0.01263 | 0.01201 |
-| 5 | 0.0246 | 0.0238 |
-| 6 | 0.01731 | 0.01671 |
-| 7 | 0.01071 | 0.009954 |
-| 8 | 0.02516 | 0.02348 |
-| 9 | 0.0178 | 0.01695 |
-| 10 | 0.0243 | 0.02371 |
+| 1 | 0.0143 | 0.01319 |
+| 2 | 0.006291 | 0.005415 |
+| 3 | 0.02969 | 0.02933 |
+| 4 | 0.01338 | 0.01155 |
+| 5 | 0.01358 | 0.01288 |
+| 6 | 0.008793 | 0.007653 |
+| 7 | 0.0368 | 0.03513 |
+| 8 | 0.009039 | 0.00813 |
+| 9 | 0.007206 | 0.006189 |
+| 10 | 0.01962 | 0.0179 |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvinv and 1 more.
-Source: commit 2d36679 with uncommitted changes. CPU time of the target: 1279 s (signoff and ngspice, user + system); the runs' wall times add up to 695 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift.
+Source: commit c5b09d5. CPU time of the target: 1811 s (signoff and ngspice, user + system); the runs' wall times add up to 1072 s.
 <!-- END inl_mismatch -->
 
 ### Buffer handover over 30 seeds (DR-5)
@@ -237,11 +241,11 @@ The `dark` bench over 30 fixed seeds at tt and ff_hot; `make dark-mismatch`. Lim
 
 | run (bench.corner) | figure | no mismatch | samples | seeds | mean | sigma | abs(mean) + 3 sigma | worst |
 |---|---|---|---|---|---|---|---|---|
-| dark.ff_hot | dark_mv | 0.673 | 30 | 1..30 | 0.6751 | 0.0355 | 0.782 | 0.749 |
-| dark.tt | dark_mv | 0.431 | 30 | 1..30 | 0.4317 | 0.0284 | 0.517 | 0.493 |
+| dark.ff_hot | dark_mv | 1.191 | 30 | 1..30 | 1.182 | 0.038 | 1.3 | 1.259 |
+| dark.tt | dark_mv | 1.181 | 30 | 1..30 | 1.175 | 0.0312 | 1.27 | 1.24 |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvinv and 1 more.
-Source: commit 78da851 with uncommitted changes. CPU time of the target: 1140 s (signoff and ngspice, user + system); the runs' wall times add up to 581 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift.
+Source: commit c5b09d5; commit fa61a90. CPU time of the target: 1539 s (signoff and ngspice, user + system); the runs' wall times add up to 877 s.
 <!-- END dark_mismatch -->
 
 ## Range ratio with IBIAS doubled (DR-10)
@@ -254,13 +258,13 @@ The `ratio_ibias` bench (DR-10), no mismatch, at each corner; `make ratio-ibias`
 
 | run (bench.corner) | ratio_2u | ratio_4u | ibias_shift_pct | rows |
 |---|---|---|---|---|
-| ratio_ibias.ff_hot | 9.9896 | 9.9927 | 0.030886 | - |
-| ratio_ibias.ss_cold | 9.9905 | 9.9929 | 0.023568 | - |
-| ratio_ibias.ss_hot | 9.9882 | 9.9914 | 0.032263 | - |
-| ratio_ibias.tt | 9.9899 | 9.9926 | 0.027289 | - |
+| ratio_ibias.ff_hot | 9.9714 | 9.9747 | 0.033324 | - |
+| ratio_ibias.ss_cold | 9.9756 | 9.9781 | 0.025135 | - |
+| ratio_ibias.ss_hot | 9.9699 | 9.9734 | 0.034964 | - |
+| ratio_ibias.tt | 9.9735 | 9.9764 | 0.029394 | - |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvinv and 1 more.
-Source: commit 2d36679 with uncommitted changes. CPU time of the target: 389 s (signoff and ngspice, user + system); the runs' wall times add up to 385 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift.
+Source: commit c5b09d5; commit c5b09d5 with uncommitted changes; commit fa61a90. CPU time of the target: 569 s (signoff and ngspice, user + system); the runs' wall times add up to 658 s.
 <!-- END ratio_ibias -->
 
 ## Noise estimate
@@ -276,19 +280,19 @@ The `noise` bench (an ESTIMATE from .noise) with its DC path and start frequency
 
 | run (bench.corner) | noise_uv | noise_reset_uv | noise_ota_uv | noise_current_uv | k | int_ctia_out_v | rows |
 |---|---|---|---|---|---|---|---|
-| noise.ff_hot.rdc1e8.f0.1 | 240.93 | 163.9 | 144.2 | 33.82 | 3.992 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e8.f1 | 240.83 | 163.9 | 144.2 | 33.82 | 3.992 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f0.1 | 241.72 | 164.2 | 145.2 | 33.81 | 4.002 | 2.2743 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f1 | 241.62 | 164.2 | 145.2 | 33.81 | 4.002 | 2.2743 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f0.1 | 206.41 | 136.7 | 125.2 | 10.97 | 3.606 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f1 | 206.3 | 136.7 | 125.2 | 10.97 | 3.606 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f0.1 | 207.01 | 136.9 | 126 | 10.98 | 3.614 | 2.2966 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f1 | 206.9 | 136.9 | 126 | 10.98 | 3.614 | 2.2966 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f0.1 | 242.94 | 166.5 | 142.6 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f1 | 242.84 | 166.5 | 142.6 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f0.1 | 243.75 | 166.8 | 143.7 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f1 | 243.64 | 166.8 | 143.7 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f0.1 | 207.89 | 138.9 | 123.6 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f1 | 207.79 | 138.9 | 123.6 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f0.1 | 208.51 | 139.1 | 124.4 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f1 | 208.4 | 139.1 | 124.4 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
 
-Spread of noise_uv over the four settings, ff_hot: 240.83 to 241.72 uV, 0.37 %; tt: 206.3 to 207.01 uV, 0.34 %.
+Spread of noise_uv over the four settings, ff_hot: 242.84 to 243.75 uV, 0.37 %; tt: 207.79 to 208.51 uV, 0.35 %.
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvlshift and 1 more.
-Source: commit 2d36679 with uncommitted changes. CPU time of the target: 131 s (signoff and ngspice, user + system); the runs' wall times add up to 126 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
+Source: commit c5b09d5; commit c5b09d5 with uncommitted changes. CPU time of the target: 183 s (signoff and ngspice, user + system); the runs' wall times add up to 255 s.
 <!-- END noise_checks -->
 
 The estimate moves by under 1% at both corners with k read at 30 kHz, as the `noise`
@@ -313,24 +317,25 @@ The `vref_noise` bench (DR-2): seeded white noise of the VREF source's density (
 
 | run (bench.corner) | vref_estimate_uv | vref_as_ota_uv | vref_integrate_uv | vref_both_uv | vref_transient_uv | floor_uv | k | frames | scale | seeds | rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| vref_noise.tt | 20.15 | 22.43 | 19.36 | 27.94 | 27.01 | 0 | 3.606 | 100 | 100 | 2 | - |
+| vref_noise.tt | 20.65 | 22.63 | 19.48 | 28.39 | 27.53 | 0 | 3.706 | 100 | 100 | 2 | - |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvlshift and 1 more.
-Source: commit 78da851 with uncommitted changes. CPU time of the target: 1490 s (signoff and ngspice, user + system); the runs' wall times add up to 822 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
+Source: commit c5b09d5. CPU time of the target: 2058 s (signoff and ngspice, user + system); the runs' wall times add up to 1221 s.
 <!-- END vref_noise -->
 
-The estimate's first VREF term was short of the transient, which agrees instead with
-`vref_both_uv` within the run's statistical spread (about 7% for 100 frames). The VREF
-source is not quiet after the reset opens: the OTA holds SUM at VREF through the
-integration, so its noise reaches the held sample twice, as k times its level at the
-reset's opening (frozen on SUM: the reset-state term) and as (1 + k) times its level when
-the S/H opens (`vref_integrate_uv`, read in the integrate state). Weighting the integrate
-state as the OTA's is (`vref_as_ota_uv`) falls short too: it takes the opening's sample
-through the integrate state's narrower bandwidth. Fixed in the noise bench: it now adds
-the VREF source's integrate-state generators, unweighted (its term `noise_vref_uv`, 19.5
-uV at tt on the extracted core), so the estimate's VREF part is `vref_both_uv`, 27.9 uV
-against 27.0 uV in the transient (3 %, inside the spread). The total moved from 206.9 to
-207.8 uV at tt. This table is from before the fix; `make vref-noise` reruns it.
+The estimate's first VREF term (`vref_estimate_uv`, the reset-state term alone) is short
+of the transient, which agrees instead with `vref_both_uv` within the run's statistical
+spread (about 7% for 100 frames); the first round, on the schematic core, showed the
+same (27.0 uV in the transient against 20.2 and 27.9 uV). The VREF source is not quiet
+after the reset opens: the OTA holds SUM at VREF through the integration, so its noise
+reaches the held sample twice, as k times its level at the reset's opening (frozen on
+SUM: the reset-state term) and as (1 + k) times its level when the S/H opens
+(`vref_integrate_uv`, read in the integrate state). Weighting the integrate state as the
+OTA's is (`vref_as_ota_uv`) falls short too: it takes the opening's sample through the
+integrate state's narrower bandwidth. Fixed in the noise bench: it now adds the VREF
+source's integrate-state generators, unweighted (its term `noise_vref_uv`), so the
+estimate's VREF part is `vref_both_uv`, 28.4 uV against 27.5 uV in the transient (3 %,
+inside the spread). The total moved from 206.9 to 207.8 uV at tt.
 
 ## Power-up (DR-9)
 
@@ -346,13 +351,13 @@ The `powerup` bench (DR-9) at each corner; `make powerup`. Row powerup_fs_error:
 
 | run (bench.corner) | unsafe_max_v | sum_max_v | sequencer_moves_us | fs1_v | tint_us | cf1_pf | fs_error_pct | frame1_frame2_pct | rows |
 |---|---|---|---|---|---|---|---|---|---|
-| powerup.ff_hot | 1.3343e-05 | 2.3001 | 47.502 | 1.6675 | 100 | 0.60043 | 0.1216 | 0 | powerup_fs_error met on the schematic |
-| powerup.ss_cold | 1.115e-05 | 2.3 | 47.502 | 1.3635 | 100 | 0.73279 | 0.08219 | 0 | powerup_fs_error met on the schematic |
-| powerup.ss_hot | 1.6898e-05 | 2.3001 | 47.502 | 1.6672 | 100 | 0.60043 | 0.10666 | 0 | powerup_fs_error met on the schematic |
-| powerup.tt | 1.2663e-05 | 2.3001 | 47.502 | 1.4989 | 100 | 0.66663 | 0.079851 | 0 | powerup_fs_error met on the schematic |
+| powerup.ff_hot | 5.068e-05 | 2.3001 | 47.502 | 1.658 | 100 | 0.60043 | 0.44618 | 0 | powerup_fs_error met on the schematic |
+| powerup.ss_cold | 5.5169e-05 | 2.3 | 47.502 | 1.3571 | 100 | 0.73279 | 0.55298 | 0 | powerup_fs_error met on the schematic |
+| powerup.ss_hot | 6.5049e-05 | 2.3001 | 47.502 | 1.6581 | 100 | 0.60043 | 0.44494 | 0 | powerup_fs_error met on the schematic |
+| powerup.tt | 4.7969e-05 | 2.3001 | 47.502 | 1.4911 | 100 | 0.66663 | 0.59705 | 6.6667e-06 | powerup_fs_error met on the schematic |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvinv and 1 more.
-Source: commit 78da851 with uncommitted changes. CPU time of the target: 131 s (signoff and ngspice, user + system); the runs' wall times add up to 130 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift.
+Source: commit c5b09d5; commit c5b09d5 with uncommitted changes. CPU time of the target: 196 s (signoff and ngspice, user + system); the runs' wall times add up to 264 s.
 <!-- END powerup -->
 
 ## Over-range (DR-6)
@@ -374,17 +379,17 @@ The `overrange` bench (DR-6) at each corner, and at each corner with VDD = 3.6 V
 
 | run (bench.corner) | clean2_fs_v | after150_pct | after1000_pct | rstlevel_after1000_mv | rstlevel_after150_mv | read_after150_pct | read_after1000_pct | recovery_after150_us | recovery_after1000_us | margin_after1000_us | sum_max_v | ctia_out_min_v | stress_vgs_v | stress_vgd_v | stress_vds_v | normal_vgs_v | beyond_rail_devices | rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| overrange.ff_hot | 0.037254 | 0.0022667 | 0.0031333 | 0.025 | 0.016 | 0.0012 | 0.0014667 | 3.6636 | 3.7532 | 1.2469 | 2.3079 | 0.15426 | 3.7676 | 3.7302 | 3.7676 | 3.7676 | 0 | - |
-| overrange.ff_hot.vdd3v6 | 0.037254 | 0.0022667 | 0.0031333 | 0.025 | 0.016 | 0.0012 | 0.0014667 | 3.6636 | 3.7532 | 1.2469 | 2.3079 | 0.15426 | 3.7676 | 3.7302 | 3.7676 | 3.7676 | 0 | - |
-| overrange.ss_cold | 0.027582 | 0.00013333 | 0.0017333 | -0.035 | -0.006 | 0.00053333 | 0.0006 | 3.9192 | 4.1086 | 0.8915 | 2.3068 | 0.13684 | 3.0912 | 3.075 | 3.0912 | 3.0912 | 0 | - |
-| overrange.ss_cold.vdd3v6 | 0.027583 | 0.00073333 | 0.00046667 | -0.017 | 0.003 | 0.00053333 | 0.00066667 | 3.9238 | 4.114 | 0.8861 | 2.308 | 0.13656 | 3.696 | 3.6754 | 3.696 | 3.696 | 0 | - |
-| overrange.ss_hot | 0.037149 | 0.0013333 | 0.0015333 | 0.015 | 0.012 | 0.00053333 | 0.00053333 | 3.5469 | 3.6486 | 1.3515 | 2.3088 | 0.16008 | 3.109 | 3.0827 | 3.109 | 3.109 | 0 | - |
-| overrange.ss_hot.vdd3v6 | 0.03722 | 0.0016 | 0.0019333 | 0.019 | 0.015 | 0.0006 | 0.00066667 | 3.5653 | 3.6677 | 1.3324 | 2.311 | 0.15976 | 3.7139 | 3.6858 | 3.7139 | 3.7139 | 0 | - |
-| overrange.tt | 0.030439 | 0.0023333 | 0.0028667 | 0.028 | 0.025 | 0.00066667 | 0.001 | 3.9494 | 4.0401 | 0.96 | 2.3078 | 0.14476 | 3.425 | 3.3966 | 3.425 | 3.425 | 0 | - |
-| overrange.tt.vdd3v6 | 0.030353 | 0.0025333 | 0.0031333 | 0.031 | 0.027 | 0.00073333 | 0.0010667 | 3.9512 | 4.0404 | 0.9597 | 2.3087 | 0.1446 | 3.7282 | 3.6982 | 3.7282 | 3.7282 | 0 | - |
+| overrange.ff_hot | 0.035223 | 0.0023333 | 0.0032667 | 0.026 | 0.016 | 0.0012667 | 0.0015333 | 3.6765 | 3.7635 | 1.2366 | 2.305 | 0.15442 | 3.7676 | 3.8197 | 3.7676 | 3.7676 | 0 | - |
+| overrange.ff_hot.vdd3v6 | 0.035223 | 0.0023333 | 0.0032667 | 0.026 | 0.016 | 0.0012667 | 0.0015333 | 3.6765 | 3.7635 | 1.2366 | 2.305 | 0.15442 | 3.7676 | 3.8197 | 3.7676 | 3.7676 | 0 | - |
+| overrange.ss_cold | 0.026141 | 0.0002 | 0.0017333 | -0.035 | -0.005 | 0.00053333 | 0.0006 | 3.9053 | 4.1078 | 0.8923 | 2.308 | 0.13693 | 3.0912 | 3.1403 | 3.0912 | 3.0912 | 0 | - |
+| overrange.ss_cold.vdd3v6 | 0.025921 | 0.00086667 | 0.00033333 | -0.016 | 0.004 | 0.0006 | 0.00073333 | 3.9082 | 4.1119 | 0.8882 | 2.3096 | 0.13666 | 3.696 | 3.7617 | 3.696 | 3.696 | 0 | - |
+| overrange.ss_hot | 0.035399 | 0.0013333 | 0.0015333 | 0.015 | 0.012 | 0.00053333 | 0.00053333 | 3.542 | 3.6451 | 1.355 | 2.3096 | 0.16019 | 3.109 | 3.1619 | 3.109 | 3.109 | 0 | - |
+| overrange.ss_hot.vdd3v6 | 0.035231 | 0.0016667 | 0.0020667 | 0.02 | 0.015 | 0.00066667 | 0.00073333 | 3.5596 | 3.6637 | 1.3364 | 2.3123 | 0.1599 | 3.7139 | 3.7833 | 3.7139 | 3.7139 | 0 | - |
+| overrange.tt | 0.028704 | 0.0024 | 0.0029333 | 0.028 | 0.025 | 0.00073333 | 0.0010667 | 3.9444 | 4.0369 | 0.9632 | 2.3087 | 0.14488 | 3.425 | 3.4837 | 3.425 | 3.425 | 0 | - |
+| overrange.tt.vdd3v6 | 0.028496 | 0.0026667 | 0.0032 | 0.031 | 0.028 | 0.0008 | 0.0011333 | 3.9456 | 4.0367 | 0.9634 | 2.3097 | 0.14473 | 3.7283 | 3.8006 | 3.7283 | 3.7283 | 0 | - |
 
-Netlists, as signoff printed them: Schematic of bias, ctia, sh, buffer, lvlshift and 1 more.
-Source: commit 2d36679 with uncommitted changes; commit 78da851 with uncommitted changes. CPU time of the target: 459 s (signoff and ngspice, user + system); the runs' wall times add up to 456 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
+Source: commit c5b09d5; commit c5b09d5 with uncommitted changes; commit fa61a90. CPU time of the target: 686 s (signoff and ngspice, user + system); the runs' wall times add up to 858 s.
 <!-- END overrange -->
 
 Met at every corner, with the core's anti-saturation clamp (an hv NMOS from SUM to
