@@ -10,7 +10,7 @@ from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
   (a') the VREF source in the integrate state, unweighted: VREF keeps driving the
       OTA's input through the integration, and its white noise at READ is not
       correlated with what it left frozen at release (the seeded transient of DR-2
-      gave 27.0 uV at READ against 20.2 uV for (a) alone and 27.9 uV for (a) + (a'));
+      agrees with (a) + (a'), not with (a) alone);
   (b) the OTA, once: its output density in the integrate state, S(f) = (1+k)^2 |H_cl|^2
       v_n^2, weighted by |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2;
   (c) current noise into SUM (dark and leakage shot): (T/C_f)^2 sinc^2(fT) 2 q I,
@@ -25,7 +25,8 @@ The OTA and the reset switch are found by their terminals in the ctia cell of
 $SIGNOFF_NETLIST, flat or not (design review LR-2): the reset switch is every MOS
 gated by rst or rst_b with its channel between SUM and CTIA_OUT; the OTA is every MOS
 that touches no switch gate, bank plate or CTIA_OUT and not only rails. Their total
-gate widths must agree with the schematic's within 1%.
+gate widths must agree with the schematic's within 1%. The range switches and the
+anti-saturation clamp (off at both operating points) are in no term.
 NOISE_RDC (ohms) and NOISE_F_START (Hz) replace the DC path and the start frequency
 for the recorded checks of DR-1.
 Runs with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits non-zero when a
@@ -63,13 +64,13 @@ def env(name):
     return val
 
 
-def deck(state, k, out_raw, header, netlist):
+def deck(state, k, out_raw, header, cells):
     """One deck: the channel with static phases; state 'int' or 'reset'."""
     rst = "0" if state == "int" else "{vddd}"
     rdc = R_DC if state == "int" else "1e15"
     return f"""* noise estimate, {state} state
 .include {header}
-.include {netlist}
+.include {cells}
 .include {ROOT}/spice/channel.spice
 .param dark=1 kk={k}
 * 1e15 Ohm from every node to ground (2.3 fA at SUM) lets the operating point converge
@@ -233,9 +234,9 @@ def generator_filter(paths):
 
 def main():
     header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
+    cells = env("SIGNOFF_NETLIST")
     workdir = env("SIGNOFF_DIR")
-    blocks, widths = core_blocks(netlist)
+    blocks, widths = core_blocks(cells)
     _, schematic = core_blocks(os.path.join(ROOT, "spice", "ctia.spice"))
     for block in ("ota", "reset"):
         if abs(widths[block] - schematic[block]) > 0.01 * schematic[block]:
@@ -246,7 +247,7 @@ def main():
 
     # integrate state: k, C_f, leakage, OTA density, S/H and buffer generators
     vi = run(os.path.join(workdir, "noise_int.sp"),
-             deck("int", 4.0, "noise_int", header, netlist), workdir)
+             deck("int", 4.0, "noise_int", header, cells), workdir)
     k = need(vi, "kmeas", "integrate run")
     cf = need(vi, "cf", "integrate run")
     idc = abs(need(vi, "idc", "integrate run"))
@@ -272,7 +273,7 @@ def main():
 
     # reset state: generators that go quiet at release, read as frozen charge
     vr = run(os.path.join(workdir, "noise_rst.sp"),
-             deck("reset", k, "noise_rst", header, netlist), workdir)
+             deck("reset", k, "noise_rst", header, cells), workdir)
     need(vr, "kmeas", "reset run")
     r_sq, n_rst = total_sq(plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")),
                                 "noise spectral"),
