@@ -110,8 +110,8 @@ shares from the block decks at tt, not a CI run): `ota` 25.9 uA (budget 30), `bu
 shifters about 0.03 uA average (2).
 
 The whole CI run (`.ci/run` on a clean clone, both configurations and the tests) took
-10 min wall time on 8 cores (67 min of CPU): the channel's rows 526 s, its planted fault
-46 s, the core's DRC, LVS, extraction, rows and fault about 20 s. One frame costs about
+8.5 min wall time on 8 cores (58 min of CPU): the channel's rows 451 s, its planted fault
+35 s, the core's DRC, LVS, extraction, rows and fault about 15 s. One frame costs about
 14 s on one core at tt with the extracted core (`frame`, three frames, 42 s), against
 about 10 s with the schematic core of the first landing.
 
