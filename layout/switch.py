@@ -44,7 +44,7 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     cell = layout.create_cell(name)
     nmos = kit.pcell(layout, 'nmosHV', w=nmos_w, l=NMOS_L, ng='1')
     pmos = kit.pcell(layout, 'pmosHV', w=pmos_w, l=PMOS_L, ng='1')
-    wn, wp = float(nmos_w[:-1]), float(pmos_w[:-1])
+    wp = float(pmos_w[:-1])
 
     # NMOS at the origin: strips at 0.15 (A) and 0.98 (B), gate 0.34..0.79
     kit.place(cell, nmos, 0, 0)
