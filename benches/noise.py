@@ -33,14 +33,15 @@ Runs with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits non-zero w
 simulation fails or a result is missing.
 """
 import os
-import subprocess
 import sys
+from functools import partial
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from spice_raw import read_raw  # noqa: E402
 import netlist  # noqa: E402
+import command  # noqa: E402
 
 T_INT = 100e-6      # integration time, s
 Q = 1.602176634e-19
@@ -52,16 +53,8 @@ F_STOP = 1e9
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def fail(msg):
-    print(f"noise: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    val = os.environ.get(name)
-    if not val:
-        fail(f"${name} is not set (run through signoff)")
-    return val
+fail = partial(command.fail, "noise")
+env = partial(command.env, "noise")
 
 
 def deck(state, k, out_raw, header, cells):
@@ -127,18 +120,10 @@ write {out_raw}_o.raw noise1.all
 def run(path, text, workdir):
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(text)
-    log = path[:-3] + ".log"
-    with open(log, "w", encoding="utf-8") as out:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, check=False)
-    text = open(log, encoding="utf-8", errors="replace").read()
-    if proc.returncode != 0:
-        fail(f"ngspice exited {proc.returncode}; see {log}")
     # a failed operating point silently becomes a transient one, which need not have
     # settled the integrate state's slow DC path: that is a failed run here
-    for bad in ("Error", "error:", "singular", "Timestep too small", "Transient op started"):
-        if bad in text:
-            fail(f"ngspice reported '{bad}'; see {log}")
+    text = command.ngspice("noise", path, workdir,
+                           command.ERRORS + ("singular", "Transient op started"))
     vals = {}
     for line in text.splitlines():
         if " = " in line:

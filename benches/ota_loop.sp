@@ -1,6 +1,7 @@
 * ota_loop: the OTA's loop gain in the CTIA by a Tian probe at CTIA_OUT (rows pm_ota_*)
 * The loop is the ctia cell (extracted where drawn) with the probe between its ports
-* OTA_O and CTIA_OUT, which the channel joins (LR-4), loaded as in the channel: the S/H tracking into 2 pF and the buffer on the ADC's 5 pF.
+* OTA_O and CTIA_OUT, which the channel joins (LR-4), loaded as in the channel: the S/H
+* tracking into 2 pF and the buffer on the ADC's 5 pF.
 * The photodiode (2 pF, forward junction, dark current) is on SUM; VREF through its
 * source impedance. Switch gates are held at 0/VDD by the bench.
 * States: reset with no bank, with C1 and with C10 (pm_reset_deg = worst, DR-4);

@@ -12,11 +12,12 @@ during over-range, and 50 mV more than in the clean frame. Exits non-zero when n
 """
 import os
 import re
-import subprocess
 import sys
+from functools import partial
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import netlist as spice_netlist  # noqa: E402
+import command  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "overrange.sp")
@@ -24,16 +25,8 @@ HV = ("sg13_hv_nmos", "sg13_hv_pmos")
 WINDOWS = {"stress": ("235.5u", "695.5u"), "normal": ("120.5u", "235.5u")}
 
 
-def fail(msg):
-    print(f"overrange: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set (run through signoff)")
-    return value
+fail = partial(command.fail, "overrange")
+env = partial(command.env, "overrange")
 
 
 def node(net):
@@ -90,15 +83,7 @@ def main():
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(text)
     log = os.path.join(workdir, "overrange_stress.log")
-    with open(log, "w", encoding="utf-8") as out:
-        proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, check=False)
-    result = open(log, encoding="utf-8", errors="replace").read()
-    if proc.returncode != 0:
-        fail(f"ngspice exited {proc.returncode}; see {log}")
-    for bad in ("Error", "error:", "Timestep too small"):
-        if bad in result:
-            fail(f"ngspice reported '{bad}'; see {log}")
+    result = command.ngspice("overrange", path, workdir)
 
     values = {}
     for line in result.splitlines():

@@ -28,6 +28,7 @@ import os
 import re
 import subprocess
 import sys
+from functools import partial
 
 import numpy as np
 
@@ -35,6 +36,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import noise  # noqa: E402  (the noise bench: its decks and spectrum sums)
+import command  # noqa: E402  (on the path that noise puts there)
 
 FRAMES = int(os.environ.get("VREF_NOISE_FRAMES", "100"))
 FLOOR = int(os.environ.get("VREF_NOISE_FLOOR", "10"))
@@ -49,9 +51,7 @@ T0, T_FRAME = 5.5e-6, 115e-6                       # the fixture's tf(n) = T0 + 
 WINDOWS = ((2e-6, 9e-6), (100e-6, 107e-6))         # reset opens at 5 us, S/H at 105 us
 
 
-def fail(msg):
-    print(f"vref_noise: {msg}", file=sys.stderr)
-    sys.exit(1)
+fail = partial(command.fail, "vref_noise")
 
 
 def injection(frames, sigma, rng):
@@ -121,12 +121,7 @@ def simulate(paths, workdir):
         path, out, proc = running.pop(0)
         proc.wait()
         out.close()
-        result = open(path[:-3] + ".log", encoding="utf-8", errors="replace").read()
-        if proc.returncode != 0:
-            fail(f"ngspice exited {proc.returncode}; see {path[:-3]}.log")
-        for bad in ("Error", "error:", "Timestep too small"):
-            if bad in result:
-                fail(f"ngspice reported '{bad}'; see {path[:-3]}.log")
+        command.check_log("vref_noise", path, proc.returncode)
 
 
 def reads(path, frames):
