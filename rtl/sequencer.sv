@@ -1,22 +1,8 @@
-// Neclume channel sequencer: integrate-reset-hold frame of 115 cycles of CLK (1 MHz).
-//
-// cycle    0    1    2..4  5..104  105..109  110  111..114
-// rst      1    1    1     0       0         0    0
-// sh       1    1    1     1       0         0    0      (1 = track)
-// sel      old  0    new   new     new       new  new    (break before make at cycle 1)
-// read     0    0    0     0       0         1    0      (never in the first frame after rst_n)
-//
-// T = rst falling (edge into cycle 5) to sh falling (edge into cycle 105) = 100 cycles.
-// range is synchronised by two flops and taken at cycle 0 only; rng_q is the range of
-// the frame in progress, so with read it names the range of the frame being read.
-// rst_n asserts asynchronously and releases through a two-flop synchroniser. Under reset
-// every output is in the safe state: rst = sh = 1, sel1 = sel10 = 0, read = 0.
-// range = 0 selects the 10 nA range (C1, sel1), range = 1 the 100 nA range (C10, sel10).
-// All outputs come straight from flops, so the analog switches see no decode glitch.
+// Integrate-reset-hold frame sequencer of the Neclume channel, 115 cycles of CLK a frame.
 module sequencer (
     input  logic clk,
     input  logic rst_n,
-    input  logic range,
+    input  logic range,  // 0: 10 nA (sel1), 1: 100 nA (sel10)
     output logic rst,
     output logic sh,
     output logic sel1,
@@ -46,6 +32,7 @@ module sequencer (
     if (!arst_n) rng_sync <= 2'b00;
     else rng_sync <= {rng_sync[0], range};
 
+  // every output is a flop: the level shifters must see no decode glitch
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
       cycle     <= 7'(LAST);  // the first edge after release starts cycle 0
@@ -74,5 +61,6 @@ module sequencer (
       end
     end
 
+  // rng_q takes the new range at cycle 0, two cycles before the bank: sample it with read
   assign rng_q = rng_frame;
 endmodule

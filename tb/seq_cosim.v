@@ -1,16 +1,13 @@
-// Co-simulation top for ngspice d_cosim: one input vector and one output vector,
-// since the co-simulation shim reorders ports (ngspice vlnggen). Not part of the product.
-// din  = {range, rst_n, clk}
-// dout = {rng_q, read, sel10, sel1, ~sh, ~rst}
-// rst and sh leave inverted and the deck inverts them back (~ on the d_cosim port). The
-// co-simulated flops hold 0 until the first event, so at the analog operating point the
-// deck then sees rst = sh = 1, the state that RST_N holds the real logic in.
+// Co-simulation top of the sequencer for ngspice d_cosim; not part of the product.
 `timescale 1ns / 1ps
+// one vector each way, since vlnggen reorders ports
 module seq_cosim (
-    input  wire [2:0] din,
-    output wire [5:0] dout
+    input  wire [2:0] din,  // {range, rst_n, clk}
+    output wire [5:0] dout  // {rng_q, read, sel10, sel1, ~sh, ~rst}
 );
   wire rst, sh;
+  // rst and sh leave inverted (the deck inverts them back): the co-simulated flops hold 0
+  // until the first event, so the deck's operating point sees rst = sh = 1, the safe state
   assign dout[0] = ~rst;
   assign dout[1] = ~sh;
   sequencer u_seq (
