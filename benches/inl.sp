@@ -28,7 +28,6 @@ let x[2] = 1.0
 let x[3] = 0.2
 let x[4] = 0.8
 let x[5] = 0.4
-let inl = vector(2)
 let r = 0
 repeat 2
   let y = vector(6)
@@ -44,20 +43,14 @@ repeat 2
     let y[j] = vrst - vread
     let j = j + 1
   end
-  let xm = mean(x)
-  let ym = mean(y)
-  let b = mean((x-xm)*(y-ym))/mean((x-xm)*(x-xm))
-  let a = ym - b*xm
-  let res = y - (a + b*x)
-  let span = b
-  if span > 1.5
-    let span = 1.5
+  source $ROOT/benches/lib/inl_fit.ctl
+  if r = 0
+    let inl10 = inl_pct
+  else
+    let inl100 = inl_pct
   end
-  let inl[r] = vecmax(abs(res))/span*100
   let r = r + 1
 end
-let inl10 = inl[0]
-let inl100 = inl[1]
 echo "inl10_pct = $&inl10"
 echo "inl100_pct = $&inl100"
 .endc

@@ -33,6 +33,42 @@ def node(net):
     return "0" if net in ("0", "gnd") else f"v({net})"
 
 
+def figures(text):
+    """{name: value} of the lines 'name = number' that ngspice printed."""
+    values = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            try:
+                values[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def stress(values, devices, vdd):
+    """The largest of each voltage over the devices, in each window, as (window, label,
+    volts, device), and the devices beyond VDD + 50 mV during over-range by 50 mV more
+    than in the clean frame. values holds WINDOW_KIND<k> for device k of devices
+    (path, model, terminals); a missing one raises KeyError with its name."""
+    worst, beyond = [], set()
+    for window in WINDOWS:
+        for kind, label in (("gs", "vgs"), ("gd", "vgd"), ("ds", "vds")):
+            top, where = -1.0, None
+            for k, (path_, model, _) in enumerate(devices):
+                key = f"{window}_{kind}{k}"
+                for name in (key, f"normal_{kind}{k}"):
+                    if name not in values:
+                        raise KeyError(name)
+                if (window == "stress" and values[key] > vdd + 0.05
+                        and values[key] > values[f"normal_{kind}{k}"] + 0.05):
+                    beyond.add(path_)
+                if values[key] > top:
+                    top, where = values[key], f"{path_} ({model})"
+            worst.append((window, label, top, where))
+    return worst, sorted(beyond)
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -85,14 +121,7 @@ def main():
     log = os.path.join(workdir, "overrange_stress.log")
     result = command.ngspice("overrange", path, workdir)
 
-    values = {}
-    for line in result.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
-        if m:
-            try:
-                values[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                continue
+    values = figures(result)
 
     for name in ("clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after150_mv",
                  "rstlevel_after1000_mv", "read_after150_pct", "read_after1000_pct",
@@ -103,23 +132,14 @@ def main():
             fail(f"no value for {name}; see {log}")
         print(f"{name} = {values[name]:.6g}")
 
-    vdd = float(env("SIGNOFF_VDD"))
-    beyond = set()
-    for window in WINDOWS:
-        for kind, label in (("gs", "vgs"), ("gd", "vgd"), ("ds", "vds")):
-            worst, where = -1.0, None
-            for k, (path_, model, _) in enumerate(devices):
-                key = f"{window}_{kind}{k}"
-                if key not in values or f"normal_{kind}{k}" not in values:
-                    fail(f"no value for {key}; see {log}")
-                if (window == "stress" and values[key] > vdd + 0.05
-                        and values[key] > values[f"normal_{kind}{k}"] + 0.05):
-                    beyond.add(path_)
-                if values[key] > worst:
-                    worst, where = values[key], f"{path_} ({model})"
-            print(f"# {window} {label}: {worst:.4g} V at {where}")
-            print(f"{window}_{label}_v = {worst:.5g}")
-    for path_ in sorted(beyond):
+    try:
+        worst, beyond = stress(values, devices, float(env("SIGNOFF_VDD")))
+    except KeyError as exc:
+        fail(f"no value for {exc.args[0]}; see {log}")
+    for window, label, value, where in worst:
+        print(f"# {window} {label}: {value:.4g} V at {where}")
+        print(f"{window}_{label}_v = {value:.5g}")
+    for path_ in beyond:
         print(f"# beyond VDD + 50 mV during over-range: {path_}")
     print(f"hv_devices = {len(devices)}")
     print(f"beyond_rail_devices = {len(beyond)}")

@@ -54,6 +54,23 @@ WINDOWS = ((2e-6, 9e-6), (100e-6, 107e-6))         # reset opens at 5 us, S/H at
 fail = partial(command.fail, "vref_noise")
 
 
+def sigma_v(kelvin):
+    """Standard deviation (V) of the samples, STEP apart and joined linearly, of white
+    noise of one-sided density 4kTR times SCALE^2: such a PWL has 2 sigma^2 STEP at low
+    frequencies."""
+    return SCALE * np.sqrt(4 * K_BOLTZMANN * kelvin * R_SOURCE / (2 * STEP))
+
+
+def pooled_rms(chunks):
+    """rms of the samples of each chunk (one run's READs) about that chunk's own mean,
+    with one degree of freedom spent on each mean."""
+    chunks = [np.asarray(c, dtype=float) for c in chunks]
+    size = sum(c.size for c in chunks)
+    if size - len(chunks) < 1 or not all(c.size and np.all(np.isfinite(c)) for c in chunks):
+        fail(f"{size} samples in {len(chunks)} runs, or one not a finite number: no rms")
+    return float(np.sqrt(sum(np.sum((c - c.mean()) ** 2) for c in chunks) / (size - len(chunks))))
+
+
 def injection(frames, sigma, rng):
     """PWL points (t, current) of the windowed noise, zero outside the windows."""
     points = [(0.0, 0.0)]
@@ -157,19 +174,18 @@ def main():
     if not found or not found_int:
         fail("no generator of the VREF source resistor (rref) in the noise spectra")
     freq = np.real(integrate["frequency"])
-    weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * noise.T_INT)) ** 2 / (1 + k) ** 2
-    v2_as_ota = np.trapezoid(s_int * weight, freq)
-    v2_integrate = np.trapezoid(s_int, freq)
+    v2_as_ota = noise.ota_term(freq, s_int, k)
+    v2_integrate = noise.integral(freq, s_int)
 
     # the transient with the injected noise, and without
-    sigma = SCALE * np.sqrt(4 * K_BOLTZMANN * kelvin * R_SOURCE / (2 * STEP))
+    sigma = sigma_v(kelvin)
     chunks = [(f"vref_noise_tran{n}", FRAMES // CHUNKS + (n < FRAMES % CHUNKS), SEED + n)
               for n in range(CHUNKS)]
     paths = [prepare(workdir, name, frames, sigma, seed, header, netlist)
              for name, frames, seed in chunks]
     floor = prepare(workdir, "vref_noise_floor", FLOOR, 0.0, SEED, header, netlist)
     simulate(paths + [floor], workdir)
-    deviations = np.concatenate([reads(path, frames) for path, (_, frames, _) in zip(paths, chunks)])
+    deviations = [reads(path, frames) for path, (_, frames, _) in zip(paths, chunks)]
     quiet = reads(floor, FLOOR)
 
     print("# the estimate's terms are .noise figures; the transient injects SCALE x the source's density")
@@ -177,8 +193,8 @@ def main():
     print(f"vref_as_ota_uv = {np.sqrt(v2_as_ota) * 1e6:.4g}")
     print(f"vref_integrate_uv = {np.sqrt(v2_integrate) * 1e6:.4g}")
     print(f"vref_both_uv = {np.sqrt(v2_estimate + v2_integrate) * 1e6:.4g}")
-    print(f"vref_transient_uv = {np.sqrt(np.sum(deviations ** 2) / (FRAMES - CHUNKS)) / SCALE:.4g}")
-    print(f"floor_uv = {np.std(quiet, ddof=1) / SCALE:.4g}")
+    print(f"vref_transient_uv = {pooled_rms(deviations) / SCALE:.4g}")
+    print(f"floor_uv = {pooled_rms([quiet]) / SCALE:.4g}")
     print(f"k = {k:.4g}")
     print(f"frames = {FRAMES}")
     print(f"scale = {SCALE:g}")
@@ -186,4 +202,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (noise.NoiseError, noise.RawError) as exc:
+        fail(str(exc))

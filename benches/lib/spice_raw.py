@@ -24,8 +24,19 @@ def _value(text, where):
 
 def read_raw(path):
     """Return a list of plots; each is a dict with 'name' and 'vectors' (name -> array)."""
-    with open(path, encoding="utf-8", errors="strict") as handle:
-        lines = handle.read().split("\n")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    if b"\nBinary:" in data:
+        raise RawError("a binary raw file: write it with set filetype=ascii")
+    try:
+        content = data.decode("utf-8", errors="strict")
+    except UnicodeDecodeError as exc:
+        raise RawError(f"not a text file: {exc}") from exc
+    # ngspice ends every line, the last one too: a file that does not was cut mid-line,
+    # where its last number may still read as a shorter, wrong one
+    if content and not content.endswith("\n"):
+        raise RawError("the file ends inside a line (truncated)")
+    lines = content.split("\n")
     plots = []
     i = 0
     n = len(lines)
@@ -50,6 +61,8 @@ def read_raw(path):
             npts = int(head["No. Points"])
         except ValueError as exc:
             raise RawError("unreadable variable or point count") from exc
+        if nvar < 1 or npts < 0:
+            raise RawError(f"{nvar} variables and {npts} points")
         i += 1
         names = []
         for _ in range(nvar):
@@ -74,12 +87,15 @@ def read_raw(path):
                 line = lines[i]
                 if v == 0:
                     parts = line.split(None, 1)
-                    if len(parts) != 2 or int(parts[0]) != p:
+                    if len(parts) != 2 or parts[0] != str(p):
                         raise RawError(f"line {i + 1}: expected point {p}, read {line!r}")
                     text = parts[1]
                 else:
                     text = line
-                data[p, v] = _value(text, f"line {i + 1}")
+                value = _value(text, f"line {i + 1}")
+                if isinstance(value, complex) and not cplx:
+                    raise RawError(f"line {i + 1}: a complex value in a real plot")
+                data[p, v] = value
                 i += 1
         plots.append({"name": head["Plotname"],
                       "vectors": {name: data[:, k] for k, name in enumerate(names)}})

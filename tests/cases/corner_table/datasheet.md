@@ -1,0 +1,9 @@
+# Channel datasheet
+
+## Corners
+
+<!-- corner table: begin -->
+an older table
+<!-- corner table: end -->
+
+Notes below the table stay.
