@@ -39,7 +39,7 @@ from functools import partial
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-from spice_raw import read_raw  # noqa: E402
+from spice_raw import RawError, read_raw  # noqa: E402
 import netlist  # noqa: E402
 import command  # noqa: E402
 
@@ -169,6 +169,88 @@ def devices(vectors, lead):
     return totals
 
 
+# NOISE SUM
+
+class NoiseError(ValueError):
+    """A noise table or term that cannot be summed."""
+
+
+def integral(freq, density_sq):
+    """Integral of a power density (V^2/Hz) over its frequency grid, trapezoidal."""
+    freq = np.asarray(freq, dtype=float)
+    density_sq = np.asarray(density_sq, dtype=float)
+    if freq.ndim != 1 or freq.size < 2:
+        raise NoiseError(f"a frequency grid of {freq.size} points")
+    if density_sq.shape != freq.shape:
+        raise NoiseError(f"{density_sq.size} densities on {freq.size} frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density_sq))):
+        raise NoiseError("a frequency or density that is not a finite number")
+    if np.any(np.diff(freq) <= 0):
+        raise NoiseError("the frequency grid does not rise")
+    if np.any(density_sq < 0):
+        raise NoiseError("a negative power density")
+    return float(np.trapezoid(density_sq, freq))
+
+
+def ota_weight(freq, k):
+    """Weight of the OTA's output density in integrate, which carries the noise gain (1+k)
+    already: its noise counts at release and again at READ, T later."""
+    if not np.isfinite(k) or 1 + k <= 0:
+        raise NoiseError(f"k = {k}")
+    freq = np.asarray(freq, dtype=float)
+    return np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
+
+
+def ota_term(freq, s_out_sq, k):
+    """The OTA's variance at OUT (V^2) from its output density in integrate (V^2/Hz).
+    The weight swings with a period of 1/T in frequency, faster than a grid of 20 points
+    a decade follows above 1/T (sampled there, it read the term 9 % low at tt): up to
+    50/T the smooth density is interpolated onto 40 points a period, and above that the
+    weight is taken at its mean over a period, ((1+k)^2 + k^2)/(1+k)^2."""
+    freq = np.asarray(freq, dtype=float)
+    s_out_sq = np.asarray(s_out_sq, dtype=float)
+    if s_out_sq.shape != np.shape(freq):
+        raise NoiseError(f"{s_out_sq.size} densities on {np.size(freq)} frequencies")
+    integral(freq, s_out_sq)
+    ota_weight(freq[:1], k)
+    step, split = 1 / (40 * T_INT), 50 / T_INT
+    top = min(split, freq[-1])
+    fine = np.union1d(freq[freq <= top], np.arange(step, top, step))
+    below = integral(fine, density_at(fine, freq, s_out_sq) * ota_weight(fine, k))
+    if freq[-1] <= split:
+        return below
+    coarse = np.union1d([split], freq[freq > split])
+    mean = ((1 + k) ** 2 + k ** 2) / (1 + k) ** 2
+    return below + integral(coarse, density_at(coarse, freq, s_out_sq) * mean)
+
+
+def density_at(points, freq, density_sq):
+    """A density interpolated log-log where it and the frequency are positive, else
+    linearly."""
+    if freq[0] > 0 and np.all(density_sq > 0):
+        return np.exp(np.interp(np.log(points), np.log(freq), np.log(density_sq)))
+    return np.interp(points, freq, density_sq)
+
+
+def current_term(i_dc, cf):
+    """Variance (V^2) of shot noise 2 q I into SUM: (T/C_f)^2 sinc^2(fT) 2 q I integrated
+    over all f, where sinc^2 integrates to 1/(2T)."""
+    if not (np.isfinite(i_dc) and np.isfinite(cf)) or cf <= 0:
+        raise NoiseError(f"current {i_dc} A into C_f {cf} F")
+    return Q * abs(i_dc) * T_INT / cf ** 2
+
+
+def rss(terms):
+    """Root sum of the variances (V^2) of independent terms, V rms."""
+    values = list(terms.values())
+    if not values:
+        raise NoiseError("no noise term")
+    for name, v2 in terms.items():
+        if not np.isfinite(v2) or v2 < 0:
+            raise NoiseError(f"term {name}: variance {v2}")
+    return float(np.sqrt(sum(values)))
+
+
 def total_sq(vectors, keep):
     """Integrated output noise power (V^2) of the devices kept, from their densities.
     (ngspice's own per-device totals in the integrated plot were found unreliable for
@@ -176,11 +258,13 @@ def total_sq(vectors, keep):
     s_sq, found = spectrum_sq(vectors, keep)
     if found == 0:
         return 0.0, 0
-    return float(np.trapezoid(s_sq, np.real(vectors["frequency"]))), found
+    return integral(np.real(vectors["frequency"]), s_sq), found
 
 
 def spectrum_sq(vectors, keep):
     """Sum of the squared output densities (V^2/Hz) of the devices kept."""
+    if "frequency" not in vectors:
+        raise NoiseError("a noise table with no frequency vector")
     devs = {d: v for d, v in devices(vectors, "onoise_").items()
             if keep(d) and not d.startswith("total") and d != "spectrum"}
     if not devs:
@@ -244,8 +328,7 @@ def main():
     s_ota, n_ota = spectrum_sq(spec, keep_ota)
     if n_ota == 0:
         fail("no OTA device in the integrate-state noise spectrum")
-    weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * freq * T_INT)) ** 2 / (1 + k) ** 2
-    v2_ota = np.trapezoid(s_ota * weight, freq)
+    v2_ota = ota_term(freq, s_ota, k)
     v2_vref, n_vref = total_sq(spec, lambda d: d == "rref")
     if n_vref == 0:
         fail("no VREF source resistor in the integrate-state noise spectrum")
@@ -266,10 +349,10 @@ def main():
     if n_rst == 0:
         fail("no reset-switch device in the reset-state noise totals")
 
-    v2_cur = Q * idc * T_INT / cf ** 2
+    v2_cur = current_term(idc, cf)
     terms = {"reset": r_sq, "vref": v2_vref, "ota": v2_ota, "current": v2_cur, "sh": h_sq,
              "buffer": o_sq}
-    total = np.sqrt(sum(terms.values()))
+    total = rss(terms)
     print("# noise_uv is an ESTIMATE: .noise summed over the phases (no periodic noise analysis)")
     for name, v2 in terms.items():
         print(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
@@ -284,4 +367,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (NoiseError, RawError) as exc:
+        fail(str(exc))

@@ -1,0 +1,158 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, "benches", "lib"), os.path.join(ROOT, "benches")]
+import noise  # noqa: E402
+
+T = 100e-6
+Q = 1.602176634e-19
+
+
+def test_independent_terms_add_as_variances():
+    assert noise.rss({"a": 3.0 ** 2, "b": 4.0 ** 2}) == pytest.approx(5.0, rel=1e-12)
+    assert noise.rss({"b": 4e-4 ** 2, "a": 3e-4 ** 2, "c": 0.0}) == pytest.approx(5e-4, rel=1e-12)
+
+
+@pytest.mark.parametrize("terms", [{}, {"a": 1.0, "b": float("nan")}, {"a": -1e-12},
+                                   {"a": float("inf")}], ids=["empty", "nan", "negative", "inf"])
+def test_garbled_terms_fail(terms):
+    with pytest.raises(noise.NoiseError):
+        noise.rss(terms)
+
+
+def test_integral_of_a_flat_density():
+    freq = np.logspace(1, 5, 801)
+    got = noise.integral(freq, np.full_like(freq, 4e-16))
+    assert got == pytest.approx(4e-16 * (1e5 - 10), rel=1e-12)
+
+
+@pytest.mark.parametrize("freq, density", [
+    ([], []),
+    ([1.0], [1e-16]),
+    ([1.0, 10.0, 100.0], [1e-16, 1e-16]),
+    ([1.0, 10.0, 100.0], [1e-16, float("nan"), 1e-16]),
+    ([1.0, 100.0, 10.0], [1e-16, 1e-16, 1e-16]),
+    ([1.0, 10.0, 100.0], [1e-16, -1e-16, 1e-16]),
+], ids=["empty", "one_point", "unequal_grid", "nan", "falling_grid", "negative"])
+def test_garbled_table_fails(freq, density):
+    with pytest.raises(noise.NoiseError):
+        noise.integral(freq, density)
+
+
+def test_ota_weight_at_release_and_half_the_frame_rate():
+    # (1+k) - k = 1 at f = 0; (1+k) + k at f = 1/(2T); both over (1+k)^2
+    k = 4.0
+    weight = noise.ota_weight(np.array([0.0, 1 / (2 * T), 1 / T]), k)
+    assert weight == pytest.approx([1 / 25, 81 / 25, 1 / 25], rel=1e-12)
+
+
+def closed_form(band, k):
+    """Integral over 0..band of |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2."""
+    return (band * ((1 + k) ** 2 + k ** 2) - 2 * k * (1 + k) * np.sin(2 * np.pi * band * T)
+            / (2 * np.pi * T)) / (1 + k) ** 2
+
+
+@pytest.mark.parametrize("k", [4.0, 0.5])
+def test_ota_term_of_white_noise_over_a_band(k):
+    band = 1.25 / T  # sin(2 pi band T) = 1: the cross term counts fully
+    freq = np.linspace(0, band, 200001)
+    density = 2.5e-15  # (1+k)^2 |H_cl|^2 v_n^2, flat over the band
+    got = noise.ota_term(freq, np.full_like(freq, density), k)
+    assert got == pytest.approx(density * closed_form(band, k), rel=1e-6)
+    # the sum (1+k) + k exp(...) in place of the difference gives another answer
+    plus = density * (band * ((1 + k) ** 2 + k ** 2)
+                      + 2 * k * (1 + k) / (2 * np.pi * T)) / (1 + k) ** 2
+    assert abs(got / plus - 1) > 0.05
+
+
+def test_ota_term_on_a_mismatched_grid_fails():
+    freq = np.linspace(0, 1e5, 101)
+    with pytest.raises(noise.NoiseError):
+        noise.ota_term(freq, np.ones(100) * 1e-15, 4.0)
+    with pytest.raises(noise.NoiseError):
+        noise.ota_term(freq, np.ones(101) * 1e-15, float("nan"))
+
+
+def test_current_term_is_the_sinc_integral():
+    # (T/C_f)^2 sinc^2(fT) 2 q I over f: sinc^2 integrates to 1/(2T); to 10^4/T the
+    # numerical integral misses 1/(pi^2 10^4) of it
+    i_dark, cf = 20e-12, 0.667e-12
+    freq = np.linspace(0, 1e4 / T, 2_000_001)
+    numeric = np.trapezoid((T / cf) ** 2 * np.sinc(freq * T) ** 2 * 2 * Q * i_dark, freq)
+    assert noise.current_term(i_dark, cf) == pytest.approx(numeric, rel=2e-5)
+    assert noise.current_term(i_dark, cf) == pytest.approx(Q * i_dark * T / cf ** 2, rel=1e-12)
+    assert noise.current_term(-i_dark, cf) == noise.current_term(i_dark, cf)
+
+
+@pytest.mark.parametrize("i_dc, cf", [(1e-12, 0.0), (1e-12, -1e-12), (float("nan"), 1e-12),
+                                      (1e-12, float("nan"))])
+def test_current_term_garbled_fails(i_dc, cf):
+    with pytest.raises(noise.NoiseError):
+        noise.current_term(i_dc, cf)
+
+
+def table(freq, **densities):
+    return {"frequency": np.asarray(freq, dtype=complex),
+            **{f"onoise_{name}": np.asarray(density, dtype=complex)
+               for name, density in densities.items()}}
+
+
+def test_device_totals_leave_out_mechanisms_and_totals():
+    freq = np.linspace(1, 1e4, 11)
+    vectors = table(freq, **{"xa": np.full(11, 3e-8), "xa_id": np.full(11, 1e-6),
+                          "xb": np.full(11, 4e-8), "total": np.full(11, 1.0)})
+    v2, found = noise.total_sq(vectors, lambda device: True)
+    assert found == 2
+    assert v2 == pytest.approx(25e-16 * (1e4 - 1), rel=1e-12)
+    only_b, found = noise.total_sq(vectors, lambda device: device == "xb")
+    assert found == 1 and only_b == pytest.approx(16e-16 * (1e4 - 1), rel=1e-12)
+
+
+def test_garbled_noise_tables_fail():
+    freq = np.linspace(1, 1e4, 11)
+    with pytest.raises(noise.NoiseError):
+        noise.total_sq(table(freq, xa=np.r_[np.full(10, 3e-8), np.nan]), lambda device: True)
+    with pytest.raises(noise.NoiseError):
+        noise.total_sq({"onoise_xa": np.full(11, 3e-8)}, lambda device: True)
+    with pytest.raises(noise.NoiseError):
+        noise.total_sq(table(freq[:1], xa=np.full(1, 3e-8)), lambda device: True)
+    with pytest.raises(noise.NoiseError):
+        noise.total_sq(table(freq, xa=np.full(10, 3e-8)), lambda device: True)
+    assert noise.total_sq(table(freq, xa=np.full(11, 3e-8)), lambda device: False) == (0.0, 0)
+
+
+def test_reset_state_reads_frozen_charge(tmp_path):
+    # the bench's read-out V(CTIA_OUT) - (1+k) V(SUM), on 2.0 V and 0.3 V with k = 4
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    deck = noise.deck("reset", 4.0, "x", "header.lib", "cells.spice").splitlines()
+    params = [line for line in deck if line.startswith(".param")]
+    eobs = [line for line in deck if line.startswith("EOBS")]
+    assert len(params) == 1 and len(eobs) == 1
+    text = open(os.path.join(ROOT, "tests", "cases", "frozen_readout.sp"), encoding="utf-8").read()
+    path = tmp_path / "frozen_readout.sp"
+    path.write_text(text.replace("$PARAMS", params[0]).replace("$EOBS", eobs[0]))
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                         text=True, check=False, timeout=60)
+    match = re.search(r"(?m)^v\(obs\) = ([-+0-9.eE]+)", out.stdout)
+    assert out.returncode == 0 and match, out.stdout + out.stderr
+    assert float(match.group(1)) == pytest.approx(2.0 - 5 * 0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("k", [4.0, 0.5])
+def test_ota_term_on_the_bench_grid(k):
+    # the bench's grid, 20 points a decade from 1 Hz: the weight swings with period 1/T,
+    # so sampling it on that grid reads the term off by several percent
+    freq = np.logspace(0, 6, 121)
+    density = 2.5e-15
+    expected = density * (closed_form(1e6, k) - closed_form(1.0, k))
+    got = noise.ota_term(freq, np.full_like(freq, density), k)
+    assert got == pytest.approx(expected, rel=2e-3)
+    sampled = np.trapezoid(density * noise.ota_weight(freq, k), freq)
+    assert abs(sampled / expected - 1) > 0.01
