@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""model: the numpy model's parameters from block simulations at this corner, the model's
+figures, and one 100 nA full-scale frame on the transistors (row model_agreement).
+
+Block simulations, each a small deck on the cells of $SIGNOFF_NETLIST (the CTIA core
+extracted where it is drawn) and $SIGNOFF_HEADER:
+  cf      C_f of each bank: a bench copy of cap_array (LR-3), charge on a 30 kHz tone
+  ota     the core's OTA open loop, OTA_O and SUM held by sources: g_m, output
+          conductance, A0 at CTIA_OUT = 0.8, 1.55 and 2.3 V
+  int     the core integrating in each range, photodiode and VREF source attached, S/H
+          and buffer as loads, a noiseless 100 MOhm DC path across C_f: k = C_in/C_f from
+          |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz (DR-3), f_cl, and (10 nA range) the OTA's
+          input-referred density and the S/H switch's noise from .noise
+  load    C_L + C_f at CTIA_OUT with SUM held, each range (the ramp term of DR-10)
+  leak    current into SUM with SUM held at VREF, CTIA_OUT at three levels, 10 nA range
+  reset   the charge frozen on SUM at release (reset switch and VREF source), .noise
+  inject  the reset switch driven by its level shifter: the output step at release
+  pedestal the S/H driven by its level shifter: the HOLD step at opening, full scale
+  buffer  the buffer's own noise at OUT on the ADC's 5 pF
+The model (model/channel.py) then gives the 100 nA full-scale swing, which the transistor
+frame (the channel deck of `frame`, 100 nA range) is held to: fs100_error_pct. The
+noise bench runs at the same corner in a folder of its own, and its terms are printed
+beside the model's (DR-3). The parameters are written to model_parameters.toml in
+$SIGNOFF_DIR, from which `python3 -m model` gives the same figures again.
+Exits non-zero when a simulation fails or a figure is missing.
+"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from functools import partial
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# this file's folder would hide the package model/ behind this bench's own name
+sys.path[:] = [path for path in sys.path
+               if os.path.abspath(path or ".") != os.path.join(ROOT, "benches")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "benches", "lib")]
+from spice_raw import read_raw  # noqa: E402
+import command  # noqa: E402
+_spec = importlib.util.spec_from_file_location("noise_bench",
+                                               os.path.join(ROOT, "benches", "noise.py"))
+noise_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(noise_bench)
+from model import channel  # noqa: E402
+from model.parameters import Parameters, dump  # noqa: E402
+
+fail = partial(command.fail, "model")
+env = partial(command.env, "model")
+
+T_INT = 100e-6
+FULL_SCALE = {"c1": 10e-9, "c10": 100e-9}
+R_REF, C_REF = 1e3, 100e-12       # the bench's VREF source (architecture, decision 4)
+I_DARK_85 = 20e-12
+R_DC = 1e8
+F_K = 30e3
+LEVELS = (0.8, 1.55, 2.3)
+F_LOW, F_HIGH = 1.0, 1e9          # the noise bench's band
+ARRAY = {}
+NUMBER = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*([-+0-9.eE]+)")
+
+
+# DECKS
+
+def preamble(title, dark=1):
+    return f"""* model: {title}
+.include {HEADER}
+.include {CELLS}
+.param dark={dark}
+.option rshunt=1e15
+VDDS vdd 0 {{vdd}}
+VDDD vddd 0 {{vddd}}
+IBIAS vdd ibias 2u
+XBIAS vdd 0 ibias vbn vbnc vbp vbpc bias
+"""
+
+
+def gates(reset, bank):
+    on = {"rst": reset, "s1": bank == "c1", "s10": bank == "c10"}
+    lines = []
+    for name, state in on.items():
+        lines.append(f"VG{name} g{name} 0 {'{vdd}' if state else 0}")
+        lines.append(f"VG{name}b g{name}b 0 {0 if state else '{vdd}'}")
+    return "\n".join(lines) + "\n"
+
+
+CORE = ("XCTIA vdd 0 sum vref {ota_o} ctia_out grst grstb gs1 gs1b gs10 gs10b "
+        "vbn vbnc vbp vbpc ctia\n")
+PHOTODIODE = """CPD   vdd sum 2p
+XDPD  sum vdd dpantenna w=20u l=20u
+BDARK vdd sum I = {dark}*20p*pwr(2, (temper-85)/10)
+"""
+LOADS = """VGSH gsh 0 {vdd}
+XSH   vdd 0 ctia_out hold gsh 0 sh
+XBUF  vdd 0 hold out out vbn vbp buffer
+CADC  out 0 5p
+"""
+VREF_SOURCE = f"""VREFS vref_src 0 dc 2.3 ac 1
+RREF  vref_src vref {R_REF:g}
+CREF  vref 0 {C_REF:g}
+"""
+SHIFTER = """* {phase} through the channel's lvinv and lvlshift, bridge-like edges through 1 kOhm
+V{phase}D {phase}_d 0 pwl(0 {{vddd}} {t} {{vddd}} {t_edge} 0)
+R{phase}D {phase}_d {phase}_l 1k
+XI{phase} vddd 0 {phase}_l {phase}_inv lvinv
+XL{phase} vdd vddd 0 {phase}_inv {gate_b} {gate} lvlshift
+"""
+
+
+def deck_cf():
+    return f"""* model: C_f of each bank
+.include {HEADER}
+.include {ROOT}/spice/cap_array.spice
+XCF 0 cf1 cf10 0 cap_array
+VCF1 cf1 0 dc 0 ac 1
+VCF10 cf10 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {F_K:g} {F_K:g}
+let c1 = mag(i(vcf1))/(2*pi*{F_K:g})
+let c10 = mag(i(vcf10))/(2*pi*{F_K:g})
+print c1 c10
+.endc
+.end
+"""
+
+
+def deck_ota():
+    level = LEVELS[0]
+    loop = "\n".join(f"""alter vo dc = {v}
+alter vco dc = {v}
+alter vsum acmag = 1
+alter vo acmag = 0
+ac lin 1 100 100
+let gm{i} = mag(i(vo))
+print gm{i}
+alter vsum acmag = 0
+alter vo acmag = 1
+ac lin 1 100 100
+let go{i} = -real(i(vo))
+print go{i}""" for i, v in enumerate(LEVELS))
+    return preamble("the OTA open loop") + gates(False, "none") + f"""VSUM sum 0 dc 2.3 ac 1
+VREFS vref 0 dc 2.3
+VO ota_o 0 dc {level} ac 0
+VCO ctia_out 0 dc {level}
+""" + CORE.format(ota_o="ota_o") + f""".control
+set num_threads=1
+{loop}
+.endc
+.end
+"""
+
+
+def deck_int(bank, raw):
+    noise = ""
+    if bank == "c1":
+        noise = f"""destroy all
+noise v(ctia_out) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
+write {raw}_ota.raw noise1.all
+destroy all
+noise v(hold) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
+write {raw}_hold.raw noise1.all
+"""
+    return (preamble(f"integrating, {bank}") + gates(False, bank) + VREF_SOURCE
+            + PHOTODIODE + CORE.format(ota_o="ctia_out") + LOADS + f"""RDC sum ctia_out {R_DC:g} noisy=0
+.control
+set num_threads=1
+set filetype=ascii
+op
+let idc = (v(sum) - v(ctia_out))/{R_DC:g}
+print idc v(sum) v(ctia_out)
+ac dec 40 {F_LOW:g} {F_HIGH:g}
+let h = v(ctia_out)/v(vref)
+write {raw}_ac.raw h
+{noise}.endc
+.end
+""")
+
+
+def deck_feedback(bank):
+    """SUM held at VREF, CTIA_OUT driven: the current into SUM is C_f's with every stray
+    across it (off switches, wiring of the extracted core), the source's is C_L + C_f."""
+    return (preamble(f"C_f and C_L + C_f, {bank}") + gates(False, bank) + """VSUM sum 0 dc 2.3
+VREFS vref 0 dc 2.3
+VCO ctia_out 0 dc 2.3 ac 1
+""" + CORE.format(ota_o="ctia_out") + LOADS + """.control
+set num_threads=1
+ac lin 1 100k 100k
+let cload = abs(imag(i(vco)))/(2*pi*100k)
+let cf = abs(imag(i(vsum)))/(2*pi*100k)
+print cload cf
+.endc
+.end
+""")
+
+
+def deck_leak():
+    loop = "\n".join(f"""alter vco dc = {v}
+op
+let ileak{i} = i(vsum)
+print ileak{i}""" for i, v in enumerate(LEVELS))
+    return (preamble("leakage into SUM", dark=0) + gates(False, "c1") + """VSUM sum 0 dc 2.3
+VREFS vref 0 dc 2.3
+VCO ctia_out 0 dc 2.3
+""" + PHOTODIODE + CORE.format(ota_o="ctia_out") + LOADS + f""".control
+set num_threads=1
+{loop}
+.endc
+.end
+""")
+
+
+def deck_reset(k, raw):
+    return (preamble("frozen reset charge") + gates(True, "c1") + VREF_SOURCE + PHOTODIODE
+            + CORE.format(ota_o="ctia_out") + LOADS + f"""EOBS obs 0 vol='v(ctia_out) - (1+{k:.6g})*v(sum)'
+.control
+set num_threads=1
+set filetype=ascii
+op
+noise v(obs) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
+write {raw}.raw noise1.all
+.endc
+.end
+""")
+
+
+def deck_inject():
+    """The 10 nA range, dark current zero; the reset gate from its shifter at 3 us."""
+    return (preamble("reset release", dark=0) + """VGs1 gs1 0 {vdd}
+VGs1b gs1b 0 0
+VGs10 gs10 0 0
+VGs10b gs10b 0 {vdd}
+""" + SHIFTER.format(phase="rst", t="3u", t_edge="3.0005u", gate="grst", gate_b="grstb")
+            + VREF_SOURCE.replace(" ac 1", "") + PHOTODIODE
+            + CORE.format(ota_o="ctia_out") + LOADS + """.control
+set num_threads=1
+tran 2n 9u
+meas tran v0 find v(ctia_out) at=2.99u
+meas tran va find v(ctia_out) at=5u
+meas tran vb find v(ctia_out) at=9u
+.endc
+.end
+""")
+
+
+def deck_pedestal(level):
+    """The S/H alone, IN at the held level, opened by its shifter at 3 us."""
+    return (preamble("S/H pedestal") + f"""VIN ctia_out 0 {level:.5g}
+""" + SHIFTER.format(phase="sh", t="3u", t_edge="3.0005u", gate="gsh", gate_b="gshb")
+            + """XSH   vdd 0 ctia_out hold gsh gshb sh
+XBUF  vdd 0 hold out out vbn vbp buffer
+CADC  out 0 5p
+.control
+set num_threads=1
+tran 2n 6u
+meas tran v0 find v(hold) at=2.99u
+meas tran v1 find v(hold) at=6u
+.endc
+.end
+""")
+
+
+def deck_hold():
+    return (preamble("hold capacitance") + """VIN ctia_out 0 0.8
+VGSH gsh 0 0
+VGSHB gshb 0 {vdd}
+VH hold 0 dc 0.8 ac 1
+XSH   vdd 0 ctia_out hold gsh gshb sh
+.control
+set num_threads=1
+ac lin 1 30k 30k
+let ch = abs(imag(i(vh)))/(2*pi*30k)
+print ch
+.endc
+.end
+""")
+
+
+def deck_buffer(raw):
+    return (preamble("buffer noise") + """VIN hold 0 dc 2.3 ac 1
+XBUF  vdd 0 hold out out vbn vbp buffer
+CADC  out 0 5p
+.control
+set num_threads=1
+set filetype=ascii
+op
+""" + f"""noise v(out) vin dec 20 {F_LOW:g} {F_HIGH:g} 1
+write {raw}.raw noise1.all
+.endc
+.end
+""")
+
+
+def deck_frame():
+    """The channel deck of `frame` in the 100 nA range: frame 0, then frame 1 read."""
+    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
+    fixture = fixture.replace("$ROOT", ROOT)
+    return f"""* model: 100 nA full-scale frame on the transistors
+.include {HEADER}
+.include {CELLS}
+{fixture}
+.include {ROOT}/spice/channel.spice
+.param dark=1
+.option method=gear reltol=1e-4
+VRNG range 0 {{vddd}}
+IPH  vdd in 100n
+.control
+set num_threads=1
+save out read rst v(xdut.g_rst) v(xdut.g_sh)
+tran 20n 236u 0 100n
+meas tran trst when v(rst)=0.5 fall=1 td=120.5u
+meas tran tread when v(read)=0.5 rise=1 td=120.5u
+meas tran vrst find v(out) at=trst
+meas tran vread find v(out) at=tread
+meas tran tg when v(xdut.g_rst)=1.5 fall=1 td=120.5u
+meas tran th when v(xdut.g_sh)=1.5 fall=1 td=120.5u
+let fs100 = vrst - vread
+let tint = th - tg
+print fs100 tint
+.endc
+.end
+"""
+
+
+# RUNS
+
+def run(name, text):
+    path = os.path.join(WORKDIR, f"{name}.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    log = command.ngspice("model", path, WORKDIR,
+                          command.ERRORS + ("singular", "Transient op started"))
+    values = {}
+    for line in log.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def need(values, name, where):
+    if name not in values or not np.isfinite(values[name]):
+        fail(f"{where}: no value for {name}")
+    return values[name]
+
+
+def spectrum(path):
+    plots = read_raw(path)
+    return noise_bench.plot(plots, "noise spectral")
+
+
+def integrate(vectors, keep):
+    total, found = noise_bench.total_sq(vectors, keep)
+    if found == 0:
+        fail("no generator of the block in a noise spectrum")
+    return total
+
+
+def ota_density_fit(frequency, density, f_cl):
+    """Least squares of v_n^2 = white + flicker/f, in relative terms, below f_cl/10."""
+    band = (frequency >= F_LOW) & (frequency <= f_cl / 10)
+    if band.sum() < 10:
+        fail("too few points to fit the OTA's density")
+    basis = np.vstack([np.ones(band.sum()), 1 / frequency[band]]).T / density[band, None]
+    solution, *_ = np.linalg.lstsq(basis, np.ones(band.sum()), rcond=None)
+    white, flicker = solution
+    if white <= 0 or flicker < 0:
+        fail(f"OTA density fit gave white {white:.3g}, flicker {flicker:.3g}")
+    return float(white), float(flicker)
+
+
+def bandwidth(frequency, h):
+    """The loop's noise bandwidth as one pole's f_cl: the integral of |h|^2 against its
+    value at F_K (flat below it), over pi/2; and |h| at F_K."""
+    mag_sq = np.abs(h) ** 2
+    ref = np.interp(F_K, frequency, mag_sq)
+    above = frequency >= F_K
+    if not above.any() or mag_sq[-1] > 1e-3 * ref:
+        fail("the integrating loop's response has not fallen by 1 GHz")
+    area = F_K + np.trapezoid(mag_sq[above] / ref, frequency[above])
+    return float(area / (np.pi / 2)), float(np.sqrt(ref))
+
+
+def noise_bench_terms():
+    """The noise bench at this corner, in a folder of its own; its figures by name."""
+    folder = os.path.join(WORKDIR, "noise_bench")
+    os.makedirs(folder, exist_ok=True)
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "noise.py")],
+                          cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": folder},
+                          capture_output=True, text=True, check=False)
+    with open(os.path.join(folder, "noise.out"), "w", encoding="utf-8") as handle:
+        handle.write(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        fail(f"the noise bench failed: {proc.stderr.strip()[-300:]}")
+    values = {}
+    for line in proc.stdout.splitlines():
+        match = NUMBER.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def block_parameters():
+    cf = run("cf", deck_cf())
+    c_array = {"c1": need(cf, "c1", "cf"), "c10": need(cf, "c10", "cf")}
+    ARRAY.update(c_array)
+
+    ota = run("ota", deck_ota())
+    gm = [need(ota, f"gm{i}", "ota") for i in range(len(LEVELS))]
+    go = [need(ota, f"go{i}", "ota") for i in range(len(LEVELS))]
+    if min(go) <= 0:
+        fail("ota: output conductance not positive")
+    gain = [m / o for m, o in zip(gm, go)]
+    for level, a in zip(LEVELS, gain):
+        print(f"# OTA A0 at CTIA_OUT = {level} V: {20 * np.log10(a):.1f} dB")
+
+    k, f_cl, idc = {}, None, None
+    for bank in ("c1", "c10"):
+        values = run(f"int_{bank}", deck_int(bank, f"int_{bank}"))
+        ac = read_raw(os.path.join(WORKDIR, f"int_{bank}_ac.raw"))[0]["vectors"]
+        frequency = np.real(ac["frequency"])
+        h = ac["h"]
+        f_bank, h_k = bandwidth(frequency, h)
+        k[bank] = h_k - 1
+        if bank == "c1":
+            f_cl, idc = f_bank, need(values, "idc", "int_c1")
+            noise = spectrum(os.path.join(WORKDIR, "int_c1_ota.raw"))
+            s_ota, found = noise_bench.spectrum_sq(noise, KEEP_OTA)
+            if found == 0:
+                fail("no OTA generator in the integrate-state spectrum")
+            f_noise = np.real(noise["frequency"])
+            h_sq = np.interp(f_noise, frequency, np.abs(h) ** 2)
+            white, flicker = ota_density_fit(f_noise, s_ota / h_sq, f_cl)
+            sh_noise = np.sqrt(integrate(spectrum(os.path.join(WORKDIR, "int_c1_hold.raw")),
+                                         lambda d: ".xsh." in f".{d}."))
+
+    c_load_f, c_f = {}, {}
+    for bank in ("c1", "c10"):
+        values = run(f"feedback_{bank}", deck_feedback(bank))
+        c_load_f[bank] = need(values, "cload", f"feedback_{bank}")
+        c_f[bank] = need(values, "cf", f"feedback_{bank}")
+        print(f"# C_f {bank}: {c_f[bank] * 1e12:.6g} pF in the core, "
+              f"{c_array[bank] * 1e12:.6g} pF in a bench copy of cap_array")
+    leak = run("leak", deck_leak())
+    i_leak = float(np.mean([need(leak, f"ileak{i}", "leak") for i in range(len(LEVELS))]))
+
+    run("reset", deck_reset(k["c1"], "reset"))
+    v2_reset = integrate(spectrum(os.path.join(WORKDIR, "reset.raw")),
+                         lambda d: KEEP_RESET(d) or d == "rref")
+
+    inject = run("inject", deck_inject())
+    v0, va, vb = (need(inject, n, "inject") for n in ("v0", "va", "vb"))
+    slope = (vb - va) / 4e-6                     # leakage ramp after release
+    step = va - slope * 2e-6 - v0                # back to the release at 3 us
+
+    hold = need(run("hold", deck_hold()), "ch", "hold")
+    level = 2.3 - FULL_SCALE["c10"] * T_INT / c_f["c10"]
+    ped = run("pedestal", deck_pedestal(level))
+    q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
+
+    run("buffer", deck_buffer("buffer"))
+    buffer_noise = np.sqrt(integrate(spectrum(os.path.join(WORKDIR, "buffer.raw")),
+                                     lambda d: ".xbuf." in f".{d}."))
+
+    temp = float(env("SIGNOFF_TEMP"))
+    dark_now = I_DARK_85 * 2 ** ((temp - 85) / 10)
+    print(f"# integrate-state current into SUM {idc * 1e12:.4g} pA "
+          f"(dark current {dark_now * 1e12:.4g} pA, photodiode junction and "
+          f"switch leakage with SUM held at VREF {i_leak * 1e12:.4g} pA)")
+    return Parameters(
+        corner=f"{env('SIGNOFF_CORNER')} (model bench, extracted CTIA core)",
+        temp=temp, t_int=T_INT, c_f=c_f, k=k,
+        a0=float(1 / np.mean(1 / np.array(gain))), g_m=float(np.mean(gm)),
+        c_load_f=c_load_f, q_inj=step * c_f["c1"], q_ped=q_ped, c_h=hold,
+        i_leak=i_leak, i_dark_85=I_DARK_85, dark=True,
+        q_reset=float(np.sqrt(v2_reset)) * c_f["c1"], f_cl=f_cl,
+        ota_white=white, ota_flicker=flicker, r_ref=R_REF, c_ref=C_REF,
+        sh_noise=float(sh_noise), buffer_noise=float(buffer_noise),
+        f_low=F_LOW, f_high=F_HIGH)
+
+
+def report(p, frame, bench):
+    fs_model = channel.swing(p, "c10", FULL_SCALE["c10"])
+    fs_frame = need(frame, "fs100", "frame")
+    print("# figures from the model, with parameters from this corner's block simulations")
+    print(f"cf1_pf = {p.c_f['c1'] * 1e12:.6g}")
+    print(f"cf1_array_pf = {ARRAY['c1'] * 1e12:.6g}")
+    print(f"cf10_array_pf = {ARRAY['c10'] * 1e12:.6g}")
+    print(f"cf10_pf = {p.c_f['c10'] * 1e12:.6g}")
+    print(f"k10 = {p.k['c1']:.4g}")
+    print(f"k100 = {p.k['c10']:.4g}")
+    print(f"a0_db = {20 * np.log10(p.a0):.4g}")
+    print(f"gm_us = {p.g_m * 1e6:.4g}")
+    print(f"cl_cf10_pf = {p.c_load_f['c10'] * 1e12:.4g}")
+    print(f"f_cl_khz = {p.f_cl / 1e3:.4g}")
+    print(f"q_inj_fc = {p.q_inj * 1e15:.4g}")
+    print(f"q_ped_fc = {p.q_ped * 1e15:.4g}")
+    print(f"ch_pf = {p.c_h * 1e12:.4g}")
+    print(f"i_leak_pa = {p.i_leak * 1e12:.4g}")
+    print(f"ota_white_nv = {np.sqrt(p.ota_white) * 1e9:.4g}")
+    print(f"ota_corner_hz = {p.ota_flicker / p.ota_white:.4g}")
+    print(f"ramp100_mv = {channel.ramp_error(p, 'c10', FULL_SCALE['c10']) * 1e3:.4g}")
+    print(f"gain100_pct = {(1 - channel.gain_factor(p, 'c10')) * 100:.4g}")
+    print(f"model_fs10_v = {channel.swing(p, 'c1', FULL_SCALE['c1']):.6g}")
+    print(f"model_fs100_v = {fs_model:.6g}")
+    print(f"frame_fs100_v = {fs_frame:.6g}")
+    print(f"frame_tint_us = {need(frame, 'tint', 'frame') * 1e6:.6g}")
+    print(f"model_dark_mv = {channel.dark_output(p) * 1e3:.4g}")
+    terms = channel.noise_terms(p)
+    print("# noise terms are ESTIMATES (.noise densities and the per-phase sum)")
+    for name, v2 in terms.items():
+        print(f"model_noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
+        if f"noise_{name}_uv" not in bench:
+            fail(f"the noise bench printed no noise_{name}_uv")
+        print(f"bench_noise_{name}_uv = {bench[f'noise_{name}_uv']:.4g}")
+    print(f"model_noise_uv = {channel.output_noise(p) * 1e6:.5g}")
+    print(f"bench_noise_uv = {need(bench, 'noise_uv', 'noise bench'):.5g}")
+    print(f"bench_k10 = {need(bench, 'k', 'noise bench'):.4g}")
+    print(f"reset_kt_c_uv = {np.sqrt(channel.noise_reset_kt_c(p)) * 1e6:.4g}")
+    print(f"imin_fa = {channel.smallest_current(p) * 1e15:.4g}")
+    print(f"imin100_fa = {channel.smallest_current(p, frames=100) * 1e15:.4g}")
+    print(f"fs100_error_pct = {abs(fs_model / fs_frame - 1) * 100:.4g}")
+
+
+def main():
+    global HEADER, CELLS, WORKDIR, KEEP_OTA, KEEP_RESET
+    HEADER = env("SIGNOFF_HEADER")
+    CELLS = env("SIGNOFF_NETLIST")
+    WORKDIR = env("SIGNOFF_DIR")
+    blocks, _ = noise_bench.core_blocks(CELLS)
+    if not blocks["ota"] or not blocks["reset"]:
+        fail("the OTA or the reset switch was not found in the ctia cell")
+    KEEP_OTA = block_filter(blocks["ota"])
+    KEEP_RESET = block_filter(blocks["reset"])
+    p = block_parameters()
+    dump(p, os.path.join(WORKDIR, "model_parameters.toml"),
+         "Model parameters written by the model bench (benches/model.py) from its block\n"
+         f"simulations at corner {env('SIGNOFF_CORNER')}.")
+    frame = run("frame", deck_frame())
+    bench = noise_bench_terms()
+    report(p, frame, bench)
+
+
+def block_filter(paths):
+    """A noise generator of the core's instance XCTIA whose device is listed."""
+    marks = tuple(f".xctia.{path}." for path in paths)
+    return lambda d: any(m in f".{d}." for m in marks)
+
+
+if __name__ == "__main__":
+    main()
