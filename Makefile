@@ -75,6 +75,7 @@ clean:
 #   make noise-checks      the noise estimate against its DC path and start frequency (DR-1)
 #   make vref-noise        seeded VREF noise over 100 frames against the estimate (DR-2)
 #   make ratio-ibias       the range ratio with IBIAS doubled (DR-10)
+#   make sinc              sinusoidal photocurrents on the transistors against the model
 #   make recorded-runs     all of them
 RUN_CORES ?= 2
 SIM_FLAGS ?=
@@ -88,7 +89,7 @@ CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk
 NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 
 .PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch overrange powerup \
-  noise-checks vref-noise ratio-ibias recorded-runs
+  noise-checks vref-noise ratio-ibias sinc recorded-runs
 
 crossings: all
 	rm -rf $(RUNS)/crossings
@@ -148,6 +149,17 @@ ratio-ibias: all
 	  ratio_ibias --corner $$c -j 1 $(SIM_FLAGS); done
 	$(RECORD) ratio_ibias $(RUNS)/ratio-ibias doc/recorded_runs.md
 
+# the model's parameters at tt from its bench, then the sinc bench; misses are recorded
+# and stay listed in signoff/pending
+sinc: all deps
+	rm -rf $(RUNS)/sinc
+	$(RUN) $(RUNS)/sinc model.tt signoff/channel.toml model --corner tt -j 1 $(SIM_FLAGS) & \
+	  $(RUN) $(RUNS)/sinc sinc.tt signoff/channel.toml sinc --corner tt -j 1 $(SIM_FLAGS); wait
+	$(PYTHON) -m model.sinc $(RUNS)/sinc/model.tt/spec/model/tt/model_parameters.toml \
+	  $(RUNS)/sinc/sinc.tt/spec/sinc/tt/run.log --markdown $(RUNS)/sinc/sinc_table.md \
+	  --png doc/sinc.png --run "make sinc"
+	$(RECORD) sinc $(RUNS)/sinc doc/recorded_runs.md
+
 recorded-runs: crossings buffer-mismatch powerup ratio-ibias overrange noise-checks \
-  inl-mismatch dark-mismatch vref-noise
+  inl-mismatch dark-mismatch vref-noise sinc
 # END RECORDED RUNS

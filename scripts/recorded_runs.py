@@ -200,6 +200,16 @@ def noise_checks(folder, names, note):
     return out[:-3] + ["", "Spread of noise_uv over the four settings, " + "; ".join(spread) + "."] + out[-3:], bad
 
 
+def sinc_section(folder):
+    """The table that python3 -m model.sinc wrote into the folder, and the runs' footer."""
+    path = os.path.join(folder, "sinc_table.md")
+    all_runs = runs(folder)
+    more, bad = footer(folder, all_runs)
+    if not os.path.exists(path):
+        return ["No table: the comparison with the model did not run."] + more, True
+    return open(path, encoding="utf-8").read().rstrip("\n").split("\n") + more, bad
+
+
 SECTIONS = {
     "crossings": lambda f: crossings(f),
     "inl_mismatch": lambda f: samples_section(
@@ -241,6 +251,7 @@ SECTIONS = {
         "The `vref_noise` bench (DR-2): seeded white noise of the VREF source's density "
         "(times `scale`) in series with VREF over `frames` frames, rms of OUT at READ against "
         "the estimate's term for that source; `make vref-noise`."),
+    "sinc": sinc_section,
     "ratio_ibias": lambda f: figures_section(
         f, ["ratio_2u", "ratio_4u", "ibias_shift_pct"],
         "The `ratio_ibias` bench (DR-10), no mismatch, at each corner; `make ratio-ibias`. "

@@ -130,3 +130,45 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    estimate moved by 1.2 % between 100 MOhm and 1 GOhm), and a transient operating point
    now fails the run. Once the clamp was in, the reset state's operating point failed the
    same way at ss_cold; rshunt = 1e15 Ohm (2.3 fA at SUM) lets both converge.
+
+## Model, logic and measurement code
+
+1. **The noise bench read the OTA's term 9 % low.** Its weight |(1+k) - k e^(-j2 pi f T)|^2
+   swings with a period of 1/T = 10 kHz in frequency, and the bench sampled it on the
+   .noise grid of 20 points a decade: above 10 kHz the samples fall at arbitrary phases
+   of the swing (123.6 uV at tt, 136.4 uV integrated properly). The model's own term
+   (133.3 uV) showed it. Fix: the density interpolated onto 40 points a period up to
+   50/T, the weight's mean over a period above; a test on the bench's own grid holds it.
+2. **Model's full scale 0.15 % off the transistors.** The model first took C_f from a
+   bench copy of the array (LR-3), which lacks the extracted core's strays across the
+   bank (Magic's plate fringe and the wiring: 2.7 fF on C1, 15 fF on C10). Fix: C_f is
+   measured in the core, SUM held and CTIA_OUT driven; the copy's figure is printed
+   beside it. 100 nA full scale then within 0.08 % at tt, 10 nA within 0.04 %.
+3. **Model's dark output 1.62 mV against the dark bench's 1.18 mV.** The leakage deck held
+   SUM without the photodiode, whose own junction leaks about 3 pA at 27 C against the
+   bench dark current's 0.36 pA. Fix: the photodiode's junction in the leakage deck;
+   1.176 mV.
+4. **Model bench hid the model package.** Python puts the bench's own folder first on the
+   path, so `benches/model.py` imported itself as `model`. Fix: the bench drops its folder
+   from the path and loads the noise bench by file.
+5. **Sinc bench's DC frame carried the cosine.** At f = 0 the cosine is 1 for the whole
+   frame, so the reference frame held 9 nA and every amplitude came out I_ac T/C_f short.
+   Fix: the cosine starts at frame 2.
+6. **Logic bench: checks on times failed on a correct design.** Exact equality of
+   `$realtime` differences; now within 1 ns. The break-before-make check first measured
+   from a stale time set at an earlier reset and missed a direct change of bank (a copy
+   of the RTL with the bank switched at one edge showed it); a change now counts only
+   after a whole cycle with both selects low.
+7. **The raw reader accepted a file cut inside its last number** (0.0247 read as 2.47);
+   the file must now end with a newline, and a binary file, a bad point index or a
+   complex value in a real plot fail.
+8. **The INL fit gave a figure from a y of the wrong length** (ngspice pads the shorter
+   vector), and the old result vector started as [0, 1], so a failed assignment printed a
+   passing 0. Fix: `benches/lib/inl_fit.ctl` checks the lengths and a positive swing and
+   leaves no figure on bad input.
+9. **The recorded-runs writer appended a second section when a marker was missing.** It
+   now fails and leaves the document alone.
+10. **The corner table listed tied worst corners in the file's order**, which the
+    either-order test caught; ties are listed in corner order.
+11. **The noise sum accepted NaN, an empty table or a mismatched grid** (a NaN term
+    printed noise_uv = nan); it now fails the bench.
