@@ -172,3 +172,6 @@ are schematic simulations (signoff sim at the corner named) unless stated.
     either-order test caught; ties are listed in corner order.
 11. **The noise sum accepted NaN, an empty table or a mismatched grid** (a NaN term
     printed noise_uv = nan); it now fails the bench.
+12. **Flow script read the flow's tool paths with a leading space** (from `make
+    print-VAR`), so it found no OpenROAD and every flow row failed; the key and the
+    spaces after it are now stripped.
