@@ -197,14 +197,19 @@ print cload cf
 
 
 def deck_leak():
-    loop = "\n".join(f"""alter vco dc = {v}
+    """Current into SUM, SUM held at VREF, CTIA_OUT at each level. The leakage follows the
+    switches' terminals, so the OTA's output has its own source and the S/H and buffer are
+    left out: with the OTA, or the buffer, forced to 0.8 V the deck had no operating point
+    at ss_cold."""
+    loop = "\n".join(f"""alter vco dc = {LEVELS[i]}
 op
 let ileak{i} = i(vsum)
-print ileak{i}""" for i, v in enumerate(LEVELS))
+print ileak{i}""" for i in reversed(range(len(LEVELS))))
     return (preamble("leakage into SUM", dark=0) + gates(False, "c1") + """VSUM sum 0 dc 2.3
 VREFS vref 0 dc 2.3
 VCO ctia_out 0 dc 2.3
-""" + PHOTODIODE + CORE.format(ota_o="ctia_out") + LOADS + f""".control
+VO ota_o 0 1.55
+""" + PHOTODIODE + CORE.format(ota_o="ota_o") + f""".control
 set num_threads=1
 {loop}
 .endc

@@ -39,8 +39,13 @@ check could be wrong; low, a document or a margin.
        bench now adds (L-4; extracted core)
    * - DR-3 The model took C_in from the OTA alone
      - medium
-     - The model uses the measured 1 + k
-     - Not built yet (the model, a later step of the plan); listed in the pending list
+     - The model uses 1 + k measured on the CTIA (|V(CTIA_OUT)/V(VREF)| at 30 kHz in
+       integrate, photodiode and loads attached), and C_f measured in the core with its
+       strays
+     - CI: ``model`` at every corner prints k of each range, each of its noise terms
+       beside the ``noise`` bench's, and the reset term kT(C_in + C_f)/C_f^2 that the
+       measured 1 + k gives (171 uV at tt, against 139 uV frozen on SUM); row
+       model_agreement
    * - DR-4 OTA stability in reset is worst at the lightest load
      - high
      - pm_reset_deg is the worst of no bank, C1 and C10; reset Ron <= 10 kOhm, series
@@ -72,17 +77,23 @@ check could be wrong; low, a document or a margin.
      - Level shifters power up in the safe state; READ low in the safe state and the
        first frame after RST_N; RNG_Q gives the range of the frame read
      - CI: ``powerup`` (project row powerup_fs_error, every corner); recorded: ``make
-       powerup``, the safe state held to 65 uV through the ramps (extracted core); the logic bench over
-       all 115 cycle positions is not built yet (pending)
+       powerup``, the safe state held to 65 uV through the ramps (extracted core); CI:
+       ``logic`` (rows logic_bench, logic_reset), RST_N and RANGE at each of the 115
+       cycle positions against a reference model of the frame, every output every cycle,
+       and the reset test with every flop unknown; the logic fault (break before make
+       lost at one edge) is caught
    * - DR-10 Range ratio: the finite-gm ramp error was missing from the budget
      - high
-     - A deselected bank is shorted to CTIA_OUT
-     - CI: ``ratio`` (row range_ratio, 30 seeds); recorded: ``make ratio-ibias``, the
+     - A deselected bank is shorted to CTIA_OUT; the model carries the ramp term
+     - CI: ``ratio`` (row range_ratio, 30 seeds); ``model`` prints the ramp term of the
+       100 nA full scale (``ramp100_mv``); recorded: ``make ratio-ibias``, the
        ratio moves by 0.025 to 0.035 % with IBIAS doubled (limit 0.05 %; extracted core)
    * - DR-11 Leakage targets were inconsistent
      - low
      - Signal-dependent leakage <= 2 pA, total into SUM <= 10 pA at 85 C
-     - CI: ``dark`` at both hot corners; recorded: ``make crossings`` (switch leakage
+     - CI: ``dark`` at both hot corners; ``model`` takes its leakage from the core with
+       SUM held at VREF (photodiode junction and switches) and prints its dark output
+       (1.18 mV at tt, the ``dark`` bench 1.18 mV); recorded: ``make crossings`` (switch leakage
        shares), ``make dark-mismatch``, worst 1.24 mV at tt and 1.26 mV at ff_hot over 30
        seeds (extracted core)
    * - DR-12 INL normalised by the fitted swing is lenient at the fast corner
@@ -135,9 +146,10 @@ check could be wrong; low, a document or a margin.
    * - R-3 The drawn cells' headers carried per-corner figures that go stale once the core
        is extracted
      - low
-     - Dropped from ``ctia``, ``ota``, ``sw_rst``, ``sw_rng`` and ``cap_array``; the
-       reasons stay beside the devices, the figures in the README's results
-     - The cells
+     - Dropped from ``ctia``, ``ota``, ``sw_rst``, ``sw_rng`` and ``cap_array``, then from
+       ``bias``, ``sh``, ``buffer`` and ``lvlshift``; the reasons stay beside the devices,
+       the figures in the datasheet
+     - The cells; the datasheet's section Block figures
    * - L-1 The noise bench's integrate operating point failed at ss_cold on the extracted
        core, and ngspice's transient fallback, not settled through 1 GOhm, gave 36.5 mV
      - medium
@@ -162,3 +174,19 @@ check could be wrong; low, a document or a margin.
      - None in the channel: the specification's rail reaches 3.6 V on its 3.3 V devices.
        Raised with the specification's owner in the closing note of this step
      - Recorded: ``make overrange`` prints the clean frame's largest gate-source voltage
+   * - L-6 The noise bench read the OTA's term 9 % low: its weight
+       abs((1+k) - k exp(-j 2 pi f T))^2 swings with period 1/T in frequency and was
+       sampled on the .noise grid of 20 points a decade
+     - medium
+     - The density interpolated onto 40 points a period up to 50/T, the weight's mean over
+       a period above; the estimate rose from 208 to 216 uV at tt. The model's own OTA
+       term, integrated the same way from its fitted density, showed the gap
+     - ``tests/test_noise_sum.py`` (the bench's grid against the closed form); CI:
+       ``model`` prints both OTA terms; recorded: ``make noise-checks`` again
+   * - L-7 The model's full scale was compared with transistors whose feedback capacitance
+       it did not know: a bench copy of the array lacks the extracted core's strays
+       across each bank (2.7 fF on C1, 15 fF on C10)
+     - low
+     - C_f measured in the core (SUM held, CTIA_OUT driven); the copy's figure printed
+       beside it
+     - CI: ``model`` (``cf1_pf`` and ``cf1_array_pf``, row model_agreement)

@@ -8,19 +8,7 @@
 *   PMOS unit      sg13_hv_pmos w=6u  l=4u   gate VBP   (source VDD)
 *   PMOS cascode   sg13_hv_pmos w=12u l=1u   gate VBPC  per 1 uA (W/L 12 = 8x the unit's)
 *   Use the cascodes at the same current density as here (k uA -> k x the cascode size), then the
-*   unit below sits at the Vds given below.
-*
-* Schematic figures (decks benches/blocks/ota/bias_tb.sp, bias_up.sp; tt / ss_cold / ff_hot / ss_hot):
-*   unit + cascode into 1.5 V: NMOS 1.0003 / 1.0003 / 1.0003 / 1.0002 uA,
-*                              PMOS 1.0007 / 1.0005 / 1.0018 / 1.0004 uA
-*   NMOS unit Vds 0.315 / 0.284 / 0.344 / 0.354 V (model Vdsat ~0.21 V)
-*   PMOS unit Vsd 0.265 / 0.233 / 0.294 / 0.297 V (model Vdsat ~0.18 V; kept low for the OTA's
-*                 2.35 V output top at VDD 3.0 V)
-*   VBN 0.790 / 0.878 / 0.702 / 0.803 V; VBNC 1.028 / 1.086 / 0.967 / 1.077 V
-*   VBP 2.438 / 2.035 / 2.842 / 2.135 V; VBPC 2.247 / 1.869 / 2.630 / 1.912 V
-*   supply current 6.1 uA including the 2 uA IBIAS (4.1 uA own); a 20 us VDD ramp settles to the
-*   same values at every corner.
-*
+*   unit below sits at 0.23 to 0.35 V of Vds, above its ~0.2 V Vdsat.
 .subckt bias VDD VSS IBIAS VBN VBNC VBP VBPC
 * VBN: IBIAS into a low-voltage cascode diode (2 units + 2 cascodes), so the reference unit sits at
 * the same Vds as every mirrored unit.

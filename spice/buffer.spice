@@ -4,23 +4,6 @@
 * phase margin is set for one pair), folded-cascode summing stage, class-A NMOS output stage,
 * Miller Cc with a nulling resistor. Bias from the `bias` cell's VBN / VBP 1 uA units only.
 * The channel ties INN to OUT.
-*
-* Schematic figures (decks benches/blocks/buffer/{loop,dc,step,noise,idd}.sp with a diode-fed unit
-* bias; loop also with spice/bias.spice, benches/blocks/buffer/final_bias.sp), tt / ss_cold / ff_hot / ss_hot:
-*   supply current 23.1 / 23.0 / 23.1 / 23.1 uA (transient; bias cell excluded)
-*   open-loop gain, worst over 0.6..2.35 V: 116 / 120 / 110 / 113 dB
-*   phase margin on 5 pF, worst of 0.6..2.35 V: 80 / 98 / 65 / 77 deg (UGF 0.97..1.64 MHz)
-*     (diode-fed bias; in the channel's bench buf_loop, with the bias cell and 50 fF of pin
-*     wiring, the row figure: 77.7 / 95.3 / 62.4 / 74.2 deg; 62.5 deg at ff, 85 C, 3.0 V)
-*   operating point at every input level without ngspice's transient fallback (buf_loop)
-*   1.5 V step settling to 0.1 mV (up / down): 3.4/3.4, 3.9/4.0, 3.5/2.7, 3.2/3.2 us
-*   unity-gain DC error over 0.6..2.35 V (no mismatch): -32 / -19 / -53 / -46 uV worst
-*   output noise 1 Hz..10 MHz: 78 / 81 / 86 / 89 uV rms (over the ~60 uV share of the budget)
-*   mismatch, 30 seeds, bias cell included (benches/blocks/buffer/handover.sp): N/P handover
-*     step sigma 0.87 / 0.80 / 0.91 / 0.90 mV; residual at the inl bench's six levels
-*     0.61 / 0.50 / 0.56 / 0.59 mV worst (share 1.0 mV); offset sigma at tt 1.08 mV (P pair,
-*     1.0 V), 0.83 mV (N pair, 2.1 V)
-*
 .subckt buffer VDD VSS INP INN OUT VBN VBP
 * ---- internal bias: cascode gates and the current-switch reference (3 uA)
 XPB1  VCN VBP VDD VDD sg13_hv_pmos w=6u l=4u m=1           $ 1 PMOS unit (1 uA) into the VCN diode

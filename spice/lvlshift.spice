@@ -2,16 +2,6 @@
 * Cross-coupled PMOS latch with NMOS pull-downs, no static current. Powers up in the safe
 * state OUT = 0, OUT_B = VDD while VDDD is 0: MIM capacitors pull latch node N1 up with
 * VDD and hold N2 at VSS during the VDD ramp, and the N1-side PMOS is the stronger one.
-* Schematic figures (decks benches/blocks/switches/ls.sp, ls_pu.sp; 50 fF per output), per corner
-* tt / ss_cold / ff_hot / ss_hot:
-*   power-up (VDD ramp 0.1 us..1 ms, VDDD = IN = 0, then VDDD ramp): OUT <= 33 mV,
-*     OUT_B = VDD at all corners and in 30 mismatch samples each (10 us ramp)
-*   delay IN -> OUT rise: 1.4 / 2.3 / 1.1 / 2.6 ns; fall: 3.7 / 4.6 / 3.3 / 5.7 ns
-*   OUT/OUT_B crossing, OUT rising: 1.56 / 1.26 / 1.84 / 1.30 V; falling: 1.91 / 1.70 /
-*     2.13 / 1.76 V
-*   static current, leakage only: VDD 1 pA / 0.01 pA / 0.18 nA / 7 pA; VDDD 85 pA /
-*     3 pA / 5.3 nA / 74 pA
-*   charge per full cycle from VDD: 0.86 / 0.78 / 0.96 / 0.75 pC
 .subckt lvlshift VDD VDDD VSS IN OUT OUT_B
 * VDDD-domain input inverters (lv devices): INB = not IN, INBB = IN buffered, so both
 * pull-downs see alike edges; near-minimum, each drives one 2 um hv gate
