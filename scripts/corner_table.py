@@ -169,7 +169,8 @@ def table(inputs):
             label += f" ({'; '.join(extra)})"
         if spec.get("stretch") and "stretch" not in label:
             label += " (stretch)"
-        applies = spec.get("corners", names)
+        # a mismatch row runs its samples at the typical corner
+        applies = spec.get("corners", names[:1] if "samples" in spec else names)
         cells = []
         for corner in corners:
             here = [value for value, at, _, _ in found if at == corner]

@@ -38,7 +38,7 @@ def read(path):
 def swings(text, where):
     found = {}
     for line in text.splitlines():
-        match = SWINGS.match(line.strip())
+        match = SWINGS.match(line.strip().strip("\""))
         if match:
             values = [float(v) for v in match.group(2).split()]
             if len(values) != len(LEVELS):
@@ -80,7 +80,7 @@ def plot_inl(spec, run, path):
 
 
 def plot_noise(spec, run, path):
-    fig, ax = plt.subplots(figsize=(7, 3), dpi=100)
+    fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
     width = 0.2
     x = np.arange(len(TERMS))
     for i, corner in enumerate(CORNERS):
@@ -100,9 +100,9 @@ def plot_noise(spec, run, path):
                       "buffer"], fontsize=8)
     ax.set_ylabel("uV rms at OUT")
     ax.grid(alpha=0.3, axis="y")
-    ax.legend(fontsize=7, ncol=3)
-    ax.set_title(f"Noise terms by phase, 10 nA range (ESTIMATES from .noise), extracted CTIA "
-                 f"core; {run}", fontsize=8)
+    ax.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.22))
+    ax.set_title("Noise terms by phase, 10 nA range (ESTIMATES from .noise), extracted CTIA "
+                 f"core\n{run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
 

@@ -24,7 +24,7 @@ Netlists:
 
 Commands: `make crossings`, `make buffer-mismatch`, `make powerup`, `make ratio-ibias`,
 `make overrange`, `make noise-checks`, `make inl-mismatch`, `make dark-mismatch`,
-`make vref-noise`, or `make -k recorded-runs` for all. `RUN_CORES` (default 2) bounds the
+`make vref-noise`, `make sinc`, or `make -k recorded-runs` for all. `RUN_CORES` (default 2) bounds the
 cores of one run.
 
 ## Summary
@@ -39,6 +39,7 @@ cores of one run.
 | `make noise-checks` | DR-1 | met, with k read at 30 kHz |
 | `make vref-noise` | DR-2 | the estimate's first VREF term was short; the noise bench now adds the source's integrate-state term, and the two together agree with the transient within 3 % |
 | `make powerup` | DR-9 | met at every corner; the project row powerup_fs_error holds it in CI |
+| `make sinc` | the specification's sinc response | met: every frequency within 0.8 mV of the model (tolerance 6 mV), fitted T 99.87 us |
 | `make overrange` | DR-6 | met at every corner with the core's anti-saturation clamp; the 3.6 V rail itself is above the kit's 3.3 V V_GS maximum |
 
 ## Crossings
@@ -280,19 +281,19 @@ The `noise` bench (an ESTIMATE from .noise) with its DC path and start frequency
 
 | run (bench.corner) | noise_uv | noise_reset_uv | noise_ota_uv | noise_current_uv | k | int_ctia_out_v | rows |
 |---|---|---|---|---|---|---|---|
-| noise.ff_hot.rdc1e8.f0.1 | 242.94 | 166.5 | 142.6 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e8.f1 | 242.84 | 166.5 | 142.6 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f0.1 | 243.75 | 166.8 | 143.7 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f1 | 243.64 | 166.8 | 143.7 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f0.1 | 207.89 | 138.9 | 123.6 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f1 | 207.79 | 138.9 | 123.6 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f0.1 | 208.51 | 139.1 | 124.4 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f1 | 208.4 | 139.1 | 124.4 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f0.1 | 251.69 | 166.5 | 157.1 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f1 | 251.6 | 166.5 | 157 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f0.1 | 252.46 | 166.8 | 158 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f1 | 252.36 | 166.8 | 158 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f0.1 | 215.71 | 138.9 | 136.4 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f1 | 215.61 | 138.9 | 136.4 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f0.1 | 216.29 | 139.1 | 137.1 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f1 | 216.19 | 139.1 | 137.1 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
 
-Spread of noise_uv over the four settings, ff_hot: 242.84 to 243.75 uV, 0.37 %; tt: 207.79 to 208.51 uV, 0.35 %.
+Spread of noise_uv over the four settings, ff_hot: 251.6 to 252.46 uV, 0.34 %; tt: 215.61 to 216.29 uV, 0.32 %.
 
 Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
-Source: commit c5b09d5; commit c5b09d5 with uncommitted changes. CPU time of the target: 183 s (signoff and ngspice, user + system); the runs' wall times add up to 255 s.
+Source: commit 9bcc743 with uncommitted changes. CPU time of the target: 182 s (signoff and ngspice, user + system); the runs' wall times add up to 178 s.
 <!-- END noise_checks -->
 
 The estimate moves by under 1% at both corners with k read at 30 kHz, as the `noise`
@@ -322,6 +323,11 @@ The `vref_noise` bench (DR-2): seeded white noise of the VREF source's density (
 Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
 Source: commit c5b09d5. CPU time of the target: 2058 s (signoff and ngspice, user + system); the runs' wall times add up to 1221 s.
 <!-- END vref_noise -->
+
+This run predates the noise bench's repaired OTA integral (document Design failures): its
+`vref_as_ota_uv`, which weights the VREF generator as the OTA's, was integrated on the
+coarse grid and is a few percent off; the other figures do not use that weight, and the
+run was not repeated (90 minutes).
 
 The estimate's first VREF term (`vref_estimate_uv`, the reset-state term alone) is short
 of the transient, which agrees instead with `vref_both_uv` within the run's statistical
@@ -415,3 +421,31 @@ met:
   to 4.12 V and the reset switch 4.02 V drain-source; eight devices, all in the reset
   switch and the range switches at SUM and T1, went beyond VDD and beyond their
   clean-frame voltages.
+
+## Sinc response
+
+`make sinc` runs the model bench at tt for the model's parameters and the `sinc` bench on
+the transistors: in the 10 nA range, frame n carries a 4 nA cosine at f_n on a 5 nA
+offset, at its peak in the middle of the integration window, so its swing above the DC
+frame's is 4 nA T/C_f sinc(f_n T). `python3 -m model.sinc` compares each frequency with the
+model and fits T to the measured magnitudes; it plots `doc/sinc.png`.
+
+<!-- BEGIN sinc: generated by scripts/recorded_runs.py; do not edit -->
+Run: make sinc. Transistors (extracted CTIA core) at tt against the model with the model bench's tt parameters; 10 nA range, cosine of 4 nA on a 5 nA offset. Tolerance 1 % of I_ac T/C_f (597.5 mV): 6.0 mV.
+
+| f (kHz) | fT | transistors (mV) | model (mV) | difference (mV) | |
+|---|---|---|---|---|---|
+| 1 | 0.1 | 587.43 | 587.69 | -0.26 | met |
+| 5 | 0.5 | 380.65 | 380.36 | +0.29 | met |
+| 8 | 0.8 | 140.42 | 139.73 | +0.69 | met |
+| 10 | 1 | 0.79 | 0.00 | +0.79 | met |
+| 15 | 1.5 | -126.72 | -126.79 | +0.07 | met |
+| 20 | 2 | -0.79 | -0.00 | -0.79 | met |
+| 25 | 2.5 | 76.08 | 76.07 | +0.01 | met |
+| 30 | 3 | 0.79 | 0.00 | +0.79 | met |
+
+Fitted integration time 99.87 us against 100 us (met, tolerance 1 %).
+
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift; Schematic of bias, sh, buffer, lvlshift, lvinv.
+Source: commit eaac781 with uncommitted changes. CPU time of the target: 220 s (signoff and ngspice, user + system); the runs' wall times add up to 234 s.
+<!-- END sinc -->

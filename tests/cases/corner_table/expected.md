@@ -7,7 +7,7 @@
 |---|---|---|---|---|---|---|---|---|
 | Gain error | at most 2 | % | 0.5 | 0.75 | -1.25 | 1.5 | 1.5 | ss_hot |
 | Phase margin | at least 55 | deg | 77.5 | 61 | 62.25 | 95 | 61 | ss_cold |
-| Range ratio, mean +- 3 sigma (3sigma of 30 samples) | at least 9.9, at most 10.1 |  | 9.94, 10.07 | not measured | not measured | not measured | 10.07 | tt, 3sigma of 30 samples |
+| Range ratio, mean +- 3 sigma (3sigma of 30 samples) | at least 9.9, at most 10.1 |  | 9.94, 10.07 | - | - | - | 10.07 | tt, 3sigma of 30 samples |
 | Supply current, typical | at most 90 | uA | 55.25 | - | - | - | 55.25 | tt |
 | Output noise at typical (stretch) | at most 300 | uV rms | 207.5 | - | - | - | 207.5 | tt |
 | model_agreement | at most 1 | % | not measured | not measured | not measured | not measured | not measured | - |

@@ -1,0 +1,386 @@
+# Neclume: two-range CTIA photodiode channel, datasheet
+
+Neclume integrates a photodiode's current for 100 us on a capacitive transimpedance
+integrator (CTIA), holds the result and drives the chip's ADC. Full scale is 10 nA or
+100 nA into 1.5 V, chosen by one pin: the output falls from the 2.3 V reset level to 0.8 V.
+It is built on IHP SG13G2's 3.3 V devices (sg13_hv), runs from a 3.0 to 3.6 V rail at -40
+to 85 C, and is sequenced by a small synchronous block in the 1.2 V logic domain. It is
+made for the fluorescence reader of a point-of-care assay chip.
+
+Transfer, with T = 100 us the integration time and C_f the selected bank (0.667 pF or
+6.67 pF):
+
+    V(OUT at READ) = Vreset - I T / C_f |sinc(f T)|
+
+Every figure here names the run that made it and the netlist it ran on:
+
+- **extracted**: the CTIA core (OTA, reset and range switches, the capacitor array and
+  their wiring) as drawn and extracted (capacitance only), the other blocks as schematics
+  with estimated wire loads; this is how every channel row is judged;
+- **schematic**: a block's own deck on its schematic;
+- **model**: the numpy model in `model/`, with parameters from block simulations at the
+  same corner;
+- **RTL** and **flow**: the sequencer in Icarus, and through the kit's OpenROAD flow.
+
+Noise figures are **estimates**: ngspice has no periodic noise analysis, so the noise of
+the clocked channel is summed phase by phase from .noise runs.
+
+## Block diagram
+
+```
+ VPD=VDD --+-------------+                  cap_array: 11 x 0.667 pF, bottom plates = CTIA_OUT
+           | photodiode  | Iph + Idark      +-[sw_rng S1]--+-C1---+  1 unit (10 nA range)
+          2pF            |                  |              +-[sw_rng H1]--+  shunt to CTIA_OUT
+           +-------------+--- IN = SUM -----+-[sw_rng S10]-+-C10--+      when deselected
+                               |            |              +-[sw_rng H10]-+
+                               |            +-[sw_rst]--------------------+
+                               |            +-[clamp: NMOS, gate VBN]-----+  anti-saturation
+                               +-(-) ota ---------------------------------+-- CTIA_OUT --[sh: TG + 2 pF]-- HOLD --(+)buffer--> OUT -- ADC 5 pF
+                  VREF (pin) --(+) folded cascode, NMOS pair                                                  unity gain
+ IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer
+ CLK, RANGE, RST_N --> sequencer (VDDD = 1.2 V) --> RST SH SEL1 SEL10 --> lvinv (RST, SH) --> lvlshift x4 --> switch gates (0/VDD)
+                                                +--> READ, RNG_Q (ADC strobe, range of the frame read)
+```
+
+The feedback bank of the range in use sits between SUM and CTIA_OUT through its series
+switch; the other bank is shorted to CTIA_OUT by its shunt switch, so it holds no charge
+and loads nothing. The S/H tracks through reset and integration and opens at hold, so OUT
+shows the reset level during reset, a free reference for correlated double sampling.
+
+## Pins
+
+| pin | domain | direction | function |
+|---|---|---|---|
+| VDD | 3.0 to 3.6 V | supply | analog supply; the photodiode's cathode |
+| VSS | 0 V | supply | ground |
+| VDDD | 1.08 to 1.32 V | supply | logic supply of the sequencer and the level shifters' inputs |
+| IN | analog | input | photodiode anode, the summing node; photocurrent flows in |
+| VREF | 2.3 V | input | reference of the summing node and the reset level; 1 kOhm and 100 pF source in the benches |
+| IBIAS | analog | input | 2 uA sunk by the bias cell, from a current source at VDD |
+| OUT | analog | output | held result, unity-gain buffer, for up to 5 pF (the ADC) |
+| CLK | VDDD | input | 1 MHz frame clock; must run (see Limitations) |
+| RST_N | VDDD | input | asynchronous reset, active low: safe state at once, released through two flops |
+| RANGE | VDDD | input | 0: 10 nA full scale (C1); 1: 100 nA (C10); synchronised, taken at cycle 0 |
+| READ | VDDD | output | ADC strobe, one cycle, 5 us into hold |
+| RNG_Q | VDDD | output | the range of the frame being read, valid with READ |
+
+Inside the IP the sequencer's RST, SH, SEL1 and SEL10 reach the channel through four level
+shifters (0/VDD, true and complement); the reset and S/H phases pass a 1.2 V inverter
+first, so that with VDDD still at 0 both switches are closed and both banks open (the safe
+state at power-up).
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| VDD | 3.0 to 3.6 V (but see Limitations at 3.6 V) |
+| VDDD | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| CLK | 1 MHz, 115 cycles a frame (115 us) |
+| photodiode | 2 pF; dark current 20 pA at 85 C, halving every 10 C (the benches' model) |
+| load on OUT | 5 pF |
+
+## Frame timing
+
+| cycle | 0 | 1 | 2..4 | 5..104 | 105..109 | 110 | 111..114 |
+|---|---|---|---|---|---|---|---|
+| RST (1: reset switch closed) | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| SH (1: track) | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| SEL1 / SEL10 | old | 0 / 0 | new | new | new | new | new |
+| READ | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+
+- T runs from RST falling (into cycle 5) to SH falling (into cycle 105): 100 cycles, and
+  both phases pass identical level-shifter paths, so T is exact.
+- RANGE passes a two-flop synchroniser and is taken at cycle 0 only; the banks break
+  before make in cycle 1. RNG_Q takes the new range at cycle 0, two cycles before the
+  bank: sample it with READ.
+- RST_N low forces RST = SH = 1, SEL1 = SEL10 = 0, READ = 0 at once. After it rises, cycle
+  0 starts on the third clock edge; the first frame runs on the 10 nA range whatever
+  RANGE is, and gives no READ.
+- Every output comes straight from a flop, so the switches see no decode glitch.
+- The CTIA keeps integrating through hold; the next reset (cycles 0 to 4) recovers it,
+  from a clipped over-range frame too.
+
+## Results at every corner
+
+The locked corners: tt (3.3 V, 27 C, typical), ss_cold (3.0 V, -40 C, slow devices,
+largest capacitors), ff_hot (3.6 V, 85 C, fast devices, smallest capacitors), ss_hot
+(3.0 V, 85 C, slow devices, smallest capacitors). The range ratio is the mean +- 3 sigma
+of 30 fixed-seed mismatch samples at tt. The table is written by
+`scripts/corner_table.py` from the run's figures.
+
+<!-- corner table: begin -->
+| Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Worst | Where |
+|---|---|---|---|---|---|---|---|---|
+| Full-scale output error against 1.5 V, worst range, typical | at most 2 | % | 0.59155 | - | - | - | 0.59155 | tt |
+| Full-scale swing against I*T/C_f with the corner's own C_f, worst range | at most 2 | % | 0.59706 | 0.55298 | 0.44618 | 0.44494 | 0.59706 | tt |
+| Integral nonlinearity, 10 nA range, six levels from 2% to 100% of full scale, over the smaller of 1.5 V and the fitted swing | at most 0.2 | % FS | 0.006905 | 0.010631 | 0.018774 | 0.01288 | 0.018774 | ff_hot |
+| Integral nonlinearity, 100 nA range, six levels from 2% to 100% of full scale, over the smaller of 1.5 V and the fitted swing | at most 0.2 | % FS | 0.0058896 | 0.0087734 | 0.015714 | 0.010091 | 0.015714 | ff_hot |
+| Range ratio (10 nA range gain over 100 nA range gain), untrimmed, mean +- 3 sigma of mismatch (3sigma of 30 samples) | at least 9.9, at most 10.1 |  | 9.9558, 9.9892 | - | - | - | 9.9558 | tt, 3sigma of 30 samples |
+| Dark output, 10 nA range, photocurrent and dark current zero, untrimmed | at most 40 | mV | 1.181 | 1.011 | 1.191 | 1.006 | 1.191 | ff_hot |
+| Full-scale shift from 3.0 to 3.6 V, worst range | at most 0.5 | % FS | 0.016213 | 0.01122 | 0.01298 | 0.00536 | 0.016213 | tt |
+| OTA phase margin in reset, photodiode attached, worst of C1, C10 and no bank selected | at least 55 | deg | 77.249 | 76.988 | 77.362 | 76.391 | 76.391 | ss_hot |
+| OTA phase margin integrating, 10 nA range, photodiode attached | at least 55 | deg | 89.618 | 90.347 | 88.032 | 90.045 | 88.032 | ff_hot |
+| OTA phase margin integrating, 100 nA range, photodiode attached | at least 55 | deg | 86.89 | 87.21 | 85.476 | 86.993 | 85.476 | ff_hot |
+| Buffer phase margin on the ADC's 5 pF, unity gain, worst input level over the signal range | at least 55 | deg | 77.719 | 95.285 | 62.435 | 74.164 | 62.435 | ff_hot |
+| Output noise, no photocurrent, 10 nA range (estimate: .noise summed over the phases) | at most 600 | uV rms | 215.61 | 188.17 | 251.6 | 256.77 | 256.77 | ss_hot |
+| Supply current averaged over a frame, 3.3 V, 27 C, typical | at most 90 | uA | 55.235 | - | - | - | 55.235 | tt |
+| Output noise at typical (stretch; estimate) | at most 300 | uV rms | 215.61 | - | - | - | 215.61 | tt |
+| Dark output at 85 C (stretch) | at most 10 | mV | - | - | 1.191 | 1.006 | 1.191 | ff_hot |
+| Model against transistors, full-scale output, 100 nA range | at most 1 | % | 0.07683 | 0.06342 | 0.08645 | 0.0813 | 0.08645 | ff_hot |
+| Sequencer self-checking bench in Icarus: failed checks | at most 0 |  | 0 | - | - | - | 0 | tt |
+| Sequencer reset test in Icarus: unknown output bits after reset | at most 0 |  | 0 | - | - | - | 0 | tt |
+| Sequencer through the kit's OpenROAD flow: routing DRC violations plus unrouted nets | at most 0 |  | 0 | - | - | - | 0 | tt |
+| Sequencer worst setup or hold slack, slow corner, 5% derate | at least 0 | ns | 0.381 | - | - | - | 0.381 | tt |
+| Sequencer worst setup or hold slack, fast corner, 5% derate | at least 0 | ns | 0.131 | - | - | - | 0.131 | tt |
+| First READ frame after power-up (VDD, then VDDD, then RST_N), 10 nA range: full-scale swing against I*T/C_f with the corner's C_f | at most 2 | % | 0.59705 | 0.55298 | 0.44618 | 0.44494 | 0.59705 | tt |
+| Buffer phase margin on 5 pF at VDD 3.0 V, worst input level, against the buffer's 60 deg share (vdd=3.0) | at least 60 | deg | 77.706 | 95.285 | 62.455 | 74.164 | 62.455 | ff_hot vdd=3.0 |
+| Model's S/H noise term (kT/C left on HOLD), 10 nA range, against the 50 uV share of the noise budget (estimate) | at most 50 | uV rms | 29.12 | 25.15 | 31.95 | 33.21 | 33.21 | ss_hot |
+| Drawn CTIA core: OTA phase margin in reset, photodiode attached, worst of C1, C10 and no bank selected | at least 55 | deg | 72.911 | 73.056 | 73.013 | 71.957 | 71.957 | ss_hot |
+| Extracted capacitance from SUM and T1 to CTIA_OUT and T10 (adds to C1 in the 10 nA range) | at most 3 | fF | 2.698 | 2.698 | 2.698 | 2.698 | 2.698 | tt, ss_cold, ff_hot, ss_hot |
+| Extracted rst and rst_b coupling to SUM and T1, unbalanced | at most 1 | fF | 0.3359 | 0.3359 | 0.3359 | 0.3359 | 0.3359 | tt, ss_cold, ff_hot, ss_hot |
+
+Generated by `scripts/corner_table.py` from `build/signoff/channel/spec/values.csv` (`signoff/channel.toml`), `build/signoff/ctia/spec/values.csv` (`signoff/ctia.toml`). `signoff/channel.toml`: ctia from the extracted layout, bias, sh, buffer, lvlshift, lvinv as schematics. Figures of its command benches, as they printed them: noise (`python3 benches/noise.py`), model (`python3 benches/model.py`), logic (`python3 benches/logic.py`; an RTL simulation of the sequencer in Icarus; no analog corner bears on it), flow (`flow/run.sh`; the kit's OpenROAD flow runs its own slow and fast standard-cell corners). `signoff/ctia.toml`: ctia from the extracted layout. Figures of its command benches, as they printed them: strays (`python3 benches/strays.py`; the extracted capacitances are one netlist, the same at every corner).
+<!-- corner table: end -->
+
+## Noise and the smallest detectable current
+
+The output noise with no photocurrent in the 10 nA range is an **estimate**, summed phase
+by phase (architecture, noise estimate; the integrator noise thesis cited below, sections
+3.2.5 and 3.3.2): the charge that the reset switch and the VREF source leave frozen on SUM
+at release, the VREF source through the integration, the OTA counted once through
+|(1+k) - k e^(-j 2 pi f T)|^2 (its noise at release and again at READ), the shot noise of
+the current into SUM, the S/H switch's kT/C and the buffer. The `noise` bench sums them
+from .noise runs of the channel; the model sums them from its parameters (below). Both,
+in uV rms at OUT, from the CI run, `signoff run signoff/channel.toml` at commit b481238 (extracted core; estimates):
+
+| term | tt bench / model | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| reset switch and VREF source, frozen at release | 138.9 / 138.9 | 114.0 / 114.0 | 166.5 / 166.5 | 163.2 / 163.2 |
+| VREF source in integrate | 19.5 / 19.8 | 16.5 / 16.8 | 22.4 / 22.4 | 22.3 / 22.7 |
+| OTA | 136.4 / 133.3 | 113.8 / 111.1 | 157.0 / 154.0 | 166.3 / 162.5 |
+| shot noise of the current into SUM | 11.0 / 10.9 | 7.9 / 7.8 | 34.1 / 34.0 | 32.2 / 32.1 |
+| S/H kT/C | 29.0 / 29.1 | 25.0 / 25.2 | 31.8 / 32.0 | 33.0 / 33.2 |
+| buffer on 5 pF | 85.2 / 85.2 | 92.2 / 92.9 | 90.8 / 90.2 | 95.0 / 94.5 |
+| total | 215.6 / 213.7 | 188.2 / 186.9 | 251.6 / 249.5 | 256.8 / 254.2 |
+
+The terms agree within 2.3 % at every corner. The reset term is below the bound
+kT(C_in + C_f)/C_f^2 that the measured 1 + k gives (170.7 uV at tt, 205.6 uV at ss_hot):
+the OTA's loop holds CTIA_OUT while the reset switch is on and takes part of the switch's
+noise off SUM.
+
+**Smallest detectable photocurrent.** We take the detection limit as the integrator noise
+thesis does, a signal of three times the measurement's noise floor (Noise Analysis and
+Measurement of Integrator-based Sensor Interface Circuits for Fluorescence Detection in
+Lab-on-a-chip Applications, section 3.3.3): I_min = 3 v_n C_f / T in the 10 nA range, and
+I_min / sqrt(N) over N frames averaged, taking the frames as independent. (The thesis's
+equation 3.67 writes the same limit as a ratio of squares equal to 3, which would give
+sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the CI run, `signoff run signoff/channel.toml` at commit b481238:
+
+| | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| one frame (pA) | 4.29 | 4.13 | 4.52 | 4.60 |
+| 100 frames averaged, 11.5 ms (pA) | 0.43 | 0.41 | 0.45 | 0.46 |
+
+The averaged figure assumes white frame-to-frame noise; the OTA's 1/f noise (corner near
+28 kHz, below) correlates neighbouring frames a little and makes the real gain of
+averaging somewhat smaller.
+
+![noise terms by phase](noise_terms.png)
+
+## Linearity and the sinc response
+
+INL is fitted from six levels (60, 2, 100, 20, 80 and 40 % of full scale, in that order,
+so that memory from one frame to the next shows) in successive frames of each range; the
+residuals from the least-squares line, over min(1.5 V, fitted swing), from the CI run, `signoff run signoff/channel.toml` at commit b481238
+(transistors, extracted core):
+
+![INL residuals](inl_residuals.png)
+
+The sinc response on the transistors at tt against the model (`make sinc`, document
+Recorded runs, section Sinc response): a 4 nA cosine on a 5 nA offset in the 10 nA range,
+at its peak in the middle of the integration window, at 1 to 30 kHz. Every frequency
+agrees with the model within 0.8 mV of the 597 mV response at DC (tolerance 6 mV), and
+the fitted integration time is 99.87 us.
+
+![sinc response against the model](sinc.png)
+
+## One acquisition
+
+![one acquisition at tt](frame_tt.png)
+
+*Typical acquisition at tt, extracted core: 10 nA in the 10 nA range (frames 0 and 1),
+then 100 nA in the 100 nA range (frame 2); `make acquire` (signoff sim of the `frame`
+bench).*
+
+## The model
+
+`model/` computes, from a parameter file, the output swing
+
+    Vreset - Vout = I T / (C_f (1 + (1+k)/A0)) - (1+k)(C_L + C_f) I / (C_f g_m)
+                    - Q_inj / C_f - Q_ped / C_h + I_leak T / C_f
+
+(gain error of finite A0, the ramp term of a finite g_m, the reset switch's injection,
+the S/H pedestal, leakage into SUM at the corner's temperature), the sinc transfer, the
+per-phase noise and the smallest detectable current. The `model` bench (CI, every corner)
+takes its parameters from block simulations of the extracted core and the listed cells at
+that corner, writes them to `model_parameters.toml` in its run folder, and runs the 100 nA
+full-scale frame on the transistors beside it; `python3 -m model FILE` gives the same
+figures from any parameter file. From the CI run, `signoff run signoff/channel.toml` at commit b481238 (model; the frame: extracted core):
+
+| parameter or figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| C_f of C1 / C10 in the core (pF) | 0.6695 / 6.683 | 0.7356 / 7.344 | 0.6032 / 6.021 | 0.6033 / 6.021 |
+| the same, bench copy of the array (pF) | 0.6668 / 6.668 | 0.7329 / 7.329 | 0.6005 / 6.005 | 0.6005 / 6.005 |
+| 1 + k, 10 nA / 100 nA range | 4.706 / 1.380 | 4.379 / 1.347 | 5.098 / 1.421 | 5.155 / 1.427 |
+| OTA A0, harmonic mean of 0.8, 1.55 and 2.3 V (dB) | 99.5 | 98.9 | 99.5 | 98.5 |
+| OTA g_m (uS) | 188.5 | 210.6 | 170.6 | 162.7 |
+| C_L + C_f at the OTA output, 100 nA range (pF) | 11.53 | 12.53 | 10.56 | 10.48 |
+| ramp term at 100 nA (mV) | 1.26 | 1.09 | 1.46 | 1.53 |
+| reset injection Q_inj (fC) | 1.12 | 0.98 | 1.38 | 0.97 |
+| S/H pedestal Q_ped at full scale (fC) | -0.10 | -0.10 | -0.09 | -0.07 |
+| hold capacitance (pF) | 2.007 | 2.207 | 1.808 | 1.808 |
+| current into SUM besides the dark current (pA) | 2.97 | 2.07 | 6.22 | 3.34 |
+| loop noise bandwidth f_cl, 10 nA range (kHz) | 1185 | 1353 | 1016 | 1029 |
+| OTA white noise (nV/sqrt(Hz)) / 1/f corner (kHz) | 15.5 / 28 | 13.1 / 33 | 17.7 / 25 | 18.2 / 27 |
+| model: 100 nA full scale (V) | 1.4950 | 1.3605 | 1.6595 | 1.6597 |
+| transistors: 100 nA full scale (V) | 1.4962 | 1.3613 | 1.6610 | 1.6611 |
+| model: 10 nA full scale (V) | 1.4905 | 1.3566 | 1.6571 | 1.6572 |
+| model: dark output, 10 nA range (mV) | 1.18 | 1.00 | 1.21 | 1.01 |
+
+The model reads the 100 nA full scale 0.06 to 0.09 % below the transistors (row
+model_agreement, at most 1 %), its 10 nA full scale within 0.04 % of the `frame` bench's
+at tt (1.4911 V), and its dark output within 0.01 mV of the `dark` bench's (1.18 mV at
+tt). The current into SUM is what the simulator gives the photodiode's junction and the
+off switches, ngspice's minimum junction conductance included. The C_f in the core
+carries the extracted strays across each bank (2.7 fF on C1, 15 fF on C10).
+
+## Block figures (schematic)
+
+Figures of the leaf blocks from their own decks (`benches/blocks/`, `make block`), on
+their schematics, at tt / ss_cold / ff_hot / ss_hot. These runs are outside CI; the
+channel's rows judge the blocks in place. The drawn core's leaves are judged in the
+extracted core instead (section The drawn core).
+
+**bias** (decks `ota/bias_tb.sp`, `ota/bias_up.sp`; 2 uA IBIAS, 1 uA units)
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| NMOS unit + cascode into 1.5 V (uA) | 1.0003 | 1.0003 | 1.0003 | 1.0002 |
+| PMOS unit + cascode into 1.5 V (uA) | 1.0007 | 1.0005 | 1.0018 | 1.0004 |
+| NMOS unit Vds (V; Vdsat about 0.21 V) | 0.315 | 0.284 | 0.344 | 0.354 |
+| PMOS unit Vsd (V; Vdsat about 0.18 V) | 0.265 | 0.233 | 0.294 | 0.297 |
+| VBN / VBNC (V) | 0.790 / 1.028 | 0.878 / 1.086 | 0.702 / 0.967 | 0.803 / 1.077 |
+| VBP / VBPC (V) | 2.438 / 2.247 | 2.035 / 1.869 | 2.842 / 2.630 | 2.135 / 1.912 |
+
+Supply current 6.1 uA with the 2 uA IBIAS (4.1 uA its own); after a 20 us VDD ramp it
+settles to the same values at every corner.
+
+**sh** (deck `switches/sh.sp`, gates from the level shifter, IN ideal, 0.6 to 2.35 V)
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| pedestal (mV) | -0.037 to -0.064 | -0.022 to -0.054 | -0.058 to -0.081 | -0.033 to -0.066 |
+| pedestal change over the input range (mV) | 0.027 | 0.032 | 0.023 | 0.033 |
+| droop in 5 us, worst at 0.6 V (mV) | < 0.001 | < 0.001 | 0.013 | 0.001 |
+| lag behind a 15 mV/us ramp (mV) | 0.18 | 0.26 | 0.10 | 0.26 |
+
+Over 30 mismatch samples at each of ss_cold, ff_hot and ss_hot the pedestal stays within
+-0.005 to -0.112 mV and its change within 0.052 mV.
+
+**buffer** (decks `buffer/{loop,dc,step,noise,idd}.sp` with a diode-fed unit bias, and
+`buffer/handover.sp` with the bias cell, 30 seeds)
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| supply current, bias cell excluded (uA) | 23.1 | 23.0 | 23.1 | 23.1 |
+| open-loop gain, worst over 0.6 to 2.35 V (dB) | 116 | 120 | 110 | 113 |
+| phase margin on 5 pF, worst level (deg) | 80 | 98 | 65 | 77 |
+| 1.5 V step, settling to 0.1 mV, up / down (us) | 3.4 / 3.4 | 3.9 / 4.0 | 3.5 / 2.7 | 3.2 / 3.2 |
+| unity-gain DC error, worst, no mismatch (uV) | -32 | -19 | -53 | -46 |
+| output noise, 1 Hz to 10 MHz (uV rms) | 78 | 81 | 86 | 89 |
+| N/P handover step, sigma (mV) | 0.87 | 0.80 | 0.91 | 0.90 |
+| residual at the inl bench's six levels, worst (mV) | 0.61 | 0.50 | 0.56 | 0.59 |
+
+Unity-gain bandwidth 0.97 to 1.64 MHz. Offset sigma at tt 1.08 mV on the P pair (1.0 V)
+and 0.83 mV on the N pair (2.1 V).
+
+**lvlshift** (decks `switches/ls.sp`, `switches/ls_pu.sp`, 50 fF on each output)
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| delay IN to OUT, rise / fall (ns) | 1.4 / 3.7 | 2.3 / 4.6 | 1.1 / 3.3 | 2.6 / 5.7 |
+| OUT/OUT_B crossing, OUT rising / falling (V) | 1.56 / 1.91 | 1.26 / 1.70 | 1.84 / 2.13 | 1.30 / 1.76 |
+| static current from VDD, leakage | 1 pA | 0.01 pA | 0.18 nA | 7 pA |
+| static current from VDDD, leakage | 85 pA | 3 pA | 5.3 nA | 74 pA |
+| charge per full cycle from VDD (pC) | 0.86 | 0.78 | 0.96 | 0.75 |
+
+At power-up (VDD ramps of 0.1 us to 1 ms with VDDD and IN at 0, then VDDD) OUT stays
+below 33 mV and OUT_B at VDD at every corner and in 30 mismatch samples each.
+
+## The drawn core
+
+![the CTIA core](ctia_layout.png)
+
+*The core `ctia`, 162 x 211 um, drawn by `layout/ctia.py` (picture: `make layout-png`).*
+
+`layout/ctia.py` places the kit's PCells and draws the wiring itself: the OTA at the
+bottom, the row of switches and the clamp above it, the 7 x 5 capacitor array on top. In
+the array C1 sits at the centre with dummies on its four sides, C10's ten units around it
+point-symmetric, a ring of dummies outside, every dummy on VSS, and each active unit
+reached by the same TopMetal2 strap. SUM runs on Metal2 between two VSS lines over a
+Metal1 VSS plane. The OTA's input pair, fold sources and mirror are common-centroid with
+end dummies.
+
+`signoff run signoff/ctia.toml` (CI) gives DRC 0 errors on the kit's KLayout deck, an LVS
+match (59 devices, 16 ports) and the extraction (capacitance only); its rows (phase margin
+of the core alone in reset, the stray across C1 and the reset gates' imbalance) are in the
+corner table above. The stray includes Magic's 1.24 fF plate-to-plate fringe of the C1
+unit itself, which every unit has alike.
+
+## The sequencer's logic
+
+`rtl/sequencer.sv` runs in every channel deck through ngspice's d_cosim (Verilator), and
+on its own in Icarus and through the kit's OpenROAD flow, from the CI run, `signoff run signoff/channel.toml` at commit b481238:
+
+- **Self-checking bench** (`tb/sequencer_tb.sv`, bench `logic`): a reference model of the
+  frame written from the frame table above, every output compared twice a cycle while
+  RST_N is asserted at each of the 115 cycle positions (held 1 to 4 cycles, and pulses
+  shorter than a cycle), RANGE changes and one-cycle RANGE pulses at each of them, and
+  seeded random RST_N and RANGE. Besides the model it checks the safe state, SEL1 and SEL10
+  never both high, a change of bank through a whole cycle with both low, T = 100 cycles,
+  READ one cycle long, no READ in the first frame, and RNG_Q at READ equal to the bank the
+  frame integrated on. 1,558,740 checks over 969 frames, 499 READs and 475 changes of
+  bank: 0 failures.
+- **Reset test** (`tb/sequencer_reset_tb.sv`): every flop starts unknown; RST_N low from
+  the start, and RST_N falling after ten cycles on unknown state; every output bit
+  sampled every cycle from then on through three frames: 0 unknown of 1433 samples.
+- **OpenROAD** (`flow/run.sh`, the kit's stock flow, platform ihp-sg13g2): slow
+  (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate, timed one corner a
+  session on the routed design with the flow's last extraction. 97 cells (18 flops) on a
+  105.7 um square die, routed with no violation; worst slack (hold) 0.381 ns slow and
+  0.131 ns fast, setup slack above 4.6 ns. The Liberty corners lie outside the logic's
+  own -40 to 85 C, so they bound it.
+
+## Limitations
+
+- **A stopped clock.** With CLK stopped the sequencer holds its phase: in integrate or hold
+  the CTIA keeps integrating the photocurrent and clips at its output's low end, and the
+  held value goes stale. The channel recovers at the next reset once CLK runs again. Keep
+  CLK running, or hold RST_N low while it is stopped (the safe state keeps the reset
+  switch closed).
+- **Over-range.** A photocurrent above full scale clips CTIA_OUT; the anti-saturation
+  clamp in the core (an NMOS from SUM to CTIA_OUT, gate on VBN) keeps the loop closed, so
+  SUM stays near VREF (at most 2.31 V) and the next frame after 150 % or 1000 % of full
+  scale reads within 0.0034 % FS of a clean one (`make overrange`, every corner and 3.6 V;
+  document Recorded runs). A clipped frame's own READ is not a measurement; the channel
+  gives no over-range flag.
+- **VDD at 3.6 V.** At the top of the rail the switch gates and the level shifters see
+  3.70 to 3.77 V gate-source in a clean frame, above the 3.3 V V_GS maximum of the kit's
+  3.3 V devices (SG13G2 Process Specification, sections HV-NMOS and HV-PMOS). No change of
+  the channel mends this; it stands open with the specification's owner (a rail limit of
+  3.3 V + 10 % or a stated reliability derating).
+- **Noise** figures are estimates from .noise summed over the phases, not a periodic
+  noise analysis.
+- **Range change.** A change of RANGE lands in the frame whose cycle 0 follows the
+  synchroniser; read RNG_Q with READ rather than assuming which frame took it.
