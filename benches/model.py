@@ -26,7 +26,6 @@ Exits non-zero when a simulation fails or a figure is missing.
 """
 import importlib.util
 import os
-import re
 import subprocess
 import sys
 from functools import partial
@@ -59,7 +58,6 @@ F_K = 30e3
 LEVELS = (0.8, 1.55, 2.3)
 F_LOW, F_HIGH = 1.0, 1e9          # the noise bench's band
 ARRAY = {}
-NUMBER = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*([-+0-9.eE]+)")
 
 
 # DECKS
@@ -332,17 +330,8 @@ print fs100 tint
 # RUNS
 
 def run(name, text):
-    path = os.path.join(WORKDIR, f"{name}.sp")
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write(text)
-    log = command.ngspice("model", path, WORKDIR,
-                          command.ERRORS + ("singular", "Transient op started"))
-    values = {}
-    for line in log.splitlines():
-        match = NUMBER.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+    """The deck's printed figures, by name; a failed or transient operating point fails."""
+    return command.run_deck("model", os.path.join(WORKDIR, f"{name}.sp"), text, WORKDIR)
 
 
 def need(values, name, where):
@@ -399,12 +388,7 @@ def noise_bench_terms():
         handle.write(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         fail(f"the noise bench failed: {proc.stderr.strip()[-300:]}")
-    values = {}
-    for line in proc.stdout.splitlines():
-        match = NUMBER.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return command.figures(proc.stdout)
 
 
 def block_parameters():

@@ -118,21 +118,7 @@ write {out_raw}_o.raw noise1.all
 
 
 def run(path, text, workdir):
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write(text)
-    # a failed operating point silently becomes a transient one, which need not have
-    # settled the integrate state's slow DC path: that is a failed run here
-    text = command.ngspice("noise", path, workdir,
-                           command.ERRORS + ("singular", "Transient op started"))
-    vals = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, _, rest = line.partition(" = ")
-            try:
-                vals[name.strip()] = float(rest.split()[0].rstrip(","))
-            except (ValueError, IndexError):
-                continue
-    return vals
+    return command.run_deck("noise", path, text, workdir)
 
 
 def need(vals, name, where):

@@ -6,6 +6,9 @@ import sys
 
 # words in an ngspice log that void a run
 ERRORS = ("Error", "error:", "Timestep too small")
+# a failed operating point silently becomes a transient one, which need not have settled
+# a slow DC path: that voids a run of a static deck
+STATIC_ERRORS = ERRORS + ("singular", "Transient op started")
 
 
 def fail(bench, message):
@@ -39,3 +42,23 @@ def ngspice(bench, deck, workdir, errors=ERRORS):
         proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=out,
                               stderr=subprocess.STDOUT, check=False)
     return check_log(bench, deck, proc.returncode, errors)
+
+
+def figures(text):
+    """{name: value} of the "name = value" lines of an ngspice log."""
+    values = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, _, rest = line.partition(" = ")
+            try:
+                values[name.strip()] = float(rest.split()[0].rstrip(","))
+            except (ValueError, IndexError):
+                continue
+    return values
+
+
+def run_deck(bench, deck, text, workdir, errors=STATIC_ERRORS):
+    """Write text to deck, run it in workdir and return its printed figures."""
+    with open(deck, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    return figures(ngspice(bench, deck, workdir, errors))
