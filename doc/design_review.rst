@@ -28,7 +28,7 @@ check could be wrong; low, a document or a margin.
        30 kHz, clear of the DC path's pole (L-1)
      - CI: ``noise`` prints the integrate operating point (``int_ctia_out_v``,
        ``int_sum_v``); recorded: ``make noise-checks`` (1e8 / 1e9 Ohm, 0.1 / 1 Hz),
-       spread 0.35 % at tt and 0.37 % at ff_hot (extracted core)
+       spread 0.32 % at tt and 0.34 % at ff_hot (extracted core, after L-6)
    * - DR-2 Noise method counted the OTA's release sample twice
      - medium
      - The OTA once, through abs((1+k) - k exp(-j 2 pi f T))^2; the reset term only from

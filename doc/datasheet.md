@@ -107,7 +107,9 @@ The locked corners: tt (3.3 V, 27 C, typical), ss_cold (3.0 V, -40 C, slow devic
 largest capacitors), ff_hot (3.6 V, 85 C, fast devices, smallest capacitors), ss_hot
 (3.0 V, 85 C, slow devices, smallest capacitors). The range ratio is the mean +- 3 sigma
 of 30 fixed-seed mismatch samples at tt. The table is written by
-`scripts/corner_table.py` from the run's figures.
+`scripts/corner_table.py` from the figures of `signoff run signoff/channel.toml` and
+`signoff run signoff/ctia.toml` at commit b481238, as CI runs them; every row is met, and
+both runs end SIGNOFF PASS.
 
 <!-- corner table: begin -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Worst | Where |
@@ -152,7 +154,7 @@ at release, the VREF source through the integration, the OTA counted once throug
 |(1+k) - k e^(-j 2 pi f T)|^2 (its noise at release and again at READ), the shot noise of
 the current into SUM, the S/H switch's kT/C and the buffer. The `noise` bench sums them
 from .noise runs of the channel; the model sums them from its parameters (below). Both,
-in uV rms at OUT, from the CI run, `signoff run signoff/channel.toml` at commit b481238 (extracted core; estimates):
+in uV rms at OUT, from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (extracted core; estimates):
 
 | term | tt bench / model | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -175,7 +177,7 @@ Measurement of Integrator-based Sensor Interface Circuits for Fluorescence Detec
 Lab-on-a-chip Applications, section 3.3.3): I_min = 3 v_n C_f / T in the 10 nA range, and
 I_min / sqrt(N) over N frames averaged, taking the frames as independent. (The thesis's
 equation 3.67 writes the same limit as a ratio of squares equal to 3, which would give
-sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the CI run, `signoff run signoff/channel.toml` at commit b481238:
+sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it:
 
 | | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -192,7 +194,7 @@ averaging somewhat smaller.
 
 INL is fitted from six levels (60, 2, 100, 20, 80 and 40 % of full scale, in that order,
 so that memory from one frame to the next shows) in successive frames of each range; the
-residuals from the least-squares line, over min(1.5 V, fitted swing), from the CI run, `signoff run signoff/channel.toml` at commit b481238
+residuals from the least-squares line, over min(1.5 V, fitted swing), from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it
 (transistors, extracted core):
 
 ![INL residuals](inl_residuals.png)
@@ -226,7 +228,7 @@ per-phase noise and the smallest detectable current. The `model` bench (CI, ever
 takes its parameters from block simulations of the extracted core and the listed cells at
 that corner, writes them to `model_parameters.toml` in its run folder, and runs the 100 nA
 full-scale frame on the transistors beside it; `python3 -m model FILE` gives the same
-figures from any parameter file. From the CI run, `signoff run signoff/channel.toml` at commit b481238 (model; the frame: extracted core):
+figures from any parameter file. From the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (model; the frame: extracted core):
 
 | parameter or figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -341,7 +343,7 @@ unit itself, which every unit has alike.
 ## The sequencer's logic
 
 `rtl/sequencer.sv` runs in every channel deck through ngspice's d_cosim (Verilator), and
-on its own in Icarus and through the kit's OpenROAD flow, from the CI run, `signoff run signoff/channel.toml` at commit b481238:
+on its own in Icarus and through the kit's OpenROAD flow, from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it:
 
 - **Self-checking bench** (`tb/sequencer_tb.sv`, bench `logic`): a reference model of the
   frame written from the frame table above, every output compared twice a cycle while
