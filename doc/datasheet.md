@@ -111,6 +111,14 @@ of 30 fixed-seed mismatch samples at tt. The table is written by
 `signoff run signoff/ctia.toml` at commit b481238, as CI runs them; every row is met, and
 both runs end SIGNOFF PASS.
 
+The full-scale swing follows the MIM capacitors' spread, untrimmed (+-10 %), which the row
+function takes out by measuring each corner's C_f:
+
+| full-scale swing (`frame`, extracted) | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| 10 nA range (V) | 1.4911 | 1.3571 | 1.6580 | 1.6581 |
+| 100 nA range (V) | 1.4962 | 1.3614 | 1.6609 | 1.6610 |
+
 <!-- corner table: begin -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Worst | Where |
 |---|---|---|---|---|---|---|---|---|
@@ -246,14 +254,13 @@ figures from any parameter file. From the whole run `signoff run signoff/channel
 | loop noise bandwidth f_cl, 10 nA range (kHz) | 1185 | 1353 | 1016 | 1029 |
 | OTA white noise (nV/sqrt(Hz)) / 1/f corner (kHz) | 15.5 / 28 | 13.1 / 33 | 17.7 / 25 | 18.2 / 27 |
 | model: 100 nA full scale (V) | 1.4950 | 1.3605 | 1.6595 | 1.6597 |
-| transistors: 100 nA full scale (V) | 1.4962 | 1.3613 | 1.6610 | 1.6611 |
 | model: 10 nA full scale (V) | 1.4905 | 1.3566 | 1.6571 | 1.6572 |
 | model: dark output, 10 nA range (mV) | 1.18 | 1.00 | 1.21 | 1.01 |
 
 The model reads the 100 nA full scale 0.06 to 0.09 % below the transistors (row
-model_agreement, at most 1 %), its 10 nA full scale within 0.04 % of the `frame` bench's
-at tt (1.4911 V), and its dark output within 0.01 mV of the `dark` bench's (1.18 mV at
-tt). The current into SUM is what the simulator gives the photodiode's junction and the
+model_agreement, at most 1 %; the bench runs its own 100 nA frame), its 10 nA full scale
+within 0.04 % of the `frame` bench's at tt, and its dark output within 0.02 mV of the
+`dark` bench's at every corner. The current into SUM is what the simulator gives the photodiode's junction and the
 off switches, ngspice's minimum junction conductance included. The C_f in the core
 carries the extracted strays across each bank (2.7 fF on C1, 15 fF on C10).
 
