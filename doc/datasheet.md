@@ -368,8 +368,9 @@ on its own in Icarus and through the kit's OpenROAD flow, from the whole run `si
   (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate, timed one corner a
   session on the routed design with the flow's last extraction. 97 cells (18 flops) on a
   105.7 um square die, routed with no violation; worst slack (hold) 0.381 ns slow and
-  0.131 ns fast, setup slack above 4.6 ns. The Liberty corners lie outside the logic's
-  own -40 to 85 C, so they bound it.
+  0.131 ns fast, setup slack above 4.6 ns. The slow Liberty (1.08 V, 125 C) lies beyond the
+  logic's hot end and the fast one (1.32 V, -40 C) at its cold, fast end, so the two bound
+  the logic's range.
 
 ## Limitations
 
