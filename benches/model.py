@@ -9,19 +9,21 @@ extracted where it is drawn) and $SIGNOFF_HEADER:
           conductance, A0 at CTIA_OUT = 0.8, 1.55 and 2.3 V
   int     the core integrating in each range, photodiode and VREF source attached, S/H
           and buffer as loads, a noiseless 100 MOhm DC path across C_f: k = C_in/C_f from
-          |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz (DR-3), f_cl, and (10 nA range) the OTA's
-          input-referred density and the S/H switch's noise from .noise
-  load    C_L + C_f at CTIA_OUT with SUM held, each range (the ramp term of DR-10)
+          |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz (DR-3) and the loop's noise bandwidth f_cl
+  feedback C_f in the core and C_L + C_f at CTIA_OUT with SUM held, each range (DR-10)
   leak    current into SUM with SUM held at VREF, CTIA_OUT at three levels, 10 nA range
-  reset   the charge frozen on SUM at release (reset switch and VREF source), .noise
   inject  the reset switch driven by its level shifter: the output step at release
   pedestal the S/H driven by its level shifter: the HOLD step at opening, full scale
-  buffer  the buffer's own noise at OUT on the ADC's 5 pF
-The model (model/channel.py) then gives the 100 nA full-scale swing, which the transistor
-frame (the channel deck of `frame`, 100 nA range) is held to: fs100_error_pct. The
-noise bench runs at the same corner in a folder of its own, and its terms are printed
-beside the model's (DR-3). The parameters are written to model_parameters.toml in
-$SIGNOFF_DIR, from which `python3 -m model` gives the same figures again.
+  hold    the hold capacitance
+The noise densities come from the noise bench, run at the same corner in a folder of its
+own: the charge frozen on SUM at release, the S/H switch's and the buffer's noise are its
+integrals, taken as they are; the OTA's density, input-referred through the int deck's
+|V(CTIA_OUT)/V(VREF)|, is fitted as white and 1/f. The model's VREF, OTA and current
+terms are then its own, printed beside the bench's (DR-3). The model (model/channel.py)
+gives the 100 nA full-scale swing, which the transistor frame (the channel deck of
+`frame`, 100 nA range) is held to: fs100_error_pct. The parameters are written to
+model_parameters.toml in $SIGNOFF_DIR, from which `python3 -m model` gives the same
+figures again.
 Exits non-zero when a simulation fails or a figure is missing.
 """
 import importlib.util
@@ -152,15 +154,6 @@ set num_threads=1
 
 
 def deck_int(bank, raw):
-    noise = ""
-    if bank == "c1":
-        noise = f"""destroy all
-noise v(ctia_out) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
-write {raw}_ota.raw noise1.all
-destroy all
-noise v(hold) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
-write {raw}_hold.raw noise1.all
-"""
     return (preamble(f"integrating, {bank}") + gates(False, bank) + VREF_SOURCE
             + PHOTODIODE + CORE.format(ota_o="ctia_out") + LOADS + f"""RDC sum ctia_out {R_DC:g} noisy=0
 .control
@@ -172,7 +165,7 @@ print idc v(sum) v(ctia_out)
 ac dec 40 {F_LOW:g} {F_HIGH:g}
 let h = v(ctia_out)/v(vref)
 write {raw}_ac.raw h
-{noise}.endc
+.endc
 .end
 """)
 
@@ -210,20 +203,6 @@ VO ota_o 0 1.55
 """ + PHOTODIODE + CORE.format(ota_o="ota_o") + f""".control
 set num_threads=1
 {loop}
-.endc
-.end
-""")
-
-
-def deck_reset(k, raw):
-    return (preamble("frozen reset charge") + gates(True, "c1") + VREF_SOURCE + PHOTODIODE
-            + CORE.format(ota_o="ctia_out") + LOADS + f"""EOBS obs 0 vol='v(ctia_out) - (1+{k:.6g})*v(sum)'
-.control
-set num_threads=1
-set filetype=ascii
-op
-noise v(obs) vrefs dec 20 {F_LOW:g} {F_HIGH:g} 1
-write {raw}.raw noise1.all
 .endc
 .end
 """)
@@ -281,29 +260,12 @@ print ch
 """)
 
 
-def deck_buffer(raw):
-    return (preamble("buffer noise") + """VIN hold 0 dc 2.3 ac 1
-XBUF  vdd 0 hold out out vbn vbp buffer
-CADC  out 0 5p
-.control
-set num_threads=1
-set filetype=ascii
-op
-""" + f"""noise v(out) vin dec 20 {F_LOW:g} {F_HIGH:g} 1
-write {raw}.raw noise1.all
-.endc
-.end
-""")
-
-
 def deck_frame():
     """The channel deck of `frame` in the 100 nA range: frame 0, then frame 1 read."""
-    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
-    fixture = fixture.replace("$ROOT", ROOT)
     return f"""* model: 100 nA full-scale frame on the transistors
 .include {HEADER}
 .include {CELLS}
-{fixture}
+{command.fixture()}
 .include {ROOT}/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4
@@ -377,8 +339,9 @@ def bandwidth(frequency, h):
     return float(area / (np.pi / 2)), float(np.sqrt(ref))
 
 
-def noise_bench_terms():
-    """The noise bench at this corner, in a folder of its own; its figures by name."""
+def noise_bench_run():
+    """The noise bench at this corner, in a folder of its own: its figures by name, and
+    the folder with its .noise spectra."""
     folder = os.path.join(WORKDIR, "noise_bench")
     os.makedirs(folder, exist_ok=True)
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "noise.py")],
@@ -388,10 +351,11 @@ def noise_bench_terms():
         handle.write(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         fail(f"the noise bench failed: {proc.stderr.strip()[-300:]}")
-    return command.figures(proc.stdout)
+    return command.figures(proc.stdout), folder
 
 
-def block_parameters():
+def block_parameters(spectra):
+    """The model's parameters; spectra is the noise bench's folder of this corner."""
     cf = run("cf", deck_cf())
     c_array = {"c1": need(cf, "c1", "cf"), "c10": need(cf, "c10", "cf")}
     ARRAY.update(c_array)
@@ -415,15 +379,13 @@ def block_parameters():
         k[bank] = h_k - 1
         if bank == "c1":
             f_cl, idc = f_bank, need(values, "idc", "int_c1")
-            noise = spectrum(os.path.join(WORKDIR, "int_c1_ota.raw"))
+            noise = spectrum(os.path.join(spectra, "noise_int_a.raw"))
             s_ota, found = noise_bench.spectrum_sq(noise, KEEP_OTA)
             if found == 0:
-                fail("no OTA generator in the integrate-state spectrum")
+                fail("no OTA generator in the noise bench's integrate-state spectrum")
             f_noise = np.real(noise["frequency"])
             h_sq = np.interp(f_noise, frequency, np.abs(h) ** 2)
             white, flicker = ota_density_fit(f_noise, s_ota / h_sq, f_cl)
-            sh_noise = np.sqrt(integrate(spectrum(os.path.join(WORKDIR, "int_c1_hold.raw")),
-                                         lambda d: ".xsh." in f".{d}."))
 
     c_load_f, c_f = {}, {}
     for bank in ("c1", "c10"):
@@ -435,9 +397,12 @@ def block_parameters():
     leak = run("leak", deck_leak())
     i_leak = float(np.mean([need(leak, f"ileak{i}", "leak") for i in range(len(LEVELS))]))
 
-    run("reset", deck_reset(k["c1"], "reset"))
-    v2_reset = integrate(spectrum(os.path.join(WORKDIR, "reset.raw")),
+    v2_reset = integrate(spectrum(os.path.join(spectra, "noise_rst_a.raw")),
                          lambda d: KEEP_RESET(d) or d == "rref")
+    sh_noise = np.sqrt(integrate(spectrum(os.path.join(spectra, "noise_int_h.raw")),
+                                 lambda d: ".xdut.xsh." in d))
+    buffer_noise = np.sqrt(integrate(spectrum(os.path.join(spectra, "noise_int_o.raw")),
+                                     lambda d: ".xdut.xbuf." in d))
 
     inject = run("inject", deck_inject())
     v0, va, vb = (need(inject, n, "inject") for n in ("v0", "va", "vb"))
@@ -449,9 +414,6 @@ def block_parameters():
     ped = run("pedestal", deck_pedestal(level))
     q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
 
-    run("buffer", deck_buffer("buffer"))
-    buffer_noise = np.sqrt(integrate(spectrum(os.path.join(WORKDIR, "buffer.raw")),
-                                     lambda d: ".xbuf." in f".{d}."))
 
     temp = float(env("SIGNOFF_TEMP"))
     dark_now = I_DARK_85 * 2 ** ((temp - 85) / 10)
@@ -521,21 +483,15 @@ def main():
     blocks, _ = noise_bench.core_blocks(CELLS)
     if not blocks["ota"] or not blocks["reset"]:
         fail("the OTA or the reset switch was not found in the ctia cell")
-    KEEP_OTA = block_filter(blocks["ota"])
-    KEEP_RESET = block_filter(blocks["reset"])
-    p = block_parameters()
+    KEEP_OTA = noise_bench.generator_filter(blocks["ota"])
+    KEEP_RESET = noise_bench.generator_filter(blocks["reset"])
+    bench, spectra = noise_bench_run()
+    p = block_parameters(spectra)
     dump(p, os.path.join(WORKDIR, "model_parameters.toml"),
          "Model parameters written by the model bench (benches/model.py) from its block\n"
-         f"simulations at corner {env('SIGNOFF_CORNER')}.")
+         f"simulations and the noise bench's spectra at corner {env('SIGNOFF_CORNER')}.")
     frame = run("frame", deck_frame())
-    bench = noise_bench_terms()
     report(p, frame, bench)
-
-
-def block_filter(paths):
-    """A noise generator of the core's instance XCTIA whose device is listed."""
-    marks = tuple(f".xctia.{path}." for path in paths)
-    return lambda d: any(m in f".{d}." for m in marks)
 
 
 if __name__ == "__main__":
