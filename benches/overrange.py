@@ -33,19 +33,6 @@ def node(net):
     return "0" if net in ("0", "gnd") else f"v({net})"
 
 
-def figures(text):
-    """{name: value} of the lines 'name = number' that ngspice printed."""
-    values = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
-        if m:
-            try:
-                values[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                continue
-    return values
-
-
 def stress(values, devices, vdd):
     """The largest of each voltage over the devices, in each window, as (window, label,
     volts, device), and the devices beyond VDD + 50 mV during over-range by 50 mV more
@@ -74,13 +61,12 @@ def main():
     netlist = env("SIGNOFF_NETLIST")
     workdir = env("SIGNOFF_DIR")
 
-    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
     channel = open(os.path.join(ROOT, "spice", "channel.spice"), encoding="utf-8").read()
     deck = open(DECK, encoding="utf-8").read()
     head, _, rest = deck.partition(".control")
     control, _, _ = rest.partition(".endc")
     body = head.split("\n", 1)[1]
-    body = body.replace(".include $ROOT/benches/fixture.inc", fixture.replace("$ROOT", ROOT))
+    body = body.replace(".include $ROOT/benches/fixture.inc", command.fixture())
     body = body.replace(".include $ROOT/spice/channel.spice", channel)
     if "$ROOT" in body or ".include" in body.lower():
         fail("the overrange deck includes something this script does not inline")
@@ -121,7 +107,7 @@ def main():
     log = os.path.join(workdir, "overrange_stress.log")
     result = command.ngspice("overrange", path, workdir)
 
-    values = figures(result)
+    values = command.figures(result)
 
     for name in ("clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after150_mv",
                  "rstlevel_after1000_mv", "read_after150_pct", "read_after1000_pct",

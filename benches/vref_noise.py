@@ -85,7 +85,7 @@ def injection(frames, sigma, rng):
 
 def prepare(workdir, name, frames, sigma, seed, header, netlist):
     """Write one transient deck: OUT at each READ of frames 1..frames, less 2.3 V, in uV."""
-    fixture = open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8").read()
+    fixture = command.fixture()
     if not re.search(r"(?m)^RREF\s+vref_src\s+vref\s+1k\s*$", fixture):
         fail("the fixture's VREF source is no longer 1 kOhm from vref_src to vref")
     points = injection(frames, sigma, np.random.default_rng(seed))
@@ -95,7 +95,7 @@ def prepare(workdir, name, frames, sigma, seed, header, netlist):
     text = f"""* vref_noise transient, {frames} frames, seed {seed}
 .include {header}
 .include {netlist}
-{fixture.replace('$ROOT', ROOT)}
+{fixture}
 .include {ROOT}/spice/channel.spice
 .param dark=1
 .option method=gear reltol=1e-4

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "benches", "lib"), os.path.join(ROOT, "benches")]
+import command  # noqa: E402
 import overrange  # noqa: E402
 
 KINDS = ("gs", "gd", "ds")
@@ -60,7 +61,7 @@ def test_figures_read_and_garbled_left_out():
             "clean2_fs_v = 2.99e-02\n"
             "stress_gs1 = 1.2.3\n"
             "Error: no such vector\n")
-    values = overrange.figures(text)
+    values = command.figures(text)
     assert values == {"stress_gs0": 3.5, "clean2_fs_v": 2.99e-2}
     devices, table = case()
     measured = voltages(table)

@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
 # words in an ngspice log that void a run
 ERRORS = ("Error", "error:", "Timestep too small")
 # a failed operating point silently becomes a transient one, which need not have settled
@@ -62,3 +64,10 @@ def run_deck(bench, deck, text, workdir, errors=STATIC_ERRORS):
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(text)
     return figures(ngspice(bench, deck, workdir, errors))
+
+
+def fixture():
+    """The channel decks' fixture (benches/fixture.inc) for a deck the project writes
+    itself, with $ROOT, which signoff replaces in its own decks, replaced."""
+    with open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8") as handle:
+        return handle.read().replace("$ROOT", ROOT)
