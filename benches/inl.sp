@@ -43,9 +43,9 @@ repeat 2
     let y[j] = vrst - vread
     let j = j + 1
   end
-  * the swings at the six levels, for the datasheet's plot of residuals
-  echo "swings of range $&r: $&y"
   source $ROOT/benches/lib/inl_fit.ctl
+  * for the datasheet's plot
+  echo "residuals of range $&r in % FS: $&inl_res_pct"
   if r = 0
     let inl10 = inl_pct
   else

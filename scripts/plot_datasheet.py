@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 LEVELS = np.array([0.6, 0.02, 1.0, 0.2, 0.8, 0.4])   # the inl bench's order
 TERMS = ("reset", "vref", "ota", "current", "sh", "buffer")
-SWINGS = re.compile(r"^swings of range (\d+)\s*:\s*(.+)$")
+RESIDUALS = re.compile(r"^residuals of range (\d+) in % FS\s*:\s*(.+)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -35,24 +35,19 @@ def read(path):
     return open(path, encoding="utf-8", errors="replace").read()
 
 
-def swings(text, where):
+def residuals(text, where):
+    """{range: residuals in % FS at LEVELS}, as the inl bench's fit printed them."""
     found = {}
     for line in text.splitlines():
-        match = SWINGS.match(line.strip().strip("\""))
+        match = RESIDUALS.match(line.strip().strip("\""))
         if match:
             values = [float(v) for v in match.group(2).split()]
             if len(values) != len(LEVELS):
-                fail(f"{where}: {len(values)} swings in range {match.group(1)}")
+                fail(f"{where}: {len(values)} residuals in range {match.group(1)}")
             found[int(match.group(1))] = np.array(values)
     if set(found) != {0, 1}:
-        fail(f"{where}: the swings of both ranges are not there")
+        fail(f"{where}: the residuals of both ranges are not there")
     return found
-
-
-def residuals_pct(y):
-    """Residuals from the least-squares line over min(1.5 V, fitted swing), in % FS."""
-    slope, offset = np.polyfit(LEVELS, y, 1)
-    return (y - (offset + slope * LEVELS)) / min(1.5, slope) * 100
 
 
 def figures(text):
@@ -66,7 +61,7 @@ def plot_inl(spec, run, path):
     for corner in CORNERS:
         log = os.path.join(spec, "inl", corner, "run.log")
         for r, ax in zip((0, 1), axes):
-            res = residuals_pct(swings(read(log), log)[r])
+            res = residuals(read(log), log)[r]
             ax.plot(LEVELS[order] * 100, res[order], "o-", ms=3, label=corner)
     for ax, name in zip(axes, ("10 nA range", "100 nA range")):
         ax.set_title(name, fontsize=9)

@@ -1,7 +1,8 @@
-* inl_fit: inl_pct = largest residual of the least-squares line through (x, y) over min(1.5 V, fitted swing), in %
+* inl_fit: inl_res_pct = residuals of the least-squares line through (x, y) over min(1.5 V, fitted swing), in %; inl_pct = the largest
 .control
-* a garbled input leaves inl_pct unset, so that no figure is printed from it
+* a garbled input leaves inl_pct and inl_res_pct unset, so that no figure is printed
 unlet inl_pct
+unlet inl_res_pct
 if length(x) > 2
   if length(y) = length(x)
     let xm = mean(x)
@@ -14,7 +15,8 @@ if length(x) > 2
       let span = 1.5
     end
     if span > 0
-      let inl_pct = vecmax(abs(res))/span*100
+      let inl_res_pct = res/span*100
+      let inl_pct = vecmax(abs(inl_res_pct))
     else
       echo "inl_fit: error: fitted swing $&span V, not positive"
     end
