@@ -7,6 +7,7 @@
 #                   the list of what is not met (signoff/pending), then the tests of the
 #                   project's own measurement code (pytest, tests/)
 #   make block B=blk_ota_loop C=tt   one block-level deck (benches/blocks/) at one corner
+#   make datasheet  after make check: the datasheet's corner table and plots from that run
 SHELL := /bin/bash
 NGSPICE ?= ngspice
 PYTHON ?= python3
@@ -15,7 +16,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout layout-png acquire check deps block clean
+.PHONY: all cosim layout layout-png acquire check datasheet deps block clean
 all: cosim layout
 
 cosim: build/cosim/seq_cosim.so
@@ -52,6 +53,14 @@ check: all deps
 	  echo "== signoff/pending (what is not met yet)"; cat signoff/pending; \
 	  echo "== tests of the project's own measurement code"; \
 	  $(PYTHON) -m pytest -q tests || rc=1; exit $$rc
+
+# the corner table and the plots of doc/datasheet.md from the whole run that make check
+# left in build/signoff (named under the plots by DATASHEET_RUN)
+DATASHEET_RUN ?= signoff run signoff/channel.toml at commit $(shell git rev-parse --short HEAD)
+datasheet: deps
+	$(PYTHON) scripts/corner_table.py doc/datasheet.md build/signoff/channel/spec/values.csv \
+	  build/signoff/ctia/spec/values.csv
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/channel/spec "$(DATASHEET_RUN)"
 
 block: all
 	@test -n "$(B)" || { echo "make block: give B=BENCH (see benches/blocks/blocks.toml)"; exit 1; }

@@ -52,7 +52,6 @@ fail = partial(command.fail, "model")
 env = partial(command.env, "model")
 
 T_INT = 100e-6
-FULL_SCALE = {"c1": 10e-9, "c10": 100e-9}
 R_REF, C_REF = 1e3, 100e-12       # the bench's VREF source (architecture, decision 4)
 I_DARK_85 = 20e-12
 R_DC = 1e8
@@ -410,7 +409,7 @@ def block_parameters(spectra):
     step = va - slope * 2e-6 - v0                # back to the release at 3 us
 
     hold = need(run("hold", deck_hold()), "ch", "hold")
-    level = 2.3 - FULL_SCALE["c10"] * T_INT / c_f["c10"]
+    level = 2.3 - channel.FULL_SCALE["c10"] * T_INT / c_f["c10"]
     ped = run("pedestal", deck_pedestal(level))
     q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
 
@@ -433,7 +432,7 @@ def block_parameters(spectra):
 
 
 def report(p, frame, bench):
-    fs_model = channel.swing(p, "c10", FULL_SCALE["c10"])
+    fs_model = channel.swing(p, "c10", channel.FULL_SCALE["c10"])
     fs_frame = need(frame, "fs100", "frame")
     print("# figures from the model, with parameters from this corner's block simulations")
     print(f"cf1_pf = {p.c_f['c1'] * 1e12:.6g}")
@@ -452,9 +451,9 @@ def report(p, frame, bench):
     print(f"i_leak_pa = {p.i_leak * 1e12:.4g}")
     print(f"ota_white_nv = {np.sqrt(p.ota_white) * 1e9:.4g}")
     print(f"ota_corner_hz = {p.ota_flicker / p.ota_white:.4g}")
-    print(f"ramp100_mv = {channel.ramp_error(p, 'c10', FULL_SCALE['c10']) * 1e3:.4g}")
+    print(f"ramp100_mv = {channel.ramp_error(p, 'c10', channel.FULL_SCALE['c10']) * 1e3:.4g}")
     print(f"gain100_pct = {(1 - channel.gain_factor(p, 'c10')) * 100:.4g}")
-    print(f"model_fs10_v = {channel.swing(p, 'c1', FULL_SCALE['c1']):.6g}")
+    print(f"model_fs10_v = {channel.swing(p, 'c1', channel.FULL_SCALE['c1']):.6g}")
     print(f"model_fs100_v = {fs_model:.6g}")
     print(f"frame_fs100_v = {fs_frame:.6g}")
     print(f"frame_tint_us = {need(frame, 'tint', 'frame') * 1e6:.6g}")

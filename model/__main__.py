@@ -7,12 +7,11 @@ import numpy as np
 from model import channel
 from model.parameters import ParameterError, load
 
-FULL_SCALE = {"c1": 10e-9, "c10": 100e-9}
 
 
 def figures(p, frames):
     lines = [f"# model figures from parameters of {p.corner}"]
-    for bank, current in FULL_SCALE.items():
+    for bank, current in channel.FULL_SCALE.items():
         lines.append(f"fs_{bank}_v = {channel.swing(p, bank, current):.6g}")
         lines.append(f"ramp_{bank}_mv = {channel.ramp_error(p, bank, current) * 1e3:.4g}")
     lines.append(f"dark_mv = {channel.dark_output(p) * 1e3:.4g}")

@@ -8,6 +8,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 SIGNAL_TO_NOISE = 3   # detection limit: the swing of three rms noise
+FULL_SCALE = {"c1": 10e-9, "c10": 100e-9}   # photocurrent of each range's full scale, A
 
 
 def kelvin(p):
