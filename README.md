@@ -59,7 +59,8 @@ signoff/ctia.toml` checks it, `signoff extract signoff/ctia.toml ctia` writes it
 extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about an
 hour and a half of CPU in all. The model from a parameter file (the `model` bench writes
 one for its corner, `model_parameters.toml` in its run folder): `python3 -m model FILE`.
-The sinc response against the model: `make sinc`. The sequencer alone: `signoff sim
+The sinc response against the model: `make sinc`. The datasheet's corner table and plots
+from the run that `make check` leaves: `make datasheet`. The sequencer alone: `signoff sim
 signoff/channel.toml logic --corner tt` (Icarus) and `... flow --corner tt` (OpenROAD).
 
 ## Layout of the repository

@@ -161,8 +161,11 @@ by phase (architecture, noise estimate; the integrator noise thesis cited below,
 at release, the VREF source through the integration, the OTA counted once through
 |(1+k) - k e^(-j 2 pi f T)|^2 (its noise at release and again at READ), the shot noise of
 the current into SUM, the S/H switch's kT/C and the buffer. The `noise` bench sums them
-from .noise runs of the channel; the model sums them from its parameters (below). Both,
-in uV rms at OUT, from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (extracted core; estimates):
+from .noise runs of the channel. The model takes the frozen reset charge, the S/H's and the
+buffer's noise from those runs as its parameters, and computes the VREF, OTA and current
+terms itself (a white and 1/f fit of the OTA's input-referred density through one pole,
+the VREF source's RC, the shot noise of its leakage parameter). Both, in uV rms at OUT,
+from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (extracted core; estimates):
 
 | term | tt bench / model | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -170,11 +173,11 @@ in uV rms at OUT, from the whole run `signoff run signoff/channel.toml` at commi
 | VREF source in integrate | 19.5 / 19.8 | 16.5 / 16.8 | 22.4 / 22.4 | 22.3 / 22.7 |
 | OTA | 136.4 / 133.3 | 113.8 / 111.1 | 157.0 / 154.0 | 166.3 / 162.5 |
 | shot noise of the current into SUM | 11.0 / 10.9 | 7.9 / 7.8 | 34.1 / 34.0 | 32.2 / 32.1 |
-| S/H kT/C | 29.0 / 29.1 | 25.0 / 25.2 | 31.8 / 32.0 | 33.0 / 33.2 |
-| buffer on 5 pF | 85.2 / 85.2 | 92.2 / 92.9 | 90.8 / 90.2 | 95.0 / 94.5 |
-| total | 215.6 / 213.7 | 188.2 / 186.9 | 251.6 / 249.5 | 256.8 / 254.2 |
+| S/H kT/C | 29.0 / 29.0 | 25.0 / 25.0 | 31.8 / 31.8 | 33.0 / 33.0 |
+| buffer on 5 pF | 85.2 / 85.2 | 92.2 / 92.2 | 90.8 / 90.8 | 95.0 / 95.0 |
+| total | 215.6 / 213.7 | 188.2 / 186.6 | 251.6 / 249.7 | 256.8 / 254.4 |
 
-The terms agree within 2.3 % at every corner. The reset term is below the bound
+The model's own terms agree with the bench's within 2.3 % at every corner. The reset term is below the bound
 kT(C_in + C_f)/C_f^2 that the measured 1 + k gives (170.7 uV at tt, 205.6 uV at ss_hot):
 the OTA's loop holds CTIA_OUT while the reset switch is on and takes part of the switch's
 noise off SUM.
@@ -189,7 +192,7 @@ sqrt(3) in place of 3; we keep the stricter reading of its words.) From the mode
 
 | | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| one frame (pA) | 4.29 | 4.13 | 4.52 | 4.60 |
+| one frame (pA) | 4.29 | 4.12 | 4.52 | 4.60 |
 | 100 frames averaged, 11.5 ms (pA) | 0.43 | 0.41 | 0.45 | 0.46 |
 
 The averaged figure assumes white frame-to-frame noise; the OTA's 1/f noise (corner near
@@ -234,7 +237,7 @@ bench).*
 the S/H pedestal, leakage into SUM at the corner's temperature), the sinc transfer, the
 per-phase noise and the smallest detectable current. The `model` bench (CI, every corner)
 takes its parameters from block simulations of the extracted core and the listed cells at
-that corner, writes them to `model_parameters.toml` in its run folder, and runs the 100 nA
+that corner and from the noise bench's .noise runs, which it makes at the same corner, writes them to `model_parameters.toml` in its run folder, and runs the 100 nA
 full-scale frame on the transistors beside it; `python3 -m model FILE` gives the same
 figures from any parameter file. From the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (model; the frame: extracted core):
 
