@@ -25,9 +25,9 @@ every corner and the plots.** The other documents:
   noise checks, the sinc response), each with the run that made it.
 
 CI (`.ci/run` on a clean clone, with an empty HOME: both configurations, the pending list
-and the tests) took 12.6 min wall time on 8 cores (79 min of CPU) at commit 309d2ad, and
-ended SIGNOFF PASS for both configurations: the channel's rows 562 s, its three planted
-faults 161 s, the core's DRC, LVS, extraction, rows and fault about 15 s, the tests 5 s.
+and the tests) took 11.9 min wall time on 8 cores (75 min of CPU) at commit d2c8d93, and
+ended SIGNOFF PASS for both configurations: the channel's rows 540 s, its three planted
+faults 145 s, the core's DRC, LVS, extraction, rows and fault about 15 s, the tests 5 s.
 Within the rows, one frame costs about 14 s on one core at tt with the extracted core, the
 model bench about 75 s a corner and the sequencer's OpenROAD flow about 90 s.
 

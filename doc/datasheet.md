@@ -108,7 +108,7 @@ largest capacitors), ff_hot (3.6 V, 85 C, fast devices, smallest capacitors), ss
 (3.0 V, 85 C, slow devices, smallest capacitors). The range ratio is the mean +- 3 sigma
 of 30 fixed-seed mismatch samples at tt. The table is written by
 `scripts/corner_table.py` from the figures of `signoff run signoff/channel.toml` and
-`signoff run signoff/ctia.toml` at commit b481238, as CI runs them; every row is met, and
+`signoff run signoff/ctia.toml` at commit d2c8d93, as CI runs them; every row is met, and
 both runs end SIGNOFF PASS.
 
 The full-scale swing follows the MIM capacitors' spread, untrimmed (+-10 %), which the row
@@ -145,7 +145,7 @@ function takes out by measuring each corner's C_f:
 | Sequencer worst setup or hold slack, fast corner, 5% derate | at least 0 | ns | 0.131 | - | - | - | 0.131 | tt |
 | First READ frame after power-up (VDD, then VDDD, then RST_N), 10 nA range: full-scale swing against I*T/C_f with the corner's C_f | at most 2 | % | 0.59705 | 0.55298 | 0.44618 | 0.44494 | 0.59705 | tt |
 | Buffer phase margin on 5 pF at VDD 3.0 V, worst input level, against the buffer's 60 deg share (vdd=3.0) | at least 60 | deg | 77.706 | 95.285 | 62.455 | 74.164 | 62.455 | ff_hot vdd=3.0 |
-| Model's S/H noise term (kT/C left on HOLD), 10 nA range, against the 50 uV share of the noise budget (estimate) | at most 50 | uV rms | 29.12 | 25.15 | 31.95 | 33.21 | 33.21 | ss_hot |
+| Model's S/H noise term (kT/C left on HOLD), 10 nA range, against the 50 uV share of the noise budget (estimate) | at most 50 | uV rms | 28.97 | 25.02 | 31.78 | 33.04 | 33.04 | ss_hot |
 | Drawn CTIA core: OTA phase margin in reset, photodiode attached, worst of C1, C10 and no bank selected | at least 55 | deg | 72.911 | 73.056 | 73.013 | 71.957 | 71.957 | ss_hot |
 | Extracted capacitance from SUM and T1 to CTIA_OUT and T10 (adds to C1 in the 10 nA range) | at most 3 | fF | 2.698 | 2.698 | 2.698 | 2.698 | 2.698 | tt, ss_cold, ff_hot, ss_hot |
 | Extracted rst and rst_b coupling to SUM and T1, unbalanced | at most 1 | fF | 0.3359 | 0.3359 | 0.3359 | 0.3359 | 0.3359 | tt, ss_cold, ff_hot, ss_hot |
@@ -165,7 +165,7 @@ from .noise runs of the channel. The model takes the frozen reset charge, the S/
 buffer's noise from those runs as its parameters, and computes the VREF, OTA and current
 terms itself (a white and 1/f fit of the OTA's input-referred density through one pole,
 the VREF source's RC, the shot noise of its leakage parameter). Both, in uV rms at OUT,
-from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (extracted core; estimates):
+from the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it (extracted core; estimates):
 
 | term | tt bench / model | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ Measurement of Integrator-based Sensor Interface Circuits for Fluorescence Detec
 Lab-on-a-chip Applications, section 3.3.3): I_min = 3 v_n C_f / T in the 10 nA range, and
 I_min / sqrt(N) over N frames averaged, taking the frames as independent. (The thesis's
 equation 3.67 writes the same limit as a ratio of squares equal to 3, which would give
-sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it:
+sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it:
 
 | | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ averaging somewhat smaller.
 
 INL is fitted from six levels (60, 2, 100, 20, 80 and 40 % of full scale, in that order,
 so that memory from one frame to the next shows) in successive frames of each range; the
-residuals from the least-squares line, over min(1.5 V, fitted swing), from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it
+residuals from the least-squares line, over min(1.5 V, fitted swing), from the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it
 (transistors, extracted core):
 
 ![INL residuals](inl_residuals.png)
@@ -239,7 +239,7 @@ per-phase noise and the smallest detectable current. The `model` bench (CI, ever
 takes its parameters from block simulations of the extracted core and the listed cells at
 that corner and from the noise bench's .noise runs, which it makes at the same corner, writes them to `model_parameters.toml` in its run folder, and runs the 100 nA
 full-scale frame on the transistors beside it; `python3 -m model FILE` gives the same
-figures from any parameter file. From the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it (model; the frame: extracted core):
+figures from any parameter file. From the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it (model; the frame: extracted core):
 
 | parameter or figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -353,7 +353,7 @@ unit itself, which every unit has alike.
 ## The sequencer's logic
 
 `rtl/sequencer.sv` runs in every channel deck through ngspice's d_cosim (Verilator), and
-on its own in Icarus and through the kit's OpenROAD flow, from the whole run `signoff run signoff/channel.toml` at commit b481238, as CI runs it:
+on its own in Icarus and through the kit's OpenROAD flow, from the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it:
 
 - **Self-checking bench** (`tb/sequencer_tb.sv`, bench `logic`): a reference model of the
   frame written from the frame table above, every output compared twice a cycle while
