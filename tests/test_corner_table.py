@@ -158,3 +158,35 @@ def test_markers_missing_fails(tmp_path, edit):
     result = run(out, f"{CONFIG}={VALUES}")
     assert result.returncode == 1
     assert out.read_text() == before
+
+
+def test_results_table(tmp_path):
+    out = datasheet(tmp_path)
+    readme = tmp_path / "README.md"
+    shutil.copy(os.path.join(ROOT, CASES, "readme.md"), readme)
+    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{CONFIG}={VALUES}",
+                             "--results", str(readme), "--run", "at commit abc1234"],
+                            cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
+    assert result.returncode == 0, result.stderr
+    text = readme.read_text()
+    rows = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in text.splitlines()
+            if line.startswith("| `")}
+    # worst, where, margin to the nearer bound (negative outside it), netlist
+    assert rows["`gain_error`"][1:] == ["1.5", "ss_hot", "0.5 %", "schematic |"]
+    assert rows["`margin`"][1:4] == ["61", "ss_cold", "6 deg"]
+    assert rows["`ratio`"][1:4] == ["10.07", "tt, 3sigma of 30 samples", "0.03"]
+    assert rows["`model_agreement`"][1] == "not measured"
+    assert "the run at commit abc1234." in text
+    assert text.endswith("More text.\n")
+
+
+def test_results_without_markers_writes_neither(tmp_path):
+    out = datasheet(tmp_path)
+    before = out.read_text()
+    readme = tmp_path / "README.md"
+    readme.write_text("# no markers\n")
+    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{CONFIG}={VALUES}",
+                             "--results", str(readme)],
+                            cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
+    assert result.returncode == 1
+    assert out.read_text() == before and readme.read_text() == "# no markers\n"

@@ -1,0 +1,6 @@
+# A project
+
+<!-- results table: begin -->
+<!-- results table: end -->
+
+More text.
