@@ -79,6 +79,8 @@ clean:
 #   make inl-mismatch      inl over 10 seeds at tt (DR-5)
 #   make buffer-mismatch   the buffer's unity-gain DC error over 30 seeds (DR-5)
 #   make dark-mismatch     dark over 30 seeds at tt and ff_hot
+#   make sh-mismatch       the S/H's pedestal over 30 seeds at each corner
+#   make lvlshift-powerup  the level shifter's power-up over 30 seeds at each corner
 #   make overrange         150% and 1000% FS then 2%, device voltages at 3.6 V (DR-6)
 #   make powerup           VDD, then VDDD, then RST_N (DR-9)
 #   make noise-checks      the noise estimate against its DC path and start frequency (DR-1)
@@ -97,8 +99,8 @@ CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk
   blk_buf_loop buf_loop blk_ls blk_inv
 NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 
-.PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch overrange powerup \
-  noise-checks vref-noise ratio-ibias sinc recorded-runs
+.PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch sh-mismatch lvlshift-powerup \
+  overrange powerup noise-checks vref-noise ratio-ibias sinc recorded-runs
 
 crossings: all
 	rm -rf $(RUNS)/crossings
@@ -123,6 +125,18 @@ dark-mismatch: all
 	for c in tt ff_hot; do $(RUN) $(RUNS)/dark-mismatch dark.$$c signoff/channel.toml dark \
 	  --corner $$c --samples 30 -j $(RUN_CORES) $(SIM_FLAGS); done
 	$(RECORD) dark_mismatch $(RUNS)/dark-mismatch doc/recorded_runs.md
+
+sh-mismatch: all
+	rm -rf $(RUNS)/sh-mismatch
+	for c in $(CORNERS); do $(RUN) $(RUNS)/sh-mismatch blk_sh.$$c \
+	  benches/blocks/blocks.toml blk_sh --corner $$c --samples 30 -j $(RUN_CORES); done
+	$(RECORD) sh_mismatch $(RUNS)/sh-mismatch doc/recorded_runs.md
+
+lvlshift-powerup: all
+	rm -rf $(RUNS)/lvlshift-powerup
+	for c in $(CORNERS); do $(RUN) $(RUNS)/lvlshift-powerup blk_ls_pu.$$c \
+	  benches/blocks/blocks.toml blk_ls_pu --corner $$c --samples 30 -j $(RUN_CORES); done
+	$(RECORD) lvlshift_powerup $(RUNS)/lvlshift-powerup doc/recorded_runs.md
 
 overrange: all
 	rm -rf $(RUNS)/overrange
@@ -169,6 +183,6 @@ sinc: all deps
 	  --png doc/sinc.png --run "make sinc"
 	$(RECORD) sinc $(RUNS)/sinc doc/recorded_runs.md
 
-recorded-runs: crossings buffer-mismatch powerup ratio-ibias overrange noise-checks \
-  inl-mismatch dark-mismatch vref-noise sinc
+recorded-runs: crossings buffer-mismatch sh-mismatch lvlshift-powerup powerup ratio-ibias \
+  overrange noise-checks inl-mismatch dark-mismatch vref-noise sinc
 # END RECORDED RUNS

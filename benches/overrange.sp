@@ -8,8 +8,7 @@
 * recovery: CTIA_OUT within 0.1 mV of its level at the reset's opening, timed from the
 * reset closing (cycle 0) and from the bank re-select (cycle 2); margin_us is what is
 * left of the 5 us reset. sum_max_v: highest V(SUM) over the over-range frames.
-* Run as a deck it gives these figures; benches/overrange.py runs it with the largest
-* voltage across every hv device added.
+* The device voltages of an over-range frame are the row stress's (benches/stress.sp).
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/channel.spice
 .param dark=1
@@ -22,56 +21,47 @@ set num_threads=1
 save out read rst in v(xdut.ctia_out)
 * six frames: tf(6) = 695.5 us
 tran 20n 695.5u 0 100n
-let fs = vector(6)
-let vr = vector(6)
-let vd = vector(6)
-let k = 1
-repeat 5
-  let td = 5.5u + k*115u
+* fresh names and a window of one frame in each pass: a failed meas keeps the old value
+* of its name, an unbounded one finds the next frame's edge; a figure that rests on a
+* missing one prints empty
+foreach k 1 3 5
+  let td = 5.5u + $k*115u
+  let tend = td + 115u
   * td = tf(k) of the fixture: frame k starts there
-  meas tran trst when v(rst)=0.5 fall=1 td=$&td
-  meas tran tread when v(read)=0.5 rise=1 td=$&td
-  meas tran vrst find v(out) at=trst
-  meas tran vread find v(out) at=tread
-  let fs[k] = vrst - vread
-  let vr[k] = vrst
-  let vd[k] = vread
-  let k = k + 1
+  meas tran trst_$k when v(rst)=0.5 fall=1 td=$&td to=$&tend
+  meas tran tread_$k when v(read)=0.5 rise=1 td=$&td to=$&tend
+  meas tran vrst_$k find v(out) at=trst_$k
+  meas tran vread_$k find v(out) at=tread_$k
 end
-let clean2_fs_v = fs[1]
-let after150_pct = abs(fs[3] - fs[1])/1.5*100
-let after1000_pct = abs(fs[5] - fs[1])/1.5*100
+let clean2_fs_v = vrst_1 - vread_1
+let after150_pct = abs(vrst_3 - vread_3 - clean2_fs_v)/1.5*100
+let after1000_pct = abs(vrst_5 - vread_5 - clean2_fs_v)/1.5*100
 echo "clean2_fs_v = $&clean2_fs_v"
 echo "after150_pct = $&after150_pct"
 echo "after1000_pct = $&after1000_pct"
-let rstlevel_after150_mv = (vr[3] - vr[1])*1e3
-let rstlevel_after1000_mv = (vr[5] - vr[1])*1e3
-let read_after150_pct = abs(vd[3] - vd[1])/1.5*100
-let read_after1000_pct = abs(vd[5] - vd[1])/1.5*100
+let rstlevel_after150_mv = (vrst_3 - vrst_1)*1e3
+let rstlevel_after1000_mv = (vrst_5 - vrst_1)*1e3
+let read_after150_pct = abs(vread_3 - vread_1)/1.5*100
+let read_after1000_pct = abs(vread_5 - vread_1)/1.5*100
 echo "rstlevel_after150_mv = $&rstlevel_after150_mv"
 echo "rstlevel_after1000_mv = $&rstlevel_after1000_mv"
 echo "read_after150_pct = $&read_after150_pct"
 echo "read_after1000_pct = $&read_after1000_pct"
 * recovery in the resets of frames 1 (after a 2% frame), 3 and 5
-let rec = vector(6)
-let sel = vector(6)
-let mar = vector(6)
 foreach k 1 3 5
   let td = 5.5u + $k*115u - 0.6u
-  meas tran tclose when v(rst)=0.5 rise=1 td=$&td
-  meas tran topen when v(rst)=0.5 fall=1 td=$&td
-  meas tran vfin find v(xdut.ctia_out) at=topen
-  let err = abs(v(xdut.ctia_out) - vfin)
-  meas tran tset when err=1e-4 fall=last from=$&tclose to=$&topen
-  let rec[$k] = (tset - tclose)*1e6
-  let sel[$k] = (tset - tclose - 2u)*1e6
-  let mar[$k] = (topen - tset)*1e6
+  let tend = td + 115u
+  meas tran tclose_$k when v(rst)=0.5 rise=1 td=$&td to=$&tend
+  meas tran topen_$k when v(rst)=0.5 fall=1 td=$&td to=$&tend
+  meas tran vfin_$k find v(xdut.ctia_out) at=topen_$k
+  let err_$k = abs(v(xdut.ctia_out) - vfin_$k)
+  meas tran tset_$k when err_$k=1e-4 fall=last from=tclose_$k to=topen_$k
 end
-let recovery_clean_us = rec[1]
-let recovery_after150_us = rec[3]
-let recovery_after1000_us = rec[5]
-let select_after1000_us = sel[5]
-let margin_after1000_us = mar[5]
+let recovery_clean_us = (tset_1 - tclose_1)*1e6
+let recovery_after150_us = (tset_3 - tclose_3)*1e6
+let recovery_after1000_us = (tset_5 - tclose_5)*1e6
+let select_after1000_us = (tset_5 - tclose_5 - 2u)*1e6
+let margin_after1000_us = (topen_5 - tset_5)*1e6
 echo "recovery_clean_us = $&recovery_clean_us"
 echo "recovery_after150_us = $&recovery_after150_us"
 echo "recovery_after1000_us = $&recovery_after1000_us"

@@ -9,6 +9,9 @@ $SIGNOFF_NETLIST.
                        plate fringe of the C1 unit itself (alike in every unit) is in it.
   rst_imbalance_ff     |C(rst, SUM and T1) - C(rst_b, SUM and T1)|: the reset edge's
                        charge into the summing side that the two gates do not cancel.
+
+Fails when a net of these sums is not in the extracted cell, or no extracted capacitor
+touches it: a lost label leaves the net named by coordinates, and its sums at zero.
 """
 import os
 import sys
@@ -16,13 +19,36 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import netlist  # noqa: E402
 
+NETS = ("sum", "t1", "t10", "ctia_out", "rst", "rst_b")
+
+
+def missing(devices, names):
+    """The nets of names that no device of the cell touches, and those that no
+    capacitor (C element) touches."""
+    touched = {n for _path, _model, terms, _params in devices for n in terms}
+    wired = {n for _path, model, terms, _params in devices if model == "c" for n in terms[:2]}
+    return ([n for n in names if n not in touched],
+            [n for n in names if n in touched and n not in wired])
+
 
 def main():
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         print("strays: $SIGNOFF_NETLIST is not set (run through signoff)", file=sys.stderr)
         return 1
-    devices = netlist.flatten(netlist.read_subckts(path), "ctia")
+    try:
+        devices = netlist.flatten(netlist.read_subckts(path), "ctia")
+    except netlist.NetlistError as exc:
+        print(f"strays: {path}: {exc}", file=sys.stderr)
+        return 1
+    absent, bare = missing(devices, NETS)
+    for net in absent:
+        print(f"strays: net {net} is not in the extracted ctia cell of {path} "
+              "(a lost label?)", file=sys.stderr)
+    for net in bare:
+        print(f"strays: no extracted capacitor touches net {net} in {path}", file=sys.stderr)
+    if absent or bare:
+        return 1
     summing = {"sum", "t1"}
     stray = netlist.capacitance(devices, summing, {"ctia_out", "t10"})
     rst = netlist.capacitance(devices, {"rst"}, summing)

@@ -108,13 +108,16 @@ INZ   0 vref pwl(
 set num_threads=1
 save out read
 tran 20n {stop:.6e} 0 100n
+* fresh names and a window of one frame in each pass: a failed meas keeps the old
+* value of its name, and an unbounded one finds the next frame's edge
 let k = 1
 repeat {frames}
   let td = {T0:.6e} + k*{T_FRAME:.6e}
-  meas tran tread when v(read)=0.5 rise=1 td=$&td
-  meas tran vread find v(out) at=tread
-  let dv = (vread - 2.3)*1e6
-  echo "read_uv_$&k = $&dv"
+  let tend = td + {T_FRAME:.6e}
+  meas tran tread_$&k when v(read)=0.5 rise=1 td=$&td to=$&tend
+  meas tran vread_$&k find v(out) at=tread_$&k
+  let read_uv_$&k = (vread_$&k - 2.3)*1e6
+  print read_uv_$&k
   let k = k + 1
 end
 .endc

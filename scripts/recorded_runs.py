@@ -7,8 +7,9 @@ FOLDER holds what scripts/run_sim.sh kept of each run: LABEL.log (signoff sim's 
 LABEL/ (its run folder) and cpu.txt. The section replaces the text between its two
 marker lines in DOC; a DOC without them, once each, is left alone. Figures are copied as
 signoff and the benches printed them; nothing is judged here except what signoff printed
-as a row. Exits 1 if a run failed or printed no figures (the section says which), 2 on
-bad use or missing markers.
+as a row. A run is failed that exited non-zero, printed no figures, or that the target
+started (source.txt, cpu.txt) and left no log, time or run folder of. Exits 1 if a run
+failed (the section says which), 2 on bad use or missing markers.
 """
 import glob
 import os
@@ -21,11 +22,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class Run:
-    """One signoff sim: its nominal figures, rows, sample figures and netlists."""
+    """One signoff sim: its nominal figures, rows, sample figures and netlists; time is
+    its (exit, CPU seconds, wall seconds) from cpu.txt, None where it has none."""
 
-    def __init__(self, folder, label):
+    def __init__(self, folder, label, time=None):
         self.label = label
-        text = open(os.path.join(folder, f"{label}.log"), encoding="utf-8", errors="replace").read()
+        log = os.path.join(folder, f"{label}.log")
+        text = open(log, encoding="utf-8", errors="replace").read() if os.path.exists(log) else ""
         self.figures, self.spread, self.rows, self.netlists, self.error = {}, {}, [], "", ""
         for line in text.splitlines():
             head, sep, rest = line.partition(": ")
@@ -57,7 +60,13 @@ class Run:
                     values[m.group(1)] = float(m.group(2))
             seed = re.search(r"(?m)^\.option seed=(\d+)", open(deck, encoding="utf-8").read())
             self.samples.append((int(seed.group(1)) if seed else None, values))
-        self.failed = bool(self.error) or not (self.figures or self.spread)
+        lost = [what for what, there in (("log", os.path.exists(log)), ("time", time is not None),
+                                         ("run folder", os.path.isdir(os.path.join(folder, label))))
+                if not there]
+        self.problems = [f"no {' or '.join(lost)}"] if lost else []
+        if time is not None and time[0] != 0:
+            self.problems.append(f"exit {time[0]}")
+        self.failed = bool(self.problems or self.error) or not (self.figures or self.spread)
 
 
 def cpu(folder):
@@ -72,9 +81,20 @@ def cpu(folder):
     return found
 
 
+def started(folder):
+    """The labels that scripts/run_sim.sh wrote into source.txt before each run."""
+    path = os.path.join(folder, "source.txt")
+    if not os.path.exists(path):
+        return set()
+    return {line.split()[0] for line in open(path, encoding="utf-8") if line.split()}
+
+
 def runs(folder):
-    labels = sorted(os.path.basename(p)[:-4] for p in glob.glob(os.path.join(folder, "*.log")))
-    return [Run(folder, label) for label in labels]
+    """Every run that left a log or that the target started."""
+    times = cpu(folder)
+    labels = {os.path.basename(p)[:-4] for p in glob.glob(os.path.join(folder, "*.log"))}
+    return [Run(folder, label, times.get(label))
+            for label in sorted(labels | set(times) | started(folder))]
 
 
 def table(header, lines):
@@ -106,7 +126,8 @@ def footer(folder, all_runs):
                  f"(signoff and ngspice, user + system); the runs' wall times add up to {wall:.0f} s.")
     bad = [r for r in all_runs if r.failed]
     for r in bad:
-        lines.append(f"FAILED run {r.label}: {r.error or 'no figures printed'} "
+        why = r.problems + [r.error or ("" if r.figures or r.spread else "no figures printed")]
+        lines.append(f"FAILED run {r.label}: {'; '.join(w for w in why if w)} "
                      f"(see {os.path.relpath(folder, ROOT)}/{r.label}.log)")
     return lines, bool(bad)
 
@@ -149,14 +170,17 @@ def crossings(folder):
     return out + more, bad
 
 
-def samples_section(folder, figures, note):
+def samples_section(folder, figures, note, extremes=False):
+    """A line for each run and figure over its samples; extremes adds their lowest and
+    highest, for a figure whose worst side is not its largest magnitude."""
     out, all_runs = [note, ""], runs(folder)
     lines = []
     for r in all_runs:
         for name in figures:
             values = [v[name] for _, v in r.samples if name in v]
             if not values:
-                lines.append([r.label, name, r.figures.get(name, "-"), "no sample figures", "", "", "", ""])
+                lines.append([r.label, name, r.figures.get(name, "-"), "no sample figures"]
+                             + [""] * (4 + 2 * extremes))
                 r.failed = True
                 continue
             worst = max(values, key=abs)
@@ -165,10 +189,12 @@ def samples_section(folder, figures, note):
             seeds = sorted(s for s, v in r.samples if name in v and s is not None)
             lines.append([r.label, name, r.figures.get(name, "-"), len(values),
                           f"{seeds[0]}..{seeds[-1]}" if seeds else "-",
-                          f"{mean:.4g}", f"{sigma:.3g}", f"{abs(mean) + 3 * sigma:.3g}",
-                          f"{worst:.4g}"])
+                          f"{mean:.4g}", f"{sigma:.3g}", f"{abs(mean) + 3 * sigma:.3g}"]
+                         + [f"{min(values):.4g}", f"{max(values):.4g}"] * extremes
+                         + [f"{worst:.4g}"])
     out += table(["run (bench.corner)", "figure", "no mismatch", "samples", "seeds", "mean",
-                  "sigma", "abs(mean) + 3 sigma", "worst"], lines)
+                  "sigma", "abs(mean) + 3 sigma"] + ["lowest", "highest"] * extremes
+                 + ["worst"], lines)
     detail = [r for r in all_runs if len(r.samples) <= 10 and r.samples]
     for r in detail:
         out += ["", f"Each seed, {r.label}:", ""]
@@ -225,6 +251,17 @@ SECTIONS = {
         f, ["dark_mv"],
         "The `dark` bench over 30 fixed seeds at tt and ff_hot; `make dark-mismatch`. "
         "Limit of the row dark_output: 40 mV (stretch 10 mV at 85 C)."),
+    "sh_mismatch": lambda f: samples_section(
+        f, ["ped_min_mv", "ped_max_mv", "ped_abs_max_mv", "ped_change_0v6_2v35_mv", "droop_max_mv"],
+        "The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/sh.sp`, "
+        "gates from the level shifter), 30 fixed seeds at each corner; `make sh-mismatch`.",
+        extremes=True),
+    "lvlshift_powerup": lambda f: samples_section(
+        f, [f"{name}_{k}" for k in range(5) for name in ("out_max_v", "outb_min_after_ramp_v")],
+        "The level shifter's power-up (`benches/blocks/switches/ls_pu.sp`): VDD ramps of "
+        "0.1 us, 1 us, 10 us, 100 us and 1 ms (figures _0 to _4) with VDDD and IN at 0, then "
+        "VDDD; 30 fixed seeds at each corner; `make lvlshift-powerup`.",
+        extremes=True),
     "overrange": lambda f: figures_section(
         f, ["clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after1000_mv",
             "rstlevel_after150_mv", "read_after150_pct", "read_after1000_pct", "recovery_after150_us",
@@ -279,7 +316,7 @@ def main(argv):
         print(f"usage: recorded_runs.py {{{','.join(SECTIONS)}}} FOLDER DOC", file=sys.stderr)
         return 2
     section, folder, doc = argv[1:]
-    if not glob.glob(os.path.join(folder, "*.log")):
+    if not runs(folder):
         print(f"recorded_runs: no run in {folder}", file=sys.stderr)
         return 1
     body, bad = SECTIONS[section](folder)

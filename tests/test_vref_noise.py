@@ -6,6 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "benches", "lib"), os.path.join(ROOT, "benches")]
+import command  # noqa: E402
 import vref_noise  # noqa: E402
 
 
@@ -74,3 +75,29 @@ def test_reads_garbled_fails(tmp_path, log):
     (tmp_path / "run.log").write_text(log)
     with pytest.raises(SystemExit):
         vref_noise.reads(str(tmp_path / "run.sp"), 3)
+
+
+def frames_deck(tmp_path, circuit):
+    """The transient deck's frame loop over 3 frames, run on READ and OUT of circuit."""
+    path = vref_noise.prepare(str(tmp_path), "frames", 3, 0.0, 1, "header", "netlist")
+    text = open(path, encoding="utf-8").read()
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(f"* frames\n.include {os.path.join(ROOT, 'tests', 'cases', circuit)}\n"
+                     + text[text.index(".control"):])
+    return path
+
+
+def test_the_frame_loop_reads_each_frame(tmp_path):
+    path = frames_deck(tmp_path, "read_frames.inc")
+    command.ngspice("vref_noise", path, str(tmp_path))
+    # OUT at READ, 1 V/ms from 2.3 V: 220.5, 335.5 and 450.5 us, about their mean
+    assert vref_noise.reads(path, 3) == pytest.approx([-115e3, 0, 115e3], abs=200)
+
+
+def test_the_frame_loop_fails_on_a_missing_read(tmp_path, capsys):
+    path = frames_deck(tmp_path, "read_frames_missing.inc")
+    with pytest.raises(SystemExit):
+        command.ngspice("vref_noise", path, str(tmp_path))
+    assert "the measure tread_2, vread_2 found nothing" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        vref_noise.reads(path, 3)

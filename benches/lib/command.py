@@ -1,6 +1,7 @@
 """What the project's command benches share: failing plainly, signoff's variables, and
 an ngspice run whose exit code and log are checked."""
 import os
+import re
 import subprocess
 import sys
 
@@ -11,6 +12,8 @@ ERRORS = ("Error", "error:", "Timestep too small")
 # a failed operating point silently becomes a transient one, which need not have settled
 # a slow DC path: that voids a run of a static deck
 STATIC_ERRORS = ERRORS + ("singular", "Transient op started")
+# what a failed meas prints, on stdout and on stderr; the name keeps its old value
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:meas\w*\s+\w+\s+(\S+).*\bfailed!|error: measure\s+(\S+))")
 
 
 def fail(bench, message):
@@ -26,12 +29,15 @@ def env(bench, name):
 
 
 def check_log(bench, deck, returncode, errors=ERRORS):
-    """The log of a finished run of deck (DECK.sp -> DECK.log), failing on its exit code
-    or on any of the errors in it."""
+    """The log of a finished run of deck (DECK.sp -> DECK.log), failing on its exit code,
+    a failed measure or any of the errors in it."""
     log = deck[:-3] + ".log"
     text = open(log, encoding="utf-8", errors="replace").read()
     if returncode != 0:
         fail(bench, f"ngspice exited {returncode}; see {log}")
+    failed = dict.fromkeys(a or b for a, b in FAILED_MEASURE.findall(text))
+    if failed:
+        fail(bench, f"the measure {', '.join(failed)} found nothing; see {log}")
     for bad in errors:
         if bad in text:
             fail(bench, f"ngspice reported '{bad}'; see {log}")

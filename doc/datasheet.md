@@ -297,8 +297,9 @@ settles to the same values at every corner.
 | droop in 5 us, worst at 0.6 V (mV) | < 0.001 | < 0.001 | 0.013 | 0.001 |
 | lag behind a 15 mV/us ramp (mV) | 0.18 | 0.26 | 0.10 | 0.26 |
 
-Over 30 mismatch samples at each of ss_cold, ff_hot and ss_hot the pedestal stays within
--0.005 to -0.112 mV and its change within 0.052 mV.
+Over 30 mismatch samples at each corner the pedestal stays within -0.005 to -0.112 mV and
+its change within 0.052 mV (`make sh-mismatch`, document Recorded runs, section S/H
+pedestal over 30 seeds).
 
 **buffer** (decks `buffer/{loop,dc,step,noise,idd}.sp` with a diode-fed unit bias, and
 `buffer/handover.sp` with the bias cell, 30 seeds)
@@ -328,7 +329,9 @@ and 0.83 mV on the N pair (2.1 V).
 | charge per full cycle from VDD (pC) | 0.86 | 0.78 | 0.96 | 0.75 |
 
 At power-up (VDD ramps of 0.1 us to 1 ms with VDDD and IN at 0, then VDDD) OUT stays
-below 33 mV and OUT_B at VDD at every corner and in 30 mismatch samples each.
+below 37 mV and OUT_B within 9 mV of VDD over 30 mismatch samples at each corner
+(`make lvlshift-powerup`, document Recorded runs, section Level shifter power-up over 30
+seeds).
 
 ## The drawn core
 
