@@ -14,8 +14,8 @@ save out read rst
 * two frames: tf(2) = 235.5 us
 tran 20n 235.5u 0 100n
 * frame 1 from tf(1) = 120.5 us
-meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u
-meas tran tread1 when v(read)=0.5 rise=1 td=120.5u
+meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u to=235.5u
+meas tran tread1 when v(read)=0.5 rise=1 td=120.5u to=235.5u
 meas tran vrst1 find v(out) at=trst1
 meas tran vread1 find v(out) at=tread1
 let dark_mv = abs(vread1 - vrst1)*1000

@@ -28,17 +28,17 @@ let cf1 = -q1
 let cf10 = -q10
 * frame 1 (10 nA range) and frame 2 (100 nA range)
 * tf(1) = 120.5 us, tf(2) = 235.5 us
-meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u
-meas tran trst2 when v(rst)=0.5 fall=1 td=235.5u
-meas tran tread1 when v(read)=0.5 rise=1 td=120.5u
-meas tran tread2 when v(read)=0.5 rise=1 td=235.5u
+meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u to=235.5u
+meas tran trst2 when v(rst)=0.5 fall=1 td=235.5u to=350.5u
+meas tran tread1 when v(read)=0.5 rise=1 td=120.5u to=235.5u
+meas tran tread2 when v(read)=0.5 rise=1 td=235.5u to=350.5u
 meas tran vrst1 find v(out) at=trst1
 meas tran vrst2 find v(out) at=trst2
 meas tran vread1 find v(out) at=tread1
 meas tran vread2 find v(out) at=tread2
 * integration time T: reset gate falls (switch opens) to S/H gate falls, frame 1
-meas tran tg1 when v(xdut.g_rst)=1.5 fall=1 td=120.5u
-meas tran th1 when v(xdut.g_sh)=1.5 fall=1 td=120.5u
+meas tran tg1 when v(xdut.g_rst)=1.5 fall=1 td=120.5u to=235.5u
+meas tran th1 when v(xdut.g_sh)=1.5 fall=1 td=120.5u to=235.5u
 let tint = th1 - tg1
 let fs10 = vrst1 - vread1
 let fs100 = vrst2 - vread2

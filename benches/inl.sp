@@ -35,9 +35,10 @@ repeat 2
   repeat 6
     let k = 1 + 6*r + j
     let td = 5.5u + k*115u
+    let tend = td + 115u
     * td = tf(k) of the fixture: frame k starts there
-    meas tran trst when v(rst)=0.5 fall=1 td=$&td
-    meas tran tread when v(read)=0.5 rise=1 td=$&td
+    meas tran trst when v(rst)=0.5 fall=1 td=$&td to=$&tend
+    meas tran tread when v(read)=0.5 rise=1 td=$&td to=$&tend
     meas tran vrst find v(out) at=trst
     meas tran vread find v(out) at=tread
     let y[j] = vrst - vread

@@ -60,16 +60,16 @@ meas tran sum_max_v max v(in) from=0 to=tmove
 let tmove_us = tmove*1e6
 echo "sequencer_moves_us = $&tmove_us"
 * frames 1 and 2 from 160.5 us and 275.5 us
-meas tran trst1 when v(rst)=0.5 fall=1 td=160.5u
-meas tran tread1 when v(read)=0.5 rise=1 td=160.5u
-meas tran trst2 when v(rst)=0.5 fall=1 td=275.5u
-meas tran tread2 when v(read)=0.5 rise=1 td=275.5u
+meas tran trst1 when v(rst)=0.5 fall=1 td=160.5u to=275.5u
+meas tran tread1 when v(read)=0.5 rise=1 td=160.5u to=275.5u
+meas tran trst2 when v(rst)=0.5 fall=1 td=275.5u to=390.5u
+meas tran tread2 when v(read)=0.5 rise=1 td=275.5u to=390.5u
 meas tran vrst1 find v(out) at=trst1
 meas tran vread1 find v(out) at=tread1
 meas tran vrst2 find v(out) at=trst2
 meas tran vread2 find v(out) at=tread2
-meas tran tg1 when v(xdut.g_rst)=v(vdd)/2 fall=1 td=160.5u
-meas tran th1 when v(xdut.g_sh)=v(vdd)/2 fall=1 td=160.5u
+meas tran tg1 when v(xdut.g_rst)=v(vdd)/2 fall=1 td=160.5u to=275.5u
+meas tran th1 when v(xdut.g_sh)=v(vdd)/2 fall=1 td=160.5u to=275.5u
 let tint = th1 - tg1
 let fs1 = vrst1 - vread1
 let fs2 = vrst2 - vread2

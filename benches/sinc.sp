@@ -27,9 +27,10 @@ compose freqs values 0 0 1k 5k 8k 10k 15k 20k 25k 30k
 let n = 1
 repeat 9
   let td = 5.5u + n*115u
+  let tend = td + 115u
   let fn = freqs[n]
-  meas tran trst when v(rst)=0.5 fall=1 td=$&td
-  meas tran tread when v(read)=0.5 rise=1 td=$&td
+  meas tran trst when v(rst)=0.5 fall=1 td=$&td to=$&tend
+  meas tran tread when v(read)=0.5 rise=1 td=$&td to=$&tend
   meas tran vrst find v(out) at=trst
   meas tran vread find v(out) at=tread
   let swing = vrst - vread

@@ -19,10 +19,10 @@ foreach rail 3.0 3.6
   * three frames: tf(3) = 350.5 us
   tran 20n 350.5u 0 100n
   * frames 1 and 2 from tf(1) = 120.5 us and tf(2) = 235.5 us
-  meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u
-  meas tran tread1 when v(read)=0.5 rise=1 td=120.5u
-  meas tran trst2 when v(rst)=0.5 fall=1 td=235.5u
-  meas tran tread2 when v(read)=0.5 rise=1 td=235.5u
+  meas tran trst1 when v(rst)=0.5 fall=1 td=120.5u to=235.5u
+  meas tran tread1 when v(read)=0.5 rise=1 td=120.5u to=235.5u
+  meas tran trst2 when v(rst)=0.5 fall=1 td=235.5u to=350.5u
+  meas tran tread2 when v(read)=0.5 rise=1 td=235.5u to=350.5u
   meas tran vrst1 find v(out) at=trst1
   meas tran vread1 find v(out) at=tread1
   meas tran vrst2 find v(out) at=trst2

@@ -265,11 +265,11 @@ SECTIONS = {
     "overrange": lambda f: figures_section(
         f, ["clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after1000_mv",
             "rstlevel_after150_mv", "read_after150_pct", "read_after1000_pct", "recovery_after150_us",
-            "recovery_after1000_us", "margin_after1000_us", "sum_max_v", "ctia_out_min_v", "stress_vgs_v",
-            "stress_vgd_v", "stress_vds_v", "normal_vgs_v", "beyond_rail_devices"],
+            "recovery_after1000_us", "margin_after1000_us", "sum_max_v", "ctia_out_min_v"],
         "The `overrange` bench (DR-6) at each corner, and at each corner with VDD = 3.6 V "
         "(label .vdd3v6); `make overrange`. Limits: the 2% frames within 0.2 % FS of the "
-        "clean one; recovery inside the next 5 us reset; device voltages against 3.3 V."),
+        "clean one; recovery inside the next 5 us reset. The device voltages are the row "
+        "stress's, in CI."),
     "powerup": lambda f: figures_section(
         f, ["unsafe_max_v", "sum_max_v", "sequencer_moves_us", "fs1_v", "tint_us", "cf1_pf",
             "fs_error_pct", "frame1_frame2_pct"],
