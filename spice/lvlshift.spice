@@ -1,38 +1,56 @@
-* lvlshift: 1.2 V logic (VDDD) to 0/VDD level shifter, true OUT and complement OUT_B.
-* Cross-coupled PMOS latch with NMOS pull-downs, no static current. Powers up in the safe
-* state OUT = 0, OUT_B = VDD while VDDD is 0: MIM capacitors pull latch node N1 up with
-* VDD and hold N2 at VSS during the VDD ramp, and the N1-side PMOS is the stronger one.
-.subckt lvlshift VDD VDDD VSS IN OUT OUT_B
-* VDDD-domain input inverters (lv devices): INB = not IN, INBB = IN buffered, so both
-* pull-downs see alike edges; near-minimum, each drives one 2 um hv gate
-XI1N INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XI1P INB IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
-XI2N INBB INB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XI2P INBB INB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
+* lvlshift: 1.2 V logic (VDDD) to 0/VDRV level shifter, true OUT and complement OUT_B.
+* Cross-coupled latch on the driver rail VDRV with NMOS pull-downs and keepers, no static
+* current. Powers up in the safe state OUT = 0, OUT_B = VDRV while VDDD is 0: MIM
+* capacitors pull latch node N1 up with VDRV and hold N2 at VSS during the ramp. Every
+* PMOS sits in a well on VDRV: on VDD, the wells' 0.5 V reverse bias at VDD = 3.6 V
+* slowed OUT's fall and took it 109 mV above the rail (ss_cold, 3.6 V). No device then
+* touches VDD; the pin stays so that the cell keeps the architecture's pin list.
+.subckt lvlshift VDD VDRV VDDD VSS IN OUT OUT_B
+* VDDD-domain input inverters (lv devices): INB = not IN, INBB = IN buffered; each drives
+* one 2 um hv gate. 0.3/0.6 um: wider, the inverter's own gate-drain charge and M1's took
+* INBB 50 to 65 mV past VDDD and VSS at ss_cold; now within ~40 mV
+XI1N INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI1P INB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XI2N INBB INB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XI2P INBB INB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * pull-downs, hv: driven with only VDDD on the gate; 2 um gives ~75 uA at 1.08 V, ss_cold,
 * several times the latch PMOS current
 XM1 N1 INBB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XM2 N2 INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* cross-coupled PMOS latch, long and narrow so the pull-downs win at VDDD = 1.08 V;
-* P1 (pulls N1, the node that must come up at power-up) 1.5x wider than P2
-XP1 N1 N2 VDD VDD sg13_hv_pmos w=0.45u l=1.5u ng=1
-XP2 N2 N1 VDD VDD sg13_hv_pmos w=0.3u l=1.5u ng=1
-* power-up bias: N1 rides up with VDD, N2 held at VSS; 4 x 4 um = 24 fF each, ~6x the
-* parasitics that couple N1 to VSS and N2 to VDD (without them, sizing alone left OUT at
-* ~0.23 V after the ramp)
-XC1 N1 VDD cap_cmim w=4u l=4u
+* latch PMOS, long and narrow so the pull-downs win at VDDD = 1.08 V; P1 (pulls N1, the
+* node that must come up at power-up) 1.5x wider than P2
+XP1 N1 N2 VDRV VDRV sg13_hv_pmos w=0.45u l=1.5u ng=1
+XP2 N2 N1 VDRV VDRV sg13_hv_pmos w=0.3u l=1.5u ng=1
+* keepers (LD-1): each pull-down lets go of its node while the other side is still
+* falling (about 1 ns against M1 or M2), and that fall, coupled through the latch gates,
+* took the released node to -0.12 V at tt; a keeper holds it at VSS until the other node
+* is down. 2 um: the pull-down gate's own edge then moves the node by at most 32 mV
+XK1 N1 N2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XK2 N2 N1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* power-up bias: N1 rides up with VDRV, N2 held at VSS; 4 x 4 um = 24 fF each, ~6x the
+* parasitics that couple N1 to VSS and N2 to the rail
+XC1 N1 VDRV cap_cmim w=4u l=4u
 XC2 N2 VSS cap_cmim w=4u l=4u
-* outputs, both taken from N1 so they move together on either edge:
-* OUT_B = N1 buffered by two inverters; OUT = N1 inverted once and passed through an
-* always-on TG that stands in for the second inverter's delay. A: small, drives B only;
-* B and C: 50 fF in ~1-2 ns; C a little wider than B to make up for the TG's resistance;
-* TG 1 um each: low resistance against the 50 fF load
-XA_N X N1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
-XA_P X N1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1
-XB_N OUT_B X VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XB_P OUT_B X VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1
-XC_N Y N1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1
-XC_P Y N1 VDD VDD sg13_hv_pmos w=1.6u l=0.4u ng=1
-XT_N OUT VDD Y VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XT_P OUT VSS Y VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* outputs, both from N1 so they move together on either edge: X = not N1; OUT_B = X
+* through an always-on TG (standing in for an inverter's delay) and the final inverter B;
+* OUT = X through E and the final inverter D. A narrow E (l = 0.6 um) and the TG at
+* l = 1 um slow the final inverters' inputs, and their widths match the two paths on both
+* edges: OUT and OUT_B cross mid-rail within 0.16 ns of each other at every corner, and
+* E's own gate-drain charge moves W by at most ~40 mV (at 1.5 um it took W 120 mV past
+* the rail)
+XA_N X N1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XA_P X N1 VDRV VDRV sg13_hv_pmos w=2u l=0.45u ng=1
+XE_N W X VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+XE_P W X VDRV VDRV sg13_hv_pmos w=0.6u l=0.6u ng=1
+XT_N Z VDRV X VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XT_P Z VSS X VDRV sg13_hv_pmos w=0.3u l=1u ng=1
+* final inverters: in the drawn core each gate line couples to its complement (up to
+* 8.5 fF) and to another phase's line (3.8 to 5.1 fF). 3 um NMOS and 3.6 um PMOS hold a
+* line against its complement's edge within 34 mV of its rail; another phase's edge
+* still moves an idle line up to 91 mV (ss_cold, 3.6 V), which the core's wiring, not
+* the driver, has to remove (7.2 um PMOS: ~46 mV at tt for 28 % more charge an edge)
+XB_N OUT_B Z VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XB_P OUT_B Z VDRV VDRV sg13_hv_pmos w=3.6u l=0.45u ng=1
+XD_N OUT W VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XD_P OUT W VDRV VDRV sg13_hv_pmos w=3.6u l=0.45u ng=1
 .ends lvlshift

@@ -3,11 +3,19 @@
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VDDD vddd 0 pwl(0 0 10u 0 12u {vddd})
+* driver rail from the vdrv cell (bias cell on IBIAS = 2 uA from VDD, VREF through the
+* fixture's 1 kOhm)
+VREFS vref_src 0 2.3
+RREF vref_src vref 1k
+CREF vref 0 100p
+IBIAS vdd ibias 2u
+XB vdd 0 ibias vbn vbnc vbp vbpc bias
+XV vdd 0 vref vdrv vdrv vbn vdrv
 * logic bridge: 0/VDDD with 0.5 ns edges, through 1 kOhm
 VIN inx 0 pwl(0 {vddd} 15u {vddd} 15.0005u 0 17u 0 17.0005u {vddd})
 RIN inx a 1k
 X1 vddd 0 a y lvinv
-XL vdd vddd 0 y out outb lvlshift
+XL vdd vdrv vddd 0 y out outb lvlshift
 CL1 out 0 50f
 CL2 outb 0 50f
 .control

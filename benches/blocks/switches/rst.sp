@@ -2,7 +2,16 @@
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
-VEN en 0 {vdd}
+* driver rail from the vdrv cell (bias cell on IBIAS = 2 uA from VDD, VREF through the
+* fixture's 1 kOhm)
+VREFS vref_src 0 2.3
+RREF vref_src vref 1k
+CREF vref 0 100p
+IBIAS vdd ibias 2u
+XB vdd 0 ibias vbn vbnc vbp vbpc bias
+XV vdd 0 vref vdrv vdrv vbn vdrv
+* closed copies' gate at the rail
+VEN en vdrv 0
 VOFF off 0 0
 * closed copy: Ron at A = B
 VA a 0 2.3
@@ -19,7 +28,7 @@ CF ai bi 0.667p
 X3 ai bi eni eni_b vdd 0 sw_rst
 VIN inx 0 PWL(0 0 1u 0 1.0005u {vddd})
 RIN inx lin 1k
-XL vdd vddd 0 lin eni_b eni lvlshift
+XL vdd vdrv vddd 0 lin eni_b eni lvlshift
 .control
 op
 let ron = 1m/abs(i(VB))

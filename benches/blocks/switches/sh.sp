@@ -2,11 +2,19 @@
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
+* driver rail from the vdrv cell (bias cell on IBIAS = 2 uA from VDD, VREF through the
+* fixture's 1 kOhm)
+VREFS vref_src 0 2.3
+RREF vref_src vref 1k
+CREF vref 0 100p
+IBIAS vdd ibias 2u
+XB vdd 0 ibias vbn vbnc vbp vbpc bias
+XV vdd 0 vref vdrv vdrv vbn vdrv
 * gate drive from the level shifter; the channel's VDDD inverter makes SH = 1 -> IN = 0,
 * so EN = OUT_B and EN_B = OUT; opening at 1 us
 VIN inx 0 PWL(0 0 1u 0 1.0005u {vddd})
 RIN inx lin 1k
-XL vdd vddd 0 lin en_b en lvlshift
+XL vdd vdrv vddd 0 lin en_b en lvlshift
 * DC level copy (CTIA_OUT modelled as an ideal source)
 VSIG sig 0 1.5
 X1 vdd 0 sig hold en en_b sh

@@ -175,3 +175,40 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 12. **Flow script read the flow's tool paths with a leading space** (from `make
     print-VAR`), so it found no OpenROAD and every flow row failed; the key and the
     spaces after it are now stripped.
+
+## Driver rail and level shifters (step 4)
+
+1. **A level shifter's latch node went below VSS on every edge (LD-1).** At tt a clean
+   frame put 3.425 V gate-source on `xlr.xp1`. Cause, in the waveform of `ls.sp`: each
+   pull-down lets go of its node while the other pull-down is still fighting the latch
+   PMOS, for about 1 ns; INB's fall first pulled N2 down 30 mV through M2's gate-drain
+   charge, then N1's 3.3 V fall, through P1's gate, took the floating N2 (about 30 fF) to
+   -0.12 V until P2 turned on (N1 -0.09 V on the other edge). Fix: cross-coupled NMOS
+   keepers (2 um) that hold each node at VSS until the other is down; latch nodes within
+   32 mV of VSS and 13 mV of the rail at every corner and crossing.
+2. **An idle shifter's output was kicked below VSS by another phase.** The 3.484 V
+   gate-drain on `xl10.xt_n` in the same frame came from no edge of its own: at cycle 2
+   g_s1_b's fall coupled through 5.1 fF of the core's wiring (s1_b beside s10) and took
+   g_s10 to -0.18 V against its ~9 kOhm driver (an inverter and the always-on TG in
+   series). Fix: both outputs from final inverters (3 um NMOS, 3.6 um PMOS), the TG moved
+   ahead of OUT_B's inverter; g_s10 now within 22 mV of VSS. Still open: g_rst_b's rise
+   through 3.8 fF lifts an idle g_s1 64 to 91 mV above the rail (`blk_vdrv`); the core's
+   wiring has to separate those lines.
+3. **Shifter wells on VDD skewed its outputs at the high rail.** With the PMOS wells on
+   VDD and sources on VDRV, their 0.5 V reverse bias at VDD = 3.6 V slowed OUT's fall,
+   OUT_B rose first and, through the pair's 6.9 fF, took OUT 109 mV above the rail
+   (ss_cold, 3.6 V). Fix: every well on VDRV; the skew is then the same at 3.0 and 3.6 V.
+4. **The OUT path's inverter E kicked its own output node.** At 1.5/0.75 um, l = 1 um,
+   E's gate-drain charge took W 120 mV above the rail at tt. Fix: E at 0.6/0.3 um,
+   l = 0.6 um; W within 40 mV.
+5. **The input inverters' outputs left VDDD.** At 1/0.5 um their own gate-drain charge
+   and M1's took INBB 50 to 65 mV past VDDD and VSS at ss_cold. Fix: 0.6/0.3 um; 39 mV.
+6. **Driver rail loop with a larger pass mirror.** With the pass at 16x and 24x its gate
+   diode (75 fF feed-forward) the margin was 56 and 40 deg at tt, and after each edge the
+   rail overshot by 5 to 13 mV, which only the divider's 0.5 uA takes back down (12x: 4.5
+   mV still 0.9 us after the edge). Fix: 10x and 0.15 pF; 72 to 77 deg, residual before
+   the release edge at most 0.027 mV.
+7. **Deck traps met here.** `compose v values` with negative entries reads them as one
+   difference (the worst of -21 and -11 mV came out as -32 mV): the excursion figures
+   fill their vectors element by element. `meas ... max` takes a vector, not an
+   expression: the difference is a `let` first.
