@@ -20,7 +20,12 @@ ROW_Y = 9.0             # switch row origin above the OTA's top edge (its stubs 
 T1_Y, T10_Y, OUT_Y = 3.0, 4.6, 6.2          # above the switch row's top
 GATE_Y0, GATE_PITCH = 9.0, 1.3              # gate lines above the switch row's top
 ARRAY_Y = 18.0                              # array above the switch row's top
-GATES = ['rst', 'rst_b', 's1', 's1_b', 's10', 's10_b']
+# gate lines from the bottom, a phase's true and complement side by side; a VSS line
+# between phases, pitch 1.0 to it: without them an edge of rst_b lifted an idle s1
+# through 3.8 fF by 75 mV above its rail, and s1_b kicked s10 through 5.1 fF
+GATE_LINES = [('rst', 0.0), ('rst_b', 1.3), (None, 2.3), ('s1', 3.3), ('s1_b', 4.6),
+              (None, 5.6), ('s10', 6.6), ('s10_b', 7.9)]
+GATES = [gate for gate, _ in GATE_LINES if gate]
 
 
 def hline(cell, metal, x1, x2, y, width=WIRE):
@@ -121,8 +126,18 @@ def draw(layout):
     drives = {'rst': [row['RST']['EN']], 'rst_b': [row['RST']['EN_B']],
               's1': [row['S1']['EN'], row['H1']['EN_B']], 's1_b': [row['S1']['EN_B'], row['H1']['EN']],
               's10': [row['S10']['EN'], row['H10']['EN_B']], 's10_b': [row['S10']['EN_B'], row['H10']['EN']]}
-    for index, gate in enumerate(GATES):
-        y = row_top + GATE_Y0 + index * GATE_PITCH
+    stubs = [centre_x(box) for gate in GATES for _, box in drives[gate]]
+    vss_x = centre_x(array['VSS'][1])
+    if min(abs(vss_x - x) for x in stubs) < 1.0:
+        raise ValueError(f'the VSS riser at x = {vss_x} um runs within 1 um of a gate stub')
+    for gate, dy in GATE_LINES:
+        y = row_top + GATE_Y0 + dy
+        if gate is None:
+            # shield: VSS from the array's VSS riser (Metal3) below
+            hline(cell, 'Metal5', 0, max(stubs + [vss_x]) + 0.5, y)
+            kit.via(cell, 'Metal3', 'Metal5', vss_x, y)
+            kit.rect(cell, 'Metal4', vss_x - 0.25, y - 0.25, vss_x + 0.25, y + 0.25)  # Metal4 area
+            continue
         xs = []
         for _, box in drives[gate]:
             x = centre_x(box)

@@ -50,20 +50,19 @@ CT1 t1 cout 0.667p
 CT10 t10 cout 6.67p
 XSH vdd 0 cout hold g_sh g_sh_b sh
 * lines: the core's extraction (to VSS with the lines' small couplings to other nets,
-* and between lines), plus 10 fF each of channel wiring
-XWR   g_rst 0 cparasitic c=13.0f
-XWRB  g_rst_b 0 cparasitic c=11.6f
-XW1   g_s1 0 cparasitic c=13.8f
-XW1B  g_s1_b 0 cparasitic c=13.3f
-XW10  g_s10 0 cparasitic c=14.1f
-XW10B g_s10_b 0 cparasitic c=15.6f
+* and between a phase's two lines; VSS lines between the phases leave no coupling from
+* one phase to another), plus 10 fF each of channel wiring
+XWR   g_rst 0 cparasitic c=13.2f
+XWRB  g_rst_b 0 cparasitic c=17.6f
+XW1   g_s1 0 cparasitic c=22.0f
+XW1B  g_s1_b 0 cparasitic c=21.8f
+XW10  g_s10 0 cparasitic c=24.5f
+XW10B g_s10_b 0 cparasitic c=16.6f
 XWS   g_sh 0 cparasitic c=10f
 XWSB  g_sh_b 0 cparasitic c=10f
-XC10  g_s10 g_s10_b cparasitic c=8.53f
-XC1   g_s1 g_s1_b cparasitic c=6.87f
-XC101 g_s10 g_s1_b cparasitic c=5.12f
+XC10  g_s10 g_s10_b cparasitic c=8.68f
+XC1   g_s1 g_s1_b cparasitic c=6.93f
 XCR   g_rst g_rst_b cparasitic c=4.49f
-XCR1  g_rst_b g_s1 cparasitic c=3.83f
 XCRB  g_rst vbn cparasitic c=2.44f
 .csparam t0={t0}
 .control

@@ -191,9 +191,12 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    g_s1_b's fall coupled through 5.1 fF of the core's wiring (s1_b beside s10) and took
    g_s10 to -0.18 V against its ~9 kOhm driver (an inverter and the always-on TG in
    series). Fix: both outputs from final inverters (3 um NMOS, 3.6 um PMOS), the TG moved
-   ahead of OUT_B's inverter; g_s10 now within 22 mV of VSS. Still open: g_rst_b's rise
-   through 3.8 fF lifts an idle g_s1 64 to 91 mV above the rail (`blk_vdrv`); the core's
-   wiring has to separate those lines.
+   ahead of OUT_B's inverter; g_s10 now within 22 mV of VSS. Then g_rst_b's rise, through
+   3.8 fF of the core's gate lines, still lifted an idle g_s1 64 to 91 mV above the rail
+   (`blk_vdrv`, 75.5 mV in the channel at tt). Fix in the core: a VSS line on Metal5
+   between the phases' line pairs (rst/rst_b, s1/s1_b, s10/s10_b); no coupling from one
+   phase to another is left in the extraction, and every gate line stays within 32 mV of
+   its rails (`blk_vdrv`, tt and ss_cold_3v6).
 3. **Shifter wells on VDD skewed its outputs at the high rail.** With the PMOS wells on
    VDD and sources on VDRV, their 0.5 V reverse bias at VDD = 3.6 V slowed OUT's fall,
    OUT_B rose first and, through the pair's 6.9 fF, took OUT 109 mV above the rail
