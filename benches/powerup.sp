@@ -6,9 +6,9 @@
 * gates of VDDD-powered inverters (lvinv, the shifters' input stages), whose outputs
 * stay at 0 either way.
 * Safe state, from VDD = 1 V until the sequencer first moves (SEL1 rising in frame 0,
-* cycle 2): RST and SH closed (g_rst and g_sh at VDD, their complements at 0), SEL1 and
-* SEL10 open; unsafe_max_v is the largest departure of any of those eight gates from its
-* safe rail, sum_max_v the highest V(SUM) until then.
+* cycle 2): RST and SH closed (g_rst and g_sh at the driver rail VDRV, their complements
+* at 0), SEL1 and SEL10 open; unsafe_max_v is the largest departure of any of those eight
+* gates from its safe rail, sum_max_v the highest V(SUM) until then.
 * Frame 1, the first with READ, at 10 nA in the 10 nA range: fs_error_pct against
 * I*T/C_f with T taken between the reset and S/H gate edges and C_f of this corner on a
 * bench copy of cap_array, as the row function does; frame 2 repeats it
@@ -26,7 +26,7 @@ VCF1  cf1 0 pwl(0 0 1u 0 1.1u 1)
 VCF10 cf10 0 pwl(0 0 1u 0 1.1u 1)
 .control
 set num_threads=1
-save vdd vddd in out read rst sel1 v(xdut.g_rst) v(xdut.g_rst_b) v(xdut.g_sh) v(xdut.g_sh_b)
+save vdd vddd v(xdut.vdrv) in out read rst sel1 v(xdut.g_rst) v(xdut.g_rst_b) v(xdut.g_sh) v(xdut.g_sh_b)
 + v(xdut.g_s1) v(xdut.g_s1_b) v(xdut.g_s10) v(xdut.g_s10_b) i(vcf1)
 alter @vdds[pwl] = [ 0 0 20u $&vdd_level ]
 alter @vrefs[pwl] = [ 0 0 20u 2.3 ]
@@ -40,14 +40,14 @@ let cf1 = -cq1
 * safe state
 meas tran ton when v(vdd)=1 rise=1
 meas tran tmove when v(sel1)=0.5 rise=1
-let d1 = v(vdd) - v(xdut.g_rst)
+let d1 = v(xdut.vdrv) - v(xdut.g_rst)
 let d2 = v(xdut.g_rst_b)
-let d3 = v(vdd) - v(xdut.g_sh)
+let d3 = v(xdut.vdrv) - v(xdut.g_sh)
 let d4 = v(xdut.g_sh_b)
 let d5 = v(xdut.g_s1)
-let d6 = v(vdd) - v(xdut.g_s1_b)
+let d6 = v(xdut.vdrv) - v(xdut.g_s1_b)
 let d7 = v(xdut.g_s10)
-let d8 = v(vdd) - v(xdut.g_s10_b)
+let d8 = v(xdut.vdrv) - v(xdut.g_s10_b)
 let m12 = (d1 + d2 + abs(d1 - d2))/2
 let m34 = (d3 + d4 + abs(d3 - d4))/2
 let m56 = (d5 + d6 + abs(d5 - d6))/2
@@ -68,8 +68,8 @@ meas tran vrst1 find v(out) at=trst1
 meas tran vread1 find v(out) at=tread1
 meas tran vrst2 find v(out) at=trst2
 meas tran vread2 find v(out) at=tread2
-meas tran tg1 when v(xdut.g_rst)=v(vdd)/2 fall=1 td=160.5u to=275.5u
-meas tran th1 when v(xdut.g_sh)=v(vdd)/2 fall=1 td=160.5u to=275.5u
+meas tran tg1 when v(xdut.g_rst)=v(xdut.vdrv)/2 fall=1 td=160.5u to=275.5u
+meas tran th1 when v(xdut.g_sh)=v(xdut.vdrv)/2 fall=1 td=160.5u to=275.5u
 let tint = th1 - tg1
 let fs1 = vrst1 - vread1
 let fs2 = vrst2 - vread2
