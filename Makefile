@@ -7,7 +7,8 @@
 #                   the list of what is not met (signoff/pending), then the tests of the
 #                   project's own measurement code (pytest, tests/)
 #   make block B=blk_ota_loop C=tt   one block-level deck (benches/blocks/) at one corner
-#   make datasheet  after make check: the datasheet's corner table and plots from that run
+#   make datasheet  after make check: the datasheet's tables and plots and the README's
+#                   table of results, from that run
 SHELL := /bin/bash
 NGSPICE ?= ngspice
 PYTHON ?= python3
@@ -54,12 +55,13 @@ check: all deps
 	  echo "== tests of the project's own measurement code"; \
 	  $(PYTHON) -m pytest -q tests || rc=1; exit $$rc
 
-# the corner table and the plots of doc/datasheet.md from the whole run that make check
-# left in build/signoff (named under the plots by DATASHEET_RUN)
+# the tables and the plots of doc/datasheet.md and the README's table of results, from the
+# whole run that make check left in build/signoff (named under them by DATASHEET_RUN)
 DATASHEET_RUN ?= signoff run signoff/channel.toml at commit $(shell git rev-parse --short HEAD)
 datasheet: deps
 	$(PYTHON) scripts/corner_table.py doc/datasheet.md build/signoff/channel/spec/values.csv \
-	  build/signoff/ctia/spec/values.csv
+	  build/signoff/ctia/spec/values.csv --results README.md --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.md build/signoff/channel/spec "$(DATASHEET_RUN)"
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/channel/spec "$(DATASHEET_RUN)"
 
 block: all
@@ -85,6 +87,7 @@ clean:
 #   make powerup           VDD, then VDDD, then RST_N (DR-9)
 #   make noise-checks      the noise estimate against its DC path and start frequency (DR-1)
 #   make vref-noise        seeded VREF noise over 100 frames against the estimate (DR-2)
+#   make ota-noise         seeded OTA noise over 200 frames against the estimate (LD-4)
 #   make ratio-ibias       the range ratio with IBIAS doubled (DR-10)
 #   make sinc              sinusoidal photocurrents on the transistors against the model
 #   make recorded-runs     all of them
@@ -100,7 +103,7 @@ CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk
 NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 
 .PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch sh-mismatch lvlshift-powerup \
-  overrange powerup noise-checks vref-noise ratio-ibias sinc recorded-runs
+  overrange powerup noise-checks vref-noise ota-noise ratio-ibias sinc recorded-runs
 
 crossings: all
 	rm -rf $(RUNS)/crossings
@@ -166,6 +169,12 @@ vref-noise: all deps
 	$(RUN) $(RUNS)/vref-noise vref_noise.tt signoff/channel.toml vref_noise --corner tt -j 1 $(SIM_FLAGS)
 	$(RECORD) vref_noise $(RUNS)/vref-noise doc/recorded_runs.md
 
+# four runs of fixed seeds in parallel inside the one bench (about an hour on four cores)
+ota-noise: all deps
+	rm -rf $(RUNS)/ota-noise
+	$(RUN) $(RUNS)/ota-noise ota_noise.tt signoff/channel.toml ota_noise --corner tt -j 1 $(SIM_FLAGS)
+	$(RECORD) ota_noise $(RUNS)/ota-noise doc/recorded_runs.md
+
 ratio-ibias: all
 	rm -rf $(RUNS)/ratio-ibias
 	for c in $(CORNERS); do $(RUN) $(RUNS)/ratio-ibias ratio_ibias.$$c signoff/channel.toml \
@@ -184,5 +193,5 @@ sinc: all deps
 	$(RECORD) sinc $(RUNS)/sinc doc/recorded_runs.md
 
 recorded-runs: crossings buffer-mismatch sh-mismatch lvlshift-powerup powerup ratio-ibias \
-  overrange noise-checks inl-mismatch dark-mismatch vref-noise sinc
+  overrange noise-checks inl-mismatch dark-mismatch vref-noise ota-noise sinc
 # END RECORDED RUNS

@@ -1,9 +1,11 @@
 * core_loop: the drawn CTIA core alone, OTA loop gain in reset (row pm_core_reset)
 * Tian probe between the core's ports OTA_O and CTIA_OUT (LR-4); the bench photodiode on
 * SUM, the S/H tracking into its 2 pF on CTIA_OUT; bias and S/H are bench copies of the
-* channel's cells. Worst of no bank, C1 and C10 selected (DR-4).
+* channel's cells, and so is the driver rail that sets the gates' high level. Worst of no
+* bank, C1 and C10 selected (DR-4).
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/sh.spice
+.include $ROOT/spice/vdrv.spice
 .param dark=1
 .option method=gear reltol=1e-4
 VDDS vdd 0 {vdd}
@@ -17,14 +19,15 @@ BDARK vdd sum I = {dark}*20p*pwr(2, (temper-85)/10)
 * gate drives: reset closed; k1, k10 select a bank
 VK1 k1 0 dc 0
 VK10 k10 0 dc 0
-VGR  grst  0 {vdd}
+BGR  grst  0 V = v(vdrv)
 VGRB grstb 0 0
-BG1  gs1   0 V = v(k1)*v(vdd)
-BG1B gs1b  0 V = (1-v(k1))*v(vdd)
-BG10 gs10  0 V = v(k10)*v(vdd)
-BG10B gs10b 0 V = (1-v(k10))*v(vdd)
-VSHON gsh 0 {vdd}
+BG1  gs1   0 V = v(k1)*v(vdrv)
+BG1B gs1b  0 V = (1-v(k1))*v(vdrv)
+BG10 gs10  0 V = v(k10)*v(vdrv)
+BG10B gs10b 0 V = (1-v(k10))*v(vdrv)
 XBIAS vdd 0 ibias vbn vbnc vbp vbpc bias
+XVDRV vdd 0 vref vdrv vdrv vbn vdrv
+BSHON gsh 0 V = v(vdrv)
 XCORE vdd 0 sum vref ota_o ctia_out grst grstb gs1 gs1b gs10 gs10b vbn vbnc vbp vbpc ctia
 VTIAN ota_o ctia_out dc 0 ac 0
 ITIAN 0 ctia_out dc 0 ac 0

@@ -3,7 +3,8 @@
 * OTA_O and CTIA_OUT, which the channel joins (LR-4), loaded as in the channel: the S/H
 * tracking into 2 pF and the buffer on the ADC's 5 pF.
 * The photodiode (2 pF, forward junction, dark current) is on SUM; VREF through its
-* source impedance. Switch gates are held at 0/VDD by the bench.
+* source impedance. Switch gates are held at 0/VDRV by the bench, VDRV from the channel's
+* driver rail cell.
 * States: reset with no bank, with C1 and with C10 (pm_reset_deg = worst, DR-4);
 * integrate in each range, with a noiseless 100 MOhm DC path across C_f to set the
 * operating point (DR-1); V(CTIA_OUT) and V(SUM) are printed there.
@@ -20,14 +21,15 @@ BDARK vdd sum I = {dark}*20p*pwr(2, (temper-85)/10)
 VKR kr 0 dc 1
 VK1 k1 0 dc 0
 VK10 k10 0 dc 0
-BGR  grst  0 V = v(kr)*v(vdd)
-BGRB grstb 0 V = (1-v(kr))*v(vdd)
-BG1  gs1   0 V = v(k1)*v(vdd)
-BG1B gs1b  0 V = (1-v(k1))*v(vdd)
-BG10 gs10  0 V = v(k10)*v(vdd)
-BG10B gs10b 0 V = (1-v(k10))*v(vdd)
-VSHON gsh 0 {vdd}
+BGR  grst  0 V = v(kr)*v(vdrv)
+BGRB grstb 0 V = (1-v(kr))*v(vdrv)
+BG1  gs1   0 V = v(k1)*v(vdrv)
+BG1B gs1b  0 V = (1-v(k1))*v(vdrv)
+BG10 gs10  0 V = v(k10)*v(vdrv)
+BG10B gs10b 0 V = (1-v(k10))*v(vdrv)
 XBIAS vdd 0 ibias vbn vbnc vbp vbpc bias
+XVDRV vdd 0 vref vdrv vdrv vbn vdrv
+BSHON gsh 0 V = v(vdrv)
 XL    vdd 0 sum vref ota_o ctia_out grst grstb gs1 gs1b gs10 gs10b vbn vbnc vbp vbpc ctia
 * Tian probe: 0 V and 0 A sources for AC injection
 VTIAN ota_o ctia_out dc 0 ac 0

@@ -11,9 +11,38 @@ Transfer: Vout = Vreset - I*T/C_f*|sinc(fT)|, T = 100 us.
 Every block is on transistors. The CTIA core (OTA, reset and range switches, the
 feedback capacitor array and their wiring) is drawn, checked and extracted as one cell,
 and every channel row is judged on that extracted core; the other blocks (bias, S/H,
-buffer, level shifters) are schematics with estimated wire loads. A numpy model of the
-channel takes its parameters from block simulations at each corner and is held to the
-transistors. What is not met stands in `signoff/pending`.
+buffer, driver rail, level shifters) are schematics with estimated wire loads. The
+switch gates swing on a driver rail of at most 3.2 V, so no device sees more than the
+kit's rating at any supply. A numpy model of the channel takes its parameters from block
+simulations at each corner and is held to the transistors. What is not met stands in
+`signoff/pending`.
+
+## Block diagram
+
+```
+ VPD=VDD --+-------------+                  cap_array: 11 x 0.667 pF, bottom plates = CTIA_OUT
+           | photodiode  | Iph + Idark      +-[sw_rng S1]--+-C1---+  1 unit (10 nA range)
+          2pF            |                  |              +-[sw_rng H1]--+  shunt to CTIA_OUT
+           +-------------+--- IN = SUM -----+-[sw_rng S10]-+-C10--+      when deselected
+                               |            |              +-[sw_rng H10]-+
+                               |            +-[sw_rst]--------------------+
+                               |            +-[clamp: NMOS, gate VBN]-----+  anti-saturation
+                               +-(-) ota ---------------------------------+-- CTIA_OUT --[sh: TG + 2 pF]-- HOLD --(+)buffer--> OUT -- ADC 5 pF
+                  VREF (pin) --(+) folded cascode, NMOS pair                                                  unity gain
+ IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer, vdrv
+ VREF --> vdrv (regulator, 15 pF) --> VDRV = 1.356 VREF, at most 3.2 V (VDD at the low rail)
+ CLK, RANGE, RST_N --> sequencer (VDDD = 1.2 V) --> RST SH SEL1 SEL10 --> lvinv (RST, SH) --> lvlshift x4 (on VDRV) --> switch gates (0/VDRV)
+                                                +--> READ, RNG_Q (ADC strobe, range of the frame read)
+```
+
+## Results
+
+Each row of the sign-off configurations, its limit, its worst figure over the corners,
+where, the margin to the limit and the netlist it ran on (extracted: the drawn core in
+place of its schematic):
+
+<!-- results table: begin -->
+<!-- results table: end -->
 
 **The datasheet, `doc/datasheet.md`, has the pins, the frame timing, every result at
 every corner and the plots.** The other documents:
