@@ -186,7 +186,7 @@ def test_results_without_markers_writes_neither(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# no markers\n")
     result = subprocess.run([sys.executable, SCRIPT, str(out), f"{CONFIG}={VALUES}",
-                             "--results", str(readme)],
+                             "--results", str(readme), "--run", "at commit abc1234"],
                             cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
     assert result.returncode == 1
     assert out.read_text() == before and readme.read_text() == "# no markers\n"

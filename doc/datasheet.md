@@ -37,8 +37,9 @@ the clocked channel is summed phase by phase from .noise runs.
                                |            +-[clamp: NMOS, gate VBN]-----+  anti-saturation
                                +-(-) ota ---------------------------------+-- CTIA_OUT --[sh: TG + 2 pF]-- HOLD --(+)buffer--> OUT -- ADC 5 pF
                   VREF (pin) --(+) folded cascode, NMOS pair                                                  unity gain
- IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer
- CLK, RANGE, RST_N --> sequencer (VDDD = 1.2 V) --> RST SH SEL1 SEL10 --> lvinv (RST, SH) --> lvlshift x4 --> switch gates (0/VDD)
+ IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer, vdrv
+ VREF --> vdrv (regulator, 15 pF) --> VDRV = 1.356 VREF, at most 3.2 V (VDD at the low rail)
+ CLK, RANGE, RST_N --> sequencer (VDDD = 1.2 V) --> RST SH SEL1 SEL10 --> lvinv (RST, SH) --> lvlshift x4 (on VDRV) --> switch gates (0/VDRV)
                                                 +--> READ, RNG_Q (ADC strobe, range of the frame read)
 ```
 
@@ -65,15 +66,20 @@ shows the reset level during reset, a free reference for correlated double sampl
 | RNG_Q | VDDD | output | the range of the frame being read, valid with READ |
 
 Inside the IP the sequencer's RST, SH, SEL1 and SEL10 reach the channel through four level
-shifters (0/VDD, true and complement); the reset and S/H phases pass a 1.2 V inverter
+shifters (0/VDRV, true and complement); the reset and S/H phases pass a 1.2 V inverter
 first, so that with VDDD still at 0 both switches are closed and both banks open (the safe
-state at power-up).
+state at power-up). The shifters and every switch gate swing on the driver rail VDRV,
+which the cell `vdrv` regulates from VREF to 1.356 VREF (3.11 V) and which follows VDD,
+less a few tens of mV, where VDD is lower: no gate sees more than the kit's 3.3 V at the
+3.6 V rail, and the switches keep their drive at 3.0 V. Its 15 pF holds the two shifters
+that switch together into cycle 0 within 100 mV, and it is back within 1 mV before the
+release and hold edges (document Recorded runs, section Crossings).
 
 ## Operating conditions
 
 | item | value |
 |---|---|
-| VDD | 3.0 to 3.6 V (but see Limitations at 3.6 V) |
+| VDD | 3.0 to 3.6 V; every device inside the kit's rating over the whole range (row stress) |
 | VDDD | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | CLK | 1 MHz, 115 cycles a frame (115 us) |
@@ -106,18 +112,15 @@ state at power-up).
 The locked corners: tt (3.3 V, 27 C, typical), ss_cold (3.0 V, -40 C, slow devices,
 largest capacitors), ff_hot (3.6 V, 85 C, fast devices, smallest capacitors), ss_hot
 (3.0 V, 85 C, slow devices, smallest capacitors). The range ratio is the mean +- 3 sigma
-of 30 fixed-seed mismatch samples at tt. The table is written by
-`scripts/corner_table.py` from the figures of `signoff run signoff/channel.toml` and
-`signoff run signoff/ctia.toml` at commit d2c8d93, as CI runs them; every row is met, and
-both runs end SIGNOFF PASS.
+of 30 fixed-seed mismatch samples at tt. Every table of figures below is written by `make
+datasheet` from the whole runs `signoff run signoff/channel.toml` and `signoff run
+signoff/ctia.toml` that CI makes, and names that run under it.
 
 The full-scale swing follows the MIM capacitors' spread, untrimmed (+-10 %), which the row
 function takes out by measuring each corner's C_f:
 
-| full-scale swing (`frame`, extracted) | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| 10 nA range (V) | 1.4911 | 1.3571 | 1.6580 | 1.6581 |
-| 100 nA range (V) | 1.4962 | 1.3614 | 1.6609 | 1.6610 |
+<!-- table swing: begin -->
+<!-- table swing: end -->
 
 <!-- corner table: begin -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | Worst | Where |
@@ -190,10 +193,8 @@ I_min / sqrt(N) over N frames averaged, taking the frames as independent. (The t
 equation 3.67 writes the same limit as a ratio of squares equal to 3, which would give
 sqrt(3) in place of 3; we keep the stricter reading of its words.) From the model, the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it:
 
-| | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| one frame (pA) | 4.29 | 4.12 | 4.52 | 4.60 |
-| 100 frames averaged, 11.5 ms (pA) | 0.43 | 0.41 | 0.45 | 0.46 |
+<!-- table imin: begin -->
+<!-- table imin: end -->
 
 The averaged figure assumes white frame-to-frame noise; the OTA's 1/f noise (corner near
 28 kHz, below) correlates neighbouring frames a little and makes the real gain of
@@ -241,24 +242,8 @@ that corner and from the noise bench's .noise runs, which it makes at the same c
 full-scale frame on the transistors beside it; `python3 -m model FILE` gives the same
 figures from any parameter file. From the whole run `signoff run signoff/channel.toml` at commit d2c8d93, as CI runs it (model; the frame: extracted core):
 
-| parameter or figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| C_f of C1 / C10 in the core (pF) | 0.6695 / 6.683 | 0.7356 / 7.344 | 0.6032 / 6.021 | 0.6033 / 6.021 |
-| the same, bench copy of the array (pF) | 0.6668 / 6.668 | 0.7329 / 7.329 | 0.6005 / 6.005 | 0.6005 / 6.005 |
-| 1 + k, 10 nA / 100 nA range | 4.706 / 1.380 | 4.379 / 1.347 | 5.098 / 1.421 | 5.155 / 1.427 |
-| OTA A0, harmonic mean of 0.8, 1.55 and 2.3 V (dB) | 99.5 | 98.9 | 99.5 | 98.5 |
-| OTA g_m (uS) | 188.5 | 210.6 | 170.6 | 162.7 |
-| C_L + C_f at the OTA output, 100 nA range (pF) | 11.53 | 12.53 | 10.56 | 10.48 |
-| ramp term at 100 nA (mV) | 1.26 | 1.09 | 1.46 | 1.53 |
-| reset injection Q_inj (fC) | 1.12 | 0.98 | 1.38 | 0.97 |
-| S/H pedestal Q_ped at full scale (fC) | -0.10 | -0.10 | -0.09 | -0.07 |
-| hold capacitance (pF) | 2.007 | 2.207 | 1.808 | 1.808 |
-| current into SUM besides the dark current (pA) | 2.97 | 2.07 | 6.22 | 3.34 |
-| loop noise bandwidth f_cl, 10 nA range (kHz) | 1185 | 1353 | 1016 | 1029 |
-| OTA white noise (nV/sqrt(Hz)) / 1/f corner (kHz) | 15.5 / 28 | 13.1 / 33 | 17.7 / 25 | 18.2 / 27 |
-| model: 100 nA full scale (V) | 1.4950 | 1.3605 | 1.6595 | 1.6597 |
-| model: 10 nA full scale (V) | 1.4905 | 1.3566 | 1.6571 | 1.6572 |
-| model: dark output, 10 nA range (mV) | 1.18 | 1.00 | 1.21 | 1.01 |
+<!-- table model: begin -->
+<!-- table model: end -->
 
 The model reads the 100 nA full scale 0.06 to 0.09 % below the transistors (row
 model_agreement, at most 1 %; the bench runs its own 100 nA frame), its 10 nA full scale
@@ -267,71 +252,28 @@ within 0.04 % of the `frame` bench's at tt, and its dark output within 0.02 mV o
 off switches, ngspice's minimum junction conductance included. The C_f in the core
 carries the extracted strays across each bank (2.7 fF on C1, 15 fF on C10).
 
-## Block figures (schematic)
+## Block figures
 
-Figures of the leaf blocks from their own decks (`benches/blocks/`, `make block`), on
-their schematics, at tt / ss_cold / ff_hot / ss_hot. These runs are outside CI; the
-channel's rows judge the blocks in place. The drawn core's leaves are judged in the
-extracted core instead (section The drawn core).
+The leaf blocks are judged in place by the channel's rows. Their own decks
+(`benches/blocks/`, `make block`) run outside CI; the figures that this datasheet relies
+on come from recorded runs in the document Recorded runs:
 
-**bias** (decks `ota/bias_tb.sp`, `ota/bias_up.sp`; 2 uA IBIAS, 1 uA units)
+- each block's shortest deck at the crossings of the specification's ranges (slow and
+  cold, fast and hot at the low rail, passives against transistors), with every block's
+  share of the budgets held as a row, the driver rail's level, droop, residual, phase
+  margin and current and the level shifter's node excursions among them: section
+  Crossings (`make crossings`);
+- the S/H pedestal, its change over the input range and its droop over 30 mismatch
+  samples at each corner: section Mismatch, S/H pedestal over 30 seeds (`make sh-mismatch`);
+- the level shifter's power-up state over 30 mismatch samples at each corner: section
+  Mismatch, Level shifter power-up over 30 seeds (`make lvlshift-powerup`);
+- the buffer's N/P handover step and residual over 30 mismatch samples: section
+  Mismatch, Buffer handover over 30 seeds (`make buffer-mismatch`).
 
-| figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| NMOS unit + cascode into 1.5 V (uA) | 1.0003 | 1.0003 | 1.0003 | 1.0002 |
-| PMOS unit + cascode into 1.5 V (uA) | 1.0007 | 1.0005 | 1.0018 | 1.0004 |
-| NMOS unit Vds (V; Vdsat about 0.21 V) | 0.315 | 0.284 | 0.344 | 0.354 |
-| PMOS unit Vsd (V; Vdsat about 0.18 V) | 0.265 | 0.233 | 0.294 | 0.297 |
-| VBN / VBNC (V) | 0.790 / 1.028 | 0.878 / 1.086 | 0.702 / 0.967 | 0.803 / 1.077 |
-| VBP / VBPC (V) | 2.438 / 2.247 | 2.035 / 1.869 | 2.842 / 2.630 | 2.135 / 1.912 |
+The driver rail and the level shifters, with their real load, in CI:
 
-Supply current 6.1 uA with the 2 uA IBIAS (4.1 uA its own); after a 20 us VDD ramp it
-settles to the same values at every corner.
-
-**sh** (deck `switches/sh.sp`, gates from the level shifter, IN ideal, 0.6 to 2.35 V)
-
-| figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| pedestal (mV) | -0.037 to -0.064 | -0.022 to -0.054 | -0.058 to -0.081 | -0.033 to -0.066 |
-| pedestal change over the input range (mV) | 0.027 | 0.032 | 0.023 | 0.033 |
-| droop in 5 us, worst at 0.6 V (mV) | < 0.001 | < 0.001 | 0.013 | 0.001 |
-| lag behind a 15 mV/us ramp (mV) | 0.18 | 0.26 | 0.10 | 0.26 |
-
-Over 30 mismatch samples at each corner the pedestal stays within -0.005 to -0.112 mV and
-its change within 0.052 mV (`make sh-mismatch`, document Recorded runs, section S/H
-pedestal over 30 seeds).
-
-**buffer** (decks `buffer/{loop,dc,step,noise,idd}.sp` with a diode-fed unit bias, and
-`buffer/handover.sp` with the bias cell, 30 seeds)
-
-| figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| supply current, bias cell excluded (uA) | 23.1 | 23.0 | 23.1 | 23.1 |
-| open-loop gain, worst over 0.6 to 2.35 V (dB) | 116 | 120 | 110 | 113 |
-| phase margin on 5 pF, worst level (deg) | 80 | 98 | 65 | 77 |
-| 1.5 V step, settling to 0.1 mV, up / down (us) | 3.4 / 3.4 | 3.9 / 4.0 | 3.5 / 2.7 | 3.2 / 3.2 |
-| unity-gain DC error, worst, no mismatch (uV) | -32 | -19 | -53 | -46 |
-| output noise, 1 Hz to 10 MHz (uV rms) | 78 | 81 | 86 | 89 |
-| N/P handover step, sigma (mV) | 0.87 | 0.80 | 0.91 | 0.90 |
-| residual at the inl bench's six levels, worst (mV) | 0.61 | 0.50 | 0.56 | 0.59 |
-
-Unity-gain bandwidth 0.97 to 1.64 MHz. Offset sigma at tt 1.08 mV on the P pair (1.0 V)
-and 0.83 mV on the N pair (2.1 V).
-
-**lvlshift** (decks `switches/ls.sp`, `switches/ls_pu.sp`, 50 fF on each output)
-
-| figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| delay IN to OUT, rise / fall (ns) | 1.4 / 3.7 | 2.3 / 4.6 | 1.1 / 3.3 | 2.6 / 5.7 |
-| OUT/OUT_B crossing, OUT rising / falling (V) | 1.56 / 1.91 | 1.26 / 1.70 | 1.84 / 2.13 | 1.30 / 1.76 |
-| static current from VDD, leakage | 1 pA | 0.01 pA | 0.18 nA | 7 pA |
-| static current from VDDD, leakage | 85 pA | 3 pA | 5.3 nA | 74 pA |
-| charge per full cycle from VDD (pC) | 0.86 | 0.78 | 0.96 | 0.75 |
-
-At power-up (VDD ramps of 0.1 us to 1 ms with VDDD and IN at 0, then VDDD) OUT stays
-below 37 mV and OUT_B within 9 mV of VDD over 30 mismatch samples at each corner
-(`make lvlshift-powerup`, document Recorded runs, section Level shifter power-up over 30
-seeds).
+<!-- table supply: begin -->
+<!-- table supply: end -->
 
 ## The drawn core
 
@@ -391,11 +333,12 @@ on its own in Icarus and through the kit's OpenROAD flow, from the whole run `si
   scale reads within 0.0034 % FS of a clean one (`make overrange`, every corner and 3.6 V;
   document Recorded runs). A clipped frame's own READ is not a measurement; the channel
   gives no over-range flag.
-- **VDD at 3.6 V.** At the top of the rail the switch gates and the level shifters see
-  3.70 to 3.77 V gate-source in a clean frame, above the 3.3 V V_GS maximum of the kit's
-  3.3 V devices (SG13G2 Process Specification, sections HV-NMOS and HV-PMOS). No change of
-  the channel mends this; it stands open with the specification's owner (a rail limit of
-  3.3 V + 10 % or a stated reliability derating).
+- **Device ratings.** The row stress holds the largest gate-source and gate-drain voltage
+  of every 3.3 V device to 3.3 V and of every 1.2 V device to 1.65 V (SG13G2 Process
+  Specification, sections HV-NMOS, HV-PMOS, NMOS and PMOS) over a clean frame and an
+  over-range frame at every corner, 3.6 V included. It covers the running channel; during
+  power-up, while IBIAS is still absent, one long device of the driver rail's start-up
+  path sees the whole of VDD, as every device on VDRV does then.
 - **Noise** figures are estimates from .noise summed over the phases, not a periodic
   noise analysis.
 - **Range change.** A change of RANGE lands in the frame whose cycle 0 follows the
