@@ -16,14 +16,21 @@ extracted where it is drawn) and $SIGNOFF_HEADER:
   pedestal the S/H driven by its level shifter: the HOLD step at opening, full scale
   hold    the hold capacitance
 The noise densities come from the noise bench, run at the same corner in a folder of its
-own: the charge frozen on SUM at release, the S/H switch's and the buffer's noise are its
-integrals, taken as they are; the OTA's density, input-referred through the int deck's
-|V(CTIA_OUT)/V(VREF)|, is fitted as white and 1/f. The model's VREF, OTA and current
-terms are then its own, printed beside the bench's (DR-3). The model (model/channel.py)
-gives the 100 nA full-scale swing, which the transistor frame (the channel deck of
-`frame`, 100 nA range) is held to: fs100_error_pct. The parameters are written to
-model_parameters.toml in $SIGNOFF_DIR, from which `python3 -m model` gives the same
-figures again.
+own: the charge that the reset switch and the VREF source leave frozen on SUM at
+release, the S/H switch's and the buffer's noise are its integrals, taken as they are;
+the OTA's density, input-referred through the int deck's |V(CTIA_OUT)/V(VREF)|, is
+fitted as white and 1/f; the reset loop's noise bandwidth f_reset comes from the
+bench's reset-state transfer from VREF to its frozen-charge readout. The model's VREF,
+OTA (frozen at release, at READ and their cross-term: design review LD-4) and current
+terms are then its own, printed beside the bench's (DR-3). The integration time T is
+RST falling to SH falling at the switch gates in the transistor frame, and the VREF
+source and the photodiode's dark current are the fixture's (benches/fixture.inc), read
+by model/fixture.py (LD-8). The switch gates' high level is the driver rail: the vdrv
+cell where the gates move (inject, pedestal), its level in the noise bench's channel deck
+where they stand still. The model (model/channel.py) gives the 100 nA full-scale
+swing, which the transistor frame (the channel deck of `frame`, 100 nA range) is held
+to: fs100_error_pct. The parameters are written to model_parameters.toml in
+$SIGNOFF_DIR, from which `python3 -m model` gives the same figures again.
 Exits non-zero when a simulation fails or a figure is missing.
 """
 import importlib.util
@@ -46,14 +53,12 @@ _spec = importlib.util.spec_from_file_location("noise_bench",
 noise_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(noise_bench)
 from model import channel  # noqa: E402
+from model import fixture as fixture_values  # noqa: E402
 from model.parameters import Parameters, dump  # noqa: E402
 
 fail = partial(command.fail, "model")
 env = partial(command.env, "model")
 
-T_INT = 100e-6
-R_REF, C_REF = 1e3, 100e-12       # the bench's VREF source (architecture, decision 4)
-I_DARK_85 = 20e-12
 R_DC = 1e8
 F_K = 30e3
 LEVELS = (0.8, 1.55, 2.3)
@@ -63,7 +68,16 @@ ARRAY = {}
 
 # DECKS
 
-def preamble(title, dark=1):
+def preamble(title, dark=1, rail_cell=False):
+    """Models, supplies, bias, and the driver rail vdrv, the switch gates' high level: the
+    vdrv cell itself where gates move (rail_cell), else a source at the level that the
+    channel's rail takes at this corner in the noise bench's integrating deck. The rail's
+    level is the cell's starting guess, as in the noise bench: at ss_cold (VDD 3.0 V, the
+    pass fully on) gmin and source stepping failed without it, and in the static decks
+    with it too, in some of them."""
+    rail = ("XVDRV vdd 0 vref vdrv vdrv vbn vdrv\n"
+            ".nodeset v(vdrv)={min(vdd, 1.356*2.3)}" if rail_cell
+            else f"VDRVS vdrv 0 {RAIL:.6g}")
     return f"""* model: {title}
 .include {HEADER}
 .include {CELLS}
@@ -73,38 +87,48 @@ VDDS vdd 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 IBIAS vdd ibias 2u
 XBIAS vdd 0 ibias vbn vbnc vbp vbpc bias
+{rail}
 """
 
 
 def gates(reset, bank):
+    """Static switch gates, each joined to the driver rail or to ground by a 0 V source."""
     on = {"rst": reset, "s1": bank == "c1", "s10": bank == "c10"}
     lines = []
     for name, state in on.items():
-        lines.append(f"VG{name} g{name} 0 {'{vdd}' if state else 0}")
-        lines.append(f"VG{name}b g{name}b 0 {0 if state else '{vdd}'}")
+        lines.append(f"VG{name} g{name} {'vdrv' if state else 0} 0")
+        lines.append(f"VG{name}b g{name}b {0 if state else 'vdrv'} 0")
     return "\n".join(lines) + "\n"
 
 
 CORE = ("XCTIA vdd 0 sum vref {ota_o} ctia_out grst grstb gs1 gs1b gs10 gs10b "
         "vbn vbnc vbp vbpc ctia\n")
-PHOTODIODE = """CPD   vdd sum 2p
+def photodiode():
+    """The fixture's photodiode on SUM, its dark current law read from the fixture."""
+    return f"""CPD   vdd sum 2p
 XDPD  sum vdd dpantenna w=20u l=20u
-BDARK vdd sum I = {dark}*20p*pwr(2, (temper-85)/10)
+BDARK vdd sum I = {{dark}}*{FIXTURE.i_dark:g}*pwr(2, (temper-{FIXTURE.t_dark:g})/{FIXTURE.doubling:g})
 """
-LOADS = """VGSH gsh 0 {vdd}
+
+
+LOADS = """VGSH gsh vdrv 0
 XSH   vdd 0 ctia_out hold gsh 0 sh
 XBUF  vdd 0 hold out out vbn vbp buffer
 CADC  out 0 5p
 """
-VREF_SOURCE = f"""VREFS vref_src 0 dc 2.3 ac 1
-RREF  vref_src vref {R_REF:g}
-CREF  vref 0 {C_REF:g}
+def vref_source(ac=True):
+    """The fixture's VREF source, its R and C read from the fixture."""
+    return f"""VREFS vref_src 0 dc 2.3{' ac 1' if ac else ''}
+RREF  vref_src vref {FIXTURE.r_ref:g}
+CREF  vref 0 {FIXTURE.c_ref:g}
 """
+
+
 SHIFTER = """* {phase} through the channel's lvinv and lvlshift, bridge-like edges through 1 kOhm
 V{phase}D {phase}_d 0 pwl(0 {{vddd}} {t} {{vddd}} {t_edge} 0)
 R{phase}D {phase}_d {phase}_l 1k
 XI{phase} vddd 0 {phase}_l {phase}_inv lvinv
-XL{phase} vdd vddd 0 {phase}_inv {gate_b} {gate} lvlshift
+XL{phase} vdd vdrv vddd 0 {phase}_inv {gate_b} {gate} lvlshift
 """
 
 
@@ -153,8 +177,8 @@ set num_threads=1
 
 
 def deck_int(bank, raw):
-    return (preamble(f"integrating, {bank}") + gates(False, bank) + VREF_SOURCE
-            + PHOTODIODE + CORE.format(ota_o="ctia_out") + LOADS + f"""RDC sum ctia_out {R_DC:g} noisy=0
+    return (preamble(f"integrating, {bank}") + gates(False, bank) + vref_source()
+            + photodiode() + CORE.format(ota_o="ctia_out") + LOADS + f"""RDC sum ctia_out {R_DC:g} noisy=0
 .control
 set num_threads=1
 set filetype=ascii
@@ -199,7 +223,7 @@ print ileak{i}""" for i in reversed(range(len(LEVELS))))
 VREFS vref 0 dc 2.3
 VCO ctia_out 0 dc 2.3
 VO ota_o 0 1.55
-""" + PHOTODIODE + CORE.format(ota_o="ota_o") + f""".control
+""" + photodiode() + CORE.format(ota_o="ota_o") + f""".control
 set num_threads=1
 {loop}
 .endc
@@ -209,12 +233,12 @@ set num_threads=1
 
 def deck_inject():
     """The 10 nA range, dark current zero; the reset gate from its shifter at 3 us."""
-    return (preamble("reset release", dark=0) + """VGs1 gs1 0 {vdd}
+    return (preamble("reset release", dark=0, rail_cell=True) + """VGs1 gs1 vdrv 0
 VGs1b gs1b 0 0
 VGs10 gs10 0 0
-VGs10b gs10b 0 {vdd}
+VGs10b gs10b vdrv 0
 """ + SHIFTER.format(phase="rst", t="3u", t_edge="3.0005u", gate="grst", gate_b="grstb")
-            + VREF_SOURCE.replace(" ac 1", "") + PHOTODIODE
+            + vref_source(ac=False) + photodiode()
             + CORE.format(ota_o="ctia_out") + LOADS + """.control
 set num_threads=1
 tran 2n 9u
@@ -228,7 +252,8 @@ meas tran vb find v(ctia_out) at=9u
 
 def deck_pedestal(level):
     """The S/H alone, IN at the held level, opened by its shifter at 3 us."""
-    return (preamble("S/H pedestal") + f"""VIN ctia_out 0 {level:.5g}
+    return (preamble("S/H pedestal", rail_cell=True) + f"""VIN ctia_out 0 {level:.5g}
+VREFS vref 0 dc 2.3
 """ + SHIFTER.format(phase="sh", t="3u", t_edge="3.0005u", gate="gsh", gate_b="gshb")
             + """XSH   vdd 0 ctia_out hold gsh gshb sh
 XBUF  vdd 0 hold out out vbn vbp buffer
@@ -245,8 +270,9 @@ meas tran v1 find v(hold) at=6u
 
 def deck_hold():
     return (preamble("hold capacitance") + """VIN ctia_out 0 0.8
+VREFS vref 0 dc 2.3
 VGSH gsh 0 0
-VGSHB gshb 0 {vdd}
+VGSHB gshb vdrv 0
 VH hold 0 dc 0.8 ac 1
 XSH   vdd 0 ctia_out hold gsh gshb sh
 .control
@@ -338,6 +364,24 @@ def bandwidth(frequency, h):
     return float(area / (np.pi / 2)), float(np.sqrt(ref))
 
 
+def reset_bandwidth(spectra, k):
+    """The reset loop's noise bandwidth at the frozen-charge readout as one pole: the
+    integral of |G_r|^2 over the noise bench's band, from its reset-state transfer from
+    VREF to V(CTIA_OUT) - (1+k) V(SUM), against its value at F_K, over pi/2. There
+    |G_r| is k (SUM and CTIA_OUT follow VREF together), which is checked. The readout
+    keeps about a twentieth of k up to 1 GHz, where SUM follows the OTA's inner nodes
+    through their capacitances; the noise bench's frozen term counts that band too."""
+    vectors = read_raw(os.path.join(spectra, "noise_rst_g.raw"))[0]["vectors"]
+    frequency = np.real(vectors["frequency"])
+    mag_sq = np.abs(vectors["gain"]) ** 2
+    ref = np.interp(F_K, frequency, mag_sq)
+    if abs(np.sqrt(ref) / k - 1) > 0.02:
+        fail(f"the reset-state readout passes {np.sqrt(ref):.4g} of VREF at {F_K:g} Hz, not k = {k:.4g}")
+    above = frequency >= F_K
+    area = F_K + np.trapezoid(mag_sq[above] / ref, frequency[above])
+    return float(area / (np.pi / 2))
+
+
 def noise_bench_run():
     """The noise bench at this corner, in a folder of its own: its figures by name, and
     the folder with its .noise spectra."""
@@ -353,8 +397,9 @@ def noise_bench_run():
     return command.figures(proc.stdout), folder
 
 
-def block_parameters(spectra):
-    """The model's parameters; spectra is the noise bench's folder of this corner."""
+def block_parameters(spectra, bench, t_int):
+    """The model's parameters; spectra is the noise bench's folder of this corner, bench
+    its figures, t_int the integration time measured on the frame's gate edges."""
     cf = run("cf", deck_cf())
     c_array = {"c1": need(cf, "c1", "cf"), "c10": need(cf, "c10", "cf")}
     ARRAY.update(c_array)
@@ -396,6 +441,7 @@ def block_parameters(spectra):
     leak = run("leak", deck_leak())
     i_leak = float(np.mean([need(leak, f"ileak{i}", "leak") for i in range(len(LEVELS))]))
 
+    f_reset = reset_bandwidth(spectra, need(bench, "k", "noise bench"))
     v2_reset = integrate(spectrum(os.path.join(spectra, "noise_rst_a.raw")),
                          lambda d: KEEP_RESET(d) or d == "rref")
     sh_noise = np.sqrt(integrate(spectrum(os.path.join(spectra, "noise_int_h.raw")),
@@ -409,24 +455,25 @@ def block_parameters(spectra):
     step = va - slope * 2e-6 - v0                # back to the release at 3 us
 
     hold = need(run("hold", deck_hold()), "ch", "hold")
-    level = 2.3 - channel.FULL_SCALE["c10"] * T_INT / c_f["c10"]
+    level = 2.3 - channel.FULL_SCALE["c10"] * t_int / c_f["c10"]
     ped = run("pedestal", deck_pedestal(level))
     q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
 
 
     temp = float(env("SIGNOFF_TEMP"))
-    dark_now = I_DARK_85 * 2 ** ((temp - 85) / 10)
+    dark_now = FIXTURE.i_dark * 2 ** ((temp - FIXTURE.t_dark) / FIXTURE.doubling)
     print(f"# integrate-state current into SUM {idc * 1e12:.4g} pA "
           f"(dark current {dark_now * 1e12:.4g} pA, photodiode junction and "
           f"switch leakage with SUM held at VREF {i_leak * 1e12:.4g} pA)")
     return Parameters(
         corner=f"{env('SIGNOFF_CORNER')} (model bench, extracted CTIA core)",
-        temp=temp, t_int=T_INT, c_f=c_f, k=k,
+        temp=temp, t_int=t_int, c_f=c_f, k=k,
         a0=float(1 / np.mean(1 / np.array(gain))), g_m=float(np.mean(gm)),
         c_load_f=c_load_f, q_inj=step * c_f["c1"], q_ped=q_ped, c_h=hold,
-        i_leak=i_leak, i_dark_85=I_DARK_85, dark=True,
-        q_reset=float(np.sqrt(v2_reset)) * c_f["c1"], f_cl=f_cl,
-        ota_white=white, ota_flicker=flicker, r_ref=R_REF, c_ref=C_REF,
+        i_leak=i_leak, i_dark=FIXTURE.i_dark, t_dark=FIXTURE.t_dark,
+        dark_doubling=FIXTURE.doubling, dark=True,
+        q_reset=float(np.sqrt(v2_reset)) * c_f["c1"], f_cl=f_cl, f_reset=f_reset,
+        ota_white=white, ota_flicker=flicker, r_ref=FIXTURE.r_ref, c_ref=FIXTURE.c_ref,
         sh_noise=float(sh_noise), buffer_noise=float(buffer_noise),
         f_low=F_LOW, f_high=F_HIGH)
 
@@ -445,6 +492,7 @@ def report(p, frame, bench):
     print(f"gm_us = {p.g_m * 1e6:.4g}")
     print(f"cl_cf10_pf = {p.c_load_f['c10'] * 1e12:.4g}")
     print(f"f_cl_khz = {p.f_cl / 1e3:.4g}")
+    print(f"f_reset_mhz = {p.f_reset / 1e6:.4g}")
     print(f"q_inj_fc = {p.q_inj * 1e15:.4g}")
     print(f"q_ped_fc = {p.q_ped * 1e15:.4g}")
     print(f"ch_pf = {p.c_h * 1e12:.4g}")
@@ -456,7 +504,7 @@ def report(p, frame, bench):
     print(f"model_fs10_v = {channel.swing(p, 'c1', channel.FULL_SCALE['c1']):.6g}")
     print(f"model_fs100_v = {fs_model:.6g}")
     print(f"frame_fs100_v = {fs_frame:.6g}")
-    print(f"frame_tint_us = {need(frame, 'tint', 'frame') * 1e6:.6g}")
+    print(f"frame_tint_us = {p.t_int * 1e6:.6g}")
     print(f"model_dark_mv = {channel.dark_output(p) * 1e3:.4g}")
     terms = channel.noise_terms(p)
     print("# noise terms are ESTIMATES (.noise densities and the per-phase sum)")
@@ -464,6 +512,12 @@ def report(p, frame, bench):
         print(f"model_noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
         if f"noise_{name}_uv" not in bench:
             fail(f"the noise bench printed no noise_{name}_uv")
+        print(f"bench_noise_{name}_uv = {bench[f'noise_{name}_uv']:.4g}")
+    print("# the OTA's term in parts (frozen at release, at READ, their cross-term, signed)")
+    for name, v2 in channel.ota_parts(p).items():
+        if f"noise_{name}_uv" not in bench:
+            fail(f"the noise bench printed no noise_{name}_uv")
+        print(f"model_noise_{name}_uv = {np.copysign(np.sqrt(abs(v2)), v2) * 1e6:.4g}")
         print(f"bench_noise_{name}_uv = {bench[f'noise_{name}_uv']:.4g}")
     print(f"model_noise_uv = {channel.output_noise(p) * 1e6:.5g}")
     print(f"bench_noise_uv = {need(bench, 'noise_uv', 'noise bench'):.5g}")
@@ -475,7 +529,11 @@ def report(p, frame, bench):
 
 
 def main():
-    global HEADER, CELLS, WORKDIR, KEEP_OTA, KEEP_RESET
+    global HEADER, CELLS, WORKDIR, KEEP_OTA, KEEP_RESET, FIXTURE, RAIL
+    try:
+        FIXTURE = fixture_values.load()
+    except (OSError, fixture_values.FixtureError) as exc:
+        fail(f"fixture: {exc}")
     HEADER = env("SIGNOFF_HEADER")
     CELLS = env("SIGNOFF_NETLIST")
     WORKDIR = env("SIGNOFF_DIR")
@@ -485,11 +543,12 @@ def main():
     KEEP_OTA = noise_bench.generator_filter(blocks["ota"])
     KEEP_RESET = noise_bench.generator_filter(blocks["reset"])
     bench, spectra = noise_bench_run()
-    p = block_parameters(spectra)
+    RAIL = need(bench, "int_vdrv_v", "noise bench")
+    frame = run("frame", deck_frame())
+    p = block_parameters(spectra, bench, need(frame, "tint", "frame"))
     dump(p, os.path.join(WORKDIR, "model_parameters.toml"),
          "Model parameters written by the model bench (benches/model.py) from its block\n"
-         f"simulations and the noise bench's spectra at corner {env('SIGNOFF_CORNER')}.")
-    frame = run("frame", deck_frame())
+         f"simulations, the noise bench's spectra and the fixture at corner {env('SIGNOFF_CORNER')}.")
     report(p, frame, bench)
 
 

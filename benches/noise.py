@@ -2,21 +2,29 @@
 """noise: output noise of the channel, 10 nA range, no photocurrent (rows output_noise,
 output_noise_typ). An ESTIMATE: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise of the clocked channel is summed phase by phase
-from .noise runs (architecture, noise estimate; design review DR-1, DR-2).
+from .noise runs (architecture, noise estimate; design review DR-1, DR-2, LD-4).
 
-  (a) sources quiet after the reset switch opens (reset switch, VREF source impedance):
-      their own generators in .noise in the reset state, read at
-      V(CTIA_OUT) - (1 + k) V(SUM), the charge they leave frozen on SUM;
+  (a) the charge frozen on SUM at release: the reset switch's, the VREF source's and the
+      OTA's own generators in .noise in the reset state, read at
+      V(CTIA_OUT) - (1 + k) V(SUM);
   (a') the VREF source in the integrate state, unweighted: VREF keeps driving the
       OTA's input through the integration, and its white noise at READ is not
       correlated with what it left frozen at release (the seeded transient of DR-2
       agrees with (a) + (a'), not with (a) alone);
-  (b) the OTA, once: its output density in the integrate state, S(f) = (1+k)^2 |H_cl|^2
-      v_n^2, weighted by |(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2;
+  (b) the OTA at READ: its generators at CTIA_OUT in the integrate state, the density
+      (1+k)^2 |H_cl|^2 v_n^2, with the bench's DC path taken out (below its pole the
+      path turns the noise gain 1 + k into 1);
+  (b') the OTA's READ sample against its own frozen sample T earlier (cross_term): where
+      both loops are flat, the READ sample carries +(1+k) v_n(T) and the frozen one
+      -k v_n(0), so their covariance is negative; it counts 1/f noise, and white noise
+      not at all;
   (c) current noise into SUM (dark and leakage shot): (T/C_f)^2 sinc^2(fT) 2 q I,
       integrated analytically to q I T / C_f^2, I from the integrate operating point;
   (d) the S/H switch's own generators at HOLD (kT/C_h), track state;
   (e) the buffer's own generators at OUT on the ADC's 5 pF.
+The OTA's term is (a) + (b) + (b') for its generators; noise_ota_old_uv gives the former
+method beside it (the OTA's integrate-state density alone under the weight
+|(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2), and noise_old_uv the total with it.
 k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz in integrate. The
 integrate operating point comes from a noiseless 100 MOhm across C_f (noisy=0); with
 1 GOhm the operating point of the extracted core failed at ss_cold (ngspice fell back on
@@ -49,6 +57,8 @@ F_START = float(os.environ.get("NOISE_F_START", "1"))    # .noise start frequenc
 R_DC = os.environ.get("NOISE_RDC", "1e8")                 # noiseless DC path in integrate
 F_K = "30k"         # k is read here: 12x the DC path's pole, 1/40 of the loop's bandwidth
 F_STOP = 1e9
+CROSS_PERIODS = 10  # the cross-term's band, 10/T: a tenth of the loops' bandwidths or less
+PHASE_LIMIT = 15    # degrees: the loops are not flat and real below 10/T beyond this
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -61,6 +71,7 @@ def deck(state, k, out_raw, header, cells):
     """One deck: the channel with static phases; state 'int' or 'reset'."""
     rst = "0" if state == "int" else "{vddd}"
     rdc = R_DC if state == "int" else "1e15"
+    readout = "xdut.ctia_out" if state == "int" else "obs"
     return f"""* noise estimate, {state} state
 .include {header}
 .include {cells}
@@ -69,6 +80,9 @@ def deck(state, k, out_raw, header, cells):
 * 1e15 Ohm from every node to ground (2.3 fA at SUM) lets the operating point converge
 * at ss_cold on the extracted core, where gmin and source stepping fail
 .option rshunt=1e15
+* the driver rail's level as a starting guess: at ss_cold (VDD 3.0 V, where VDRV follows
+* VDD) gmin and source stepping failed from the regulator's start-up state without it
+.nodeset v(xdut.vdrv)={{min(vdd, 1.356*2.3)}}
 VDDS vdd 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 VREFS vref_src 0 dc 2.3 ac 1
@@ -96,15 +110,18 @@ VCF10 cf10 0 dc 0
 set num_threads=1
 set filetype=ascii
 op
-print v(in) v(xdut.ctia_out) v(xdut.hold) v(out)
+print v(in) v(xdut.ctia_out) v(xdut.hold) v(out) v(xdut.vdrv)
 let idc = (v(in) - v(xdut.ctia_out))/{rdc}
 print idc
 ac lin 1 {F_K} {F_K}
 let kmeas = mag(v(xdut.ctia_out)/v(vref)) - 1
 let cf = mag(i(vcf1))/(2*pi*{F_K})
 print kmeas cf
+ac dec 20 {F_START} {F_STOP}
+let gain = v({readout})/v(vref)
+write {out_raw}_g.raw gain
 destroy all
-noise v({'xdut.ctia_out' if state == 'int' else 'obs'}) vrefs dec 20 {F_START} {F_STOP} 1
+noise v({readout}) vrefs dec 20 {F_START} {F_STOP} 1
 write {out_raw}_a.raw noise1.all
 destroy all
 noise v(xdut.hold) vrefs dec 20 {F_START} {F_STOP} 1
@@ -218,6 +235,79 @@ def density_at(points, freq, density_sq):
     return np.interp(points, freq, density_sq)
 
 
+def dc_path(freq, k, r_dc, c_f):
+    """Factor by which the bench's noiseless DC path, r_dc across C_f, changes the noise
+    gain of the OTA's input-referred noise in integrate: the frame's 1 + k becomes
+    1 + k jx/(1 + jx) = (1 + jx (1+k))/(1 + jx), x = 2 pi f r_dc C_f, which falls to 1
+    below the path's pole (2.4 kHz for 100 MOhm)."""
+    if not np.isfinite(k) or 1 + k <= 0 or not r_dc > 0 or not c_f > 0:
+        raise NoiseError(f"k = {k}, DC path {r_dc} Ohm across {c_f} F")
+    x = 2 * np.pi * np.asarray(freq, dtype=float) * r_dc * c_f
+    return (1 + 1j * x * (1 + k)) / ((1 + k) * (1 + 1j * x))
+
+
+def cross_term(freq, s_read, s_frozen, periods=CROSS_PERIODS):
+    """Covariance part (V^2, signed) of the OTA's READ sample and the charge that it froze
+    on SUM T earlier, from their densities at OUT (V^2/Hz). A generator reaching READ with
+    gain G_i and the frozen charge with G_r adds |G_i + G_r exp(-j 2 pi f T)|^2 =
+    |G_i|^2 + |G_r|^2 + 2 Re(G_i conj(G_r) exp(j 2 pi f T)). Far below both loops'
+    bandwidths G_i = 1 + k and G_r = -k, real and of opposite sign, so the last part is
+    -2 sqrt(s_read s_frozen) cos(2 pi f T): negative where the noise is slow against T
+    (1/f), nothing for white noise. Above a few 1/T its phase turns once every 1/T across
+    densities that are smooth there, and its integral vanishes: it is taken up to
+    periods/T, a whole number of turns so that the cut leaves no end term, on 40 points
+    a turn and, for 1/f noise, 200 a decade up to 1/T."""
+    freq = np.asarray(freq, dtype=float)
+    s_read = np.asarray(s_read, dtype=float)
+    s_frozen = np.asarray(s_frozen, dtype=float)
+    if s_read.shape != freq.shape or s_frozen.shape != freq.shape:
+        raise NoiseError(f"{s_read.size} and {s_frozen.size} densities on {freq.size} frequencies")
+    integral(freq, s_read)
+    integral(freq, s_frozen)
+    if periods < 1 or periods != int(periods):
+        raise NoiseError(f"the cross-term's band is {periods}/T, not a whole number of 1/T")
+    step, top = 1 / (40 * T_INT), periods / T_INT
+    if freq[0] >= top or freq[-1] < top:
+        raise NoiseError(f"spectra from {freq[0]:.3g} to {freq[-1]:.3g} Hz do not hold "
+                         f"the cross-term's band up to {top:.3g} Hz")
+    edge = max(freq[0], step)
+    if freq[0] > 0 and freq[0] < 1 / T_INT:
+        decades = np.log10(1 / (T_INT * freq[0]))
+        low = np.logspace(np.log10(freq[0]), -np.log10(T_INT), int(200 * decades) + 2)
+    else:
+        low = np.array([freq[0]])
+    grid = np.union1d(low, np.linspace(edge, top, int(round((top - edge) / step)) + 1))
+    both = np.sqrt(density_at(grid, freq, s_read) * density_at(grid, freq, s_frozen))
+    return float(-2 * np.trapezoid(both * np.cos(2 * np.pi * grid * T_INT), grid))
+
+
+def loop_phase(freq, g_read, g_frozen, periods=CROSS_PERIODS):
+    """Largest departure (degrees) of G_i conj(G_r) from a real negative number up to
+    periods/T: the premise of cross_term, from the readouts' transfers from VREF, which
+    reaches both as the OTA's input-referred noise does."""
+    freq = np.asarray(freq, dtype=float)
+    band = freq <= periods / T_INT
+    if band.sum() < 2:
+        raise NoiseError("no transfer in the cross-term's band")
+    product = np.asarray(g_read)[band] * np.conj(np.asarray(g_frozen)[band])
+    if not np.all(np.isfinite(product)) or np.any(product == 0):
+        raise NoiseError("a readout transfer that is zero or not a finite number")
+    return float(np.max(np.abs(np.degrees(np.angle(-product)))))
+
+
+def ota_parts(freq, s_frozen, s_int, k, path):
+    """The OTA's term (V^2) and its parts: frozen at release (s_frozen, reset state, at
+    the frozen-charge readout), at READ (s_int, integrate state at CTIA_OUT, with the
+    DC path's factor path taken out), their cross-term, and the former method's figure
+    from s_int under the weight alone."""
+    s_read = np.asarray(s_int, dtype=float) / np.abs(path) ** 2
+    parts = {"frozen": integral(freq, s_frozen), "read": integral(freq, s_read),
+             "cross": cross_term(freq, s_read, s_frozen)}
+    parts["ota"] = parts["frozen"] + parts["read"] + parts["cross"]
+    parts["old"] = ota_term(freq, s_int, k)
+    return parts
+
+
 def current_term(i_dc, cf):
     """Variance (V^2) of shot noise 2 q I into SUM: (T/C_f)^2 sinc^2(fT) 2 q I integrated
     over all f, where sinc^2 integrates to 1/(2T)."""
@@ -281,16 +371,46 @@ def core_blocks(path):
     return blocks, widths
 
 
+def frozen_terms(vectors, keep_reset, keep_ota):
+    """Term (a) from the reset-state spectrum at the frozen-charge readout: the variance
+    (V^2) that the reset switch's and the VREF source resistor's generators leave, and
+    the OTA's density (V^2/Hz), which its cross-term with READ needs apart. Fails when
+    one of the three is missing or a generator is claimed by two."""
+    names = [d for d in devices(vectors, "onoise_") if not d.startswith("total")]
+    for d in names:
+        if keep_reset(d) + keep_ota(d) + (d == "rref") > 1:
+            raise NoiseError(f"generator {d} is in two blocks")
+    s_switch, n_switch = spectrum_sq(vectors, keep_reset)
+    s_source, n_source = spectrum_sq(vectors, lambda d: d == "rref")
+    s_ota, n_ota = spectrum_sq(vectors, keep_ota)
+    if not (n_switch and n_source and n_ota):
+        raise NoiseError(f"reset-state spectrum: {n_switch} reset-switch, {n_source} VREF "
+                         f"source and {n_ota} OTA generators")
+    return integral(np.real(vectors["frequency"]), s_switch + s_source), s_ota
+
+
+def transfer(path, freq):
+    """The readout's transfer from VREF that a deck wrote (its vector gain), on the
+    noise runs' grid."""
+    vectors = read_raw(path)[0]["vectors"]
+    if "gain" not in vectors or "frequency" not in vectors:
+        raise NoiseError(f"{path}: no transfer")
+    grid = np.real(vectors["frequency"])
+    if grid.shape != np.shape(freq) or not np.allclose(grid, freq, rtol=1e-9):
+        raise NoiseError(f"{path}: the transfer is not on the noise runs' grid")
+    return np.asarray(vectors["gain"], dtype=complex)
+
+
 def generator_filter(paths):
     """Keep a noise generator of the channel's ctia instance whose device is listed."""
     marks = tuple(f".xdut.xctia.{p}." for p in paths)
     return lambda d: any(m in f".{d}." for m in marks)
 
 
-def main():
-    header = env("SIGNOFF_HEADER")
-    cells = env("SIGNOFF_NETLIST")
-    workdir = env("SIGNOFF_DIR")
+def estimate(header, cells, workdir):
+    """Run the two decks in workdir and sum the terms: a dict of the figures, the terms
+    (V^2), the OTA's parts and what a transient of the OTA's noise needs (its spectra
+    and the readouts' transfers from VREF)."""
     blocks, widths = core_blocks(cells)
     _, schematic = core_blocks(os.path.join(ROOT, "spice", "ctia.spice"))
     for block in ("ota", "reset"):
@@ -306,15 +426,13 @@ def main():
     k = need(vi, "kmeas", "integrate run")
     cf = need(vi, "cf", "integrate run")
     idc = abs(need(vi, "idc", "integrate run"))
-    v_out_int = need(vi, "v(xdut.ctia_out)", "integrate run")
-    v_sum_int = need(vi, "v(in)", "integrate run")
-    pi_ = read_raw(os.path.join(workdir, "noise_int_a.raw"))
-    spec = plot(pi_, "noise spectral")
+    spec = plot(read_raw(os.path.join(workdir, "noise_int_a.raw")), "noise spectral")
     freq = np.real(spec["frequency"])
-    s_ota, n_ota = spectrum_sq(spec, keep_ota)
+    s_int, n_ota = spectrum_sq(spec, keep_ota)
     if n_ota == 0:
         fail("no OTA device in the integrate-state noise spectrum")
-    v2_ota = ota_term(freq, s_ota, k)
+    path = dc_path(freq, k, float(R_DC), cf)
+    g_int = transfer(os.path.join(workdir, "noise_int_g.raw"), freq)
     v2_vref, n_vref = total_sq(spec, lambda d: d == "rref")
     if n_vref == 0:
         fail("no VREF source resistor in the integrate-state noise spectrum")
@@ -325,30 +443,62 @@ def main():
     if n_sh == 0 or n_buf == 0:
         fail("no S/H or buffer device in the noise totals")
 
-    # reset state: generators that go quiet at release, read as frozen charge
+    # reset state: the charge frozen on SUM at release
     vr = run(os.path.join(workdir, "noise_rst.sp"),
              deck("reset", k, "noise_rst", header, cells), workdir)
     need(vr, "kmeas", "reset run")
-    r_sq, n_rst = total_sq(plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")),
-                                "noise spectral"),
-                           lambda d: keep_reset(d) or d == "rref")
-    if n_rst == 0:
-        fail("no reset-switch device in the reset-state noise totals")
+    spec_rst = plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")), "noise spectral")
+    if not np.allclose(np.real(spec_rst["frequency"]), freq, rtol=1e-9):
+        fail("the reset and integrate noise runs are on different grids")
+    r_sq, s_frozen = frozen_terms(spec_rst, keep_reset, keep_ota)
+    g_frozen = transfer(os.path.join(workdir, "noise_rst_g.raw"), freq)
 
-    v2_cur = current_term(idc, cf)
-    terms = {"reset": r_sq, "vref": v2_vref, "ota": v2_ota, "current": v2_cur, "sh": h_sq,
-             "buffer": o_sq}
+    # the OTA: frozen at release, at READ, and the two together
+    phase = loop_phase(freq, g_int / path, g_frozen)
+    if phase > PHASE_LIMIT:
+        fail(f"the loops' transfers depart {phase:.3g} deg from real and opposite below "
+             f"{CROSS_PERIODS}/T: the cross-term's premise fails")
+    ota = ota_parts(freq, s_frozen, s_int, k, path)
+    terms = {"reset": r_sq, "vref": v2_vref, "ota": ota["ota"],
+             "current": current_term(idc, cf), "sh": h_sq, "buffer": o_sq}
+    return {"terms": terms, "ota": ota, "switch_frozen": r_sq, "phase": phase, "k": k,
+            "cf": cf, "idc": idc, "int_ctia_out_v": need(vi, "v(xdut.ctia_out)", "integrate run"),
+            "int_sum_v": need(vi, "v(in)", "integrate run"),
+            "int_vdrv_v": need(vi, "v(xdut.vdrv)", "integrate run"), "blocks": blocks, "freq": freq,
+            "s_int": s_int, "s_frozen": s_frozen, "g_int": g_int, "g_frozen": g_frozen,
+            "path": path}
+
+
+def signed_uv(v2):
+    """A signed variance as a signed rms, uV."""
+    return float(np.copysign(np.sqrt(abs(v2)), v2) * 1e6)
+
+
+def main():
+    e = estimate(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR"))
+    terms, ota = e["terms"], e["ota"]
     total = rss(terms)
+    old = rss({**terms, "ota": ota["old"]})
     print("# noise_uv is an ESTIMATE: .noise summed over the phases (no periodic noise analysis)")
     for name, v2 in terms.items():
         print(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
-    print(f"k = {k:.4g}")
-    print(f"cf_pf = {cf * 1e12:.5g}")
-    print(f"i_sum_pa = {idc * 1e12:.4g}")
-    print(f"int_ctia_out_v = {v_out_int:.5g}")
-    print(f"int_sum_v = {v_sum_int:.5g}")
-    print(f"ota_devices = {len(blocks['ota'])}")
-    print(f"reset_devices = {len(blocks['reset'])}")
+    print("# the OTA's parts; the cross part is a covariance, printed as -sqrt(-v2) when negative")
+    print(f"noise_frozen_uv = {np.sqrt(e['switch_frozen'] + ota['frozen']) * 1e6:.4g}")
+    print(f"noise_ota_frozen_uv = {np.sqrt(ota['frozen']) * 1e6:.4g}")
+    print(f"noise_ota_read_uv = {np.sqrt(ota['read']) * 1e6:.4g}")
+    print(f"noise_ota_cross_uv = {signed_uv(ota['cross']):.4g}")
+    print(f"cross_phase_deg = {e['phase']:.3g}")
+    print("# the former method: the OTA's integrate-state density under the weight alone")
+    print(f"noise_ota_old_uv = {np.sqrt(ota['old']) * 1e6:.4g}")
+    print(f"noise_old_uv = {old * 1e6:.5g}")
+    print(f"k = {e['k']:.4g}")
+    print(f"cf_pf = {e['cf'] * 1e12:.5g}")
+    print(f"i_sum_pa = {e['idc'] * 1e12:.4g}")
+    print(f"int_ctia_out_v = {e['int_ctia_out_v']:.5g}")
+    print(f"int_sum_v = {e['int_sum_v']:.5g}")
+    print(f"int_vdrv_v = {e['int_vdrv_v']:.5g}")
+    print(f"ota_devices = {len(e['blocks']['ota'])}")
+    print(f"reset_devices = {len(e['blocks']['reset'])}")
     print(f"noise_uv = {total * 1e6:.5g}")
 
 

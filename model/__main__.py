@@ -17,6 +17,8 @@ def figures(p, frames):
     lines.append(f"dark_mv = {channel.dark_output(p) * 1e3:.4g}")
     for name, v2 in channel.noise_terms(p).items():
         lines.append(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
+    for name, v2 in channel.ota_parts(p).items():
+        lines.append(f"noise_{name}_uv = {np.copysign(np.sqrt(abs(v2)), v2) * 1e6:.4g}")
     lines.append(f"noise_uv = {channel.output_noise(p) * 1e6:.5g}")
     lines.append(f"imin_fa = {channel.smallest_current(p) * 1e15:.4g}")
     lines.append(f"imin_{frames}_frames_fa = "

@@ -9,6 +9,7 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 SIGNAL_TO_NOISE = 3   # detection limit: the swing of three rms noise
 FULL_SCALE = {"c1": 10e-9, "c10": 100e-9}   # photocurrent of each range's full scale, A
+CROSS_PERIODS = 10    # the OTA's cross-term up to 10/T, as in the noise bench
 
 
 def kelvin(p):
@@ -44,8 +45,9 @@ def pedestal_step(p):
 
 def leakage_current(p):
     """Current into SUM with no light: the photodiode's dark current at the corner's
-    temperature (20 pA at 85 C, halving every 10 C) and the switches' leakage."""
-    dark = p.i_dark_85 * 2 ** ((p.temp - 85) / 10) if p.dark else 0.0
+    temperature (i_dark at t_dark, halving every dark_doubling below it) and the
+    switches' leakage."""
+    dark = p.i_dark * 2 ** ((p.temp - p.t_dark) / p.dark_doubling) if p.dark else 0.0
     return dark + p.i_leak
 
 
@@ -70,12 +72,14 @@ def sinc_transfer(p, bank, frequency):
 # NOISE (10 nA range, no photocurrent; each term in V^2 at the output)
 
 def frequency_grids(p):
-    """A fine linear grid up to 50/T, where the OTA's weight swings with period 1/T, and a
-    log grid above, where the weight is taken at its mean over a period."""
+    """A fine grid up to 50/T: 200 points a decade up to 1/T, where 1/f noise falls fast,
+    and 40 points a period 1/T, with which the cross-term's phase turns; and a log grid
+    above."""
     step = 1 / (40 * p.t_int)
     split = 50 / p.t_int
-    low = np.logspace(np.log10(p.f_low), np.log10(step), 100)[:-1]
-    fine = np.concatenate([low, np.arange(step, split, step)])
+    decades = np.log10(1 / (p.t_int * p.f_low))
+    low = np.logspace(np.log10(p.f_low), np.log10(1 / p.t_int), int(200 * decades) + 2)
+    fine = np.union1d(low, np.arange(step, split, step))
     coarse = np.logspace(np.log10(split), np.log10(p.f_high), 2000)
     return fine, coarse
 
@@ -97,11 +101,9 @@ def closed_loop(p, frequency):
     return 1 / (1 + (frequency / p.f_cl) ** 2)
 
 
-def ota_weight(p, frequency):
-    """The OTA's noise is sampled at release and read at READ, T later:
-    |(1+k) - k exp(-j 2 pi f T)|^2."""
-    k = p.k["c1"]
-    return np.abs((1 + k) - k * np.exp(-2j * np.pi * frequency * p.t_int)) ** 2
+def reset_loop(p, frequency):
+    """|H_rst|^2 of the reset loop at the frozen-charge readout, one pole at f_reset."""
+    return 1 / (1 + (frequency / p.f_reset) ** 2)
 
 
 def ota_density(p, frequency):
@@ -109,19 +111,41 @@ def ota_density(p, frequency):
     return p.ota_white + p.ota_flicker / frequency
 
 
-def ota_weight_mean(p):
-    """The weight's mean over one period 1/T: (1+k)^2 + k^2."""
+def over_band(p, density):
+    """Integral of density(f) from f_low to f_high."""
+    fine, coarse = frequency_grids(p)
+    return np.trapezoid(density(fine), fine) + np.trapezoid(density(coarse), coarse)
+
+
+def noise_ota_frozen(p):
+    """The OTA's noise as the reset loop leaves it frozen on SUM at release:
+    k^2 |H_rst|^2 v_n^2 (design review LD-4)."""
     k = p.k["c1"]
-    return (1 + k) ** 2 + k ** 2
+    return k ** 2 * over_band(p, lambda f: reset_loop(p, f) * ota_density(p, f))
+
+
+def noise_ota_read(p):
+    """The OTA's noise at READ through the integrating loop: (1+k)^2 |H_cl|^2 v_n^2."""
+    k = p.k["c1"]
+    return (1 + k) ** 2 * over_band(p, lambda f: closed_loop(p, f) * ota_density(p, f))
+
+
+def noise_ota_cross(p):
+    """The READ sample against the frozen one T earlier, which carries the same slow noise
+    with the opposite sign: -2 k (1+k) |H_cl| |H_rst| v_n^2 cos(2 pi f T), up to
+    CROSS_PERIODS/T, a whole number of periods (below it both loops are flat and real;
+    above, the integral of the turning phase vanishes)."""
+    k = p.k["c1"]
+    top = CROSS_PERIODS / p.t_int
+    fine, _ = frequency_grids(p)
+    f = np.union1d(fine[fine < top], [top])
+    density = (np.sqrt(closed_loop(p, f) * reset_loop(p, f)) * ota_density(p, f)
+               * np.cos(2 * np.pi * f * p.t_int))
+    return -2 * k * (1 + k) * np.trapezoid(density, f)
 
 
 def noise_ota(p):
-    fine, coarse = frequency_grids(p)
-    below = np.trapezoid(ota_weight(p, fine) * closed_loop(p, fine) * ota_density(p, fine),
-                         fine)
-    above = np.trapezoid(ota_weight_mean(p) * closed_loop(p, coarse)
-                         * ota_density(p, coarse), coarse)
-    return below + above
+    return noise_ota_frozen(p) + noise_ota_read(p) + noise_ota_cross(p)
 
 
 def noise_vref(p):
@@ -149,10 +173,16 @@ def noise_buffer(p):
 
 NOISE_TERMS = {"reset": noise_reset, "vref": noise_vref, "ota": noise_ota,
                "current": noise_current, "sh": noise_sample_hold, "buffer": noise_buffer}
+OTA_PARTS = {"ota_frozen": noise_ota_frozen, "ota_read": noise_ota_read,
+             "ota_cross": noise_ota_cross}
 
 
 def noise_terms(p):
     return {name: term(p) for name, term in NOISE_TERMS.items()}
+
+
+def ota_parts(p):
+    return {name: part(p) for name, part in OTA_PARTS.items()}
 
 
 def output_noise(p):

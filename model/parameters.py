@@ -21,10 +21,13 @@ DESCRIPTION = {
     "q_ped": "charge the S/H switch leaves on HOLD at opening, at full scale (C)",
     "c_h": "hold capacitance (F)",
     "i_leak": "current into SUM with no light, dark current aside: photodiode junction and switches (A)",
-    "i_dark_85": "photodiode dark current at 85 C (A)",
+    "i_dark": "photodiode dark current at t_dark (A)",
+    "t_dark": "temperature at which the dark current is i_dark (C)",
+    "dark_doubling": "temperature step that doubles the dark current (C)",
     "dark": "dark current on (1) or set to zero (0)",
     "q_reset": "rms charge frozen on SUM at release: reset switch and VREF source (C)",
     "f_cl": "closed-loop bandwidth of the integrating loop, 10 nA range (Hz)",
+    "f_reset": "noise bandwidth of the reset loop at the frozen-charge readout, as one pole, 10 nA range (Hz)",
     "ota_white": "OTA input-referred white density (V^2/Hz)",
     "ota_flicker": "OTA input-referred 1/f density at 1 Hz (V^2)",
     "r_ref": "VREF source resistance (Ohm)",
@@ -54,10 +57,13 @@ class Parameters:
     q_ped: float
     c_h: float
     i_leak: float
-    i_dark_85: float
+    i_dark: float
+    t_dark: float
+    dark_doubling: float
     dark: bool
     q_reset: float
     f_cl: float
+    f_reset: float
     ota_white: float
     ota_flicker: float
     r_ref: float
@@ -68,8 +74,8 @@ class Parameters:
     f_high: float
 
 
-POSITIVE = {"t_int", "a0", "g_m", "c_h", "q_reset", "f_cl", "ota_white", "r_ref", "c_ref",
-            "f_low", "f_high"}
+POSITIVE = {"t_int", "a0", "g_m", "c_h", "q_reset", "f_cl", "f_reset", "ota_white", "r_ref",
+            "c_ref", "f_low", "f_high", "dark_doubling"}
 
 
 def _number(name, value):

@@ -288,6 +288,17 @@ SECTIONS = {
         "The `vref_noise` bench (DR-2): seeded white noise of the VREF source's density "
         "(times `scale`) in series with VREF over `frames` frames, rms of OUT at READ against "
         "the estimate's term for that source; `make vref-noise`."),
+    "ota_noise": lambda f: figures_section(
+        f, ["ota_transient_uv", "ota_injected_uv", "agreement_pct", "ota_injected_old_uv",
+            "agreement_old_pct", "se_pct", "ota_frozen_transient_uv", "ota_frozen_injected_uv",
+            "ota_read_transient_uv", "ota_read_injected_uv", "ota_cross_transient_uv",
+            "ota_cross_injected_uv", "noise_ota_uv", "noise_ota_old_uv", "floor_uv", "frames",
+            "scale"],
+        "The `ota_noise` bench (LD-4): seeded white and 1/f noise of the OTA's input-referred "
+        "density (times `scale`) in series with its VREF input over `frames` whole frames, rms "
+        "of OUT at READ and its parts against the estimate for the injected density (the noise "
+        "bench's method, and the former one), and the bench's own OTA term; "
+        "`make ota-noise`."),
     "sinc": sinc_section,
     "ratio_ibias": lambda f: figures_section(
         f, ["ratio_2u", "ratio_4u", "ibias_shift_pct"],

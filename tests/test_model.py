@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 from model import channel, sinc  # noqa: E402
 from model.parameters import ParameterError, dump, load  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "model_parameters.toml")
+CASE = os.path.join(ROOT, "tests", "cases", "model_round_figures.toml")
 KT = channel.BOLTZMANN * 300.15
 
 
@@ -96,24 +96,36 @@ def test_vref_term_against_its_integral(p):
     assert channel.noise_vref(p) == pytest.approx(np.trapezoid(density, f), rel=1e-3)
 
 
-def test_ota_term_of_white_noise(p):
-    # white v_n through one pole f_c, weighted by |(1+k) - k exp(-j 2 pi f T)|^2:
-    # ((1+k)^2 + k^2) pi f_c / 2 - 2 k (1+k) (pi f_c / 2) exp(-2 pi f_c T)
-    f_c, k, white = 2e3, 4.0, 1e-16
-    q = dataclasses.replace(p, f_cl=f_c, ota_white=white, ota_flicker=0.0, f_low=1e-3)
-    expected = white * math.pi * f_c / 2 * (((1 + k) ** 2 + k ** 2)
-                                            - 2 * k * (1 + k) * math.exp(-2 * math.pi * f_c * 1e-4))
-    assert channel.noise_ota(q) == pytest.approx(expected, rel=5e-3)
-    wrong_sign = white * math.pi * f_c / 2 * (((1 + k) ** 2 + k ** 2)
-                                              + 2 * k * (1 + k) * math.exp(-2 * math.pi * f_c * 1e-4))
-    assert abs(channel.noise_ota(q) / wrong_sign - 1) > 0.1
+def cosine_integral(x):
+    """Ci(x) = gamma + ln x + integral over 0..x of (cos t - 1)/t dt, on a fine grid."""
+    t = np.linspace(0, x, 2_000_001)[1:]
+    return (np.euler_gamma + np.log(x)
+            + np.trapezoid(np.r_[0.0, (np.cos(t) - 1) / t], np.r_[0.0, t]))
 
 
-def test_ota_term_far_above_the_frame_rate(p):
-    # f_c >> 1/T: the cross term vanishes and the weight is its mean
-    q = dataclasses.replace(p, f_cl=1e6, ota_flicker=0.0)
-    expected = p.ota_white * math.pi * 1e6 / 2 * (25 + 16)
-    assert channel.noise_ota(q) == pytest.approx(expected, rel=5e-3)
+def test_ota_terms_of_white_noise(p):
+    # white v_n: frozen through the reset loop's pole, k^2 v_n^2 pi f_reset / 2; at READ
+    # through the integrating loop's, (1+k)^2 v_n^2 pi f_cl / 2; no cross-term
+    k, white = 4.0, 1e-16
+    q = dataclasses.replace(p, f_cl=1e6, f_reset=5e6, ota_white=white, ota_flicker=0.0)
+    assert channel.noise_ota_frozen(q) == pytest.approx(k ** 2 * white * math.pi * 5e6 / 2, rel=5e-3)
+    assert channel.noise_ota_read(q) == pytest.approx((1 + k) ** 2 * white * math.pi * 1e6 / 2,
+                                                      rel=5e-3)
+    assert abs(channel.noise_ota_cross(q)) < 1e-4 * channel.noise_ota_read(q)
+    assert channel.noise_ota(q) == pytest.approx(
+        channel.noise_ota_frozen(q) + channel.noise_ota_read(q) + channel.noise_ota_cross(q), rel=1e-12)
+
+
+def test_ota_cross_term_of_flicker_noise(p):
+    # v_n^2 = a/f through loops far wider than 10/T: the frozen sample -k v_n(0) and the
+    # READ one (1+k) v_n(T) add -2 k (1+k) a (Ci(20 pi) - Ci(2 pi f_low T))
+    k, a = 4.0, 7e-12
+    q = dataclasses.replace(p, f_cl=1e9, f_reset=1e9, ota_white=1e-30, ota_flicker=a)
+    expected = -2 * k * (1 + k) * a * (cosine_integral(20 * math.pi)
+                                       - cosine_integral(2 * math.pi * 1e-4))
+    assert channel.noise_ota_cross(q) == pytest.approx(expected, rel=2e-3)
+    # the two samples share the slow noise: together they hold less than apart
+    assert channel.noise_ota(q) < channel.noise_ota_frozen(q) + channel.noise_ota_read(q)
 
 
 def test_total_and_smallest_current(p):

@@ -156,3 +156,141 @@ def test_ota_term_on_the_bench_grid(k):
     assert got == pytest.approx(expected, rel=2e-3)
     sampled = np.trapezoid(density * noise.ota_weight(freq, k), freq)
     assert abs(sampled / expected - 1) > 0.01
+
+
+# THE OTA'S CROSS-TERM AND ITS FROZEN SAMPLE (LD-4)
+
+def cosine_integral(x):
+    """Ci(x) = gamma + ln x + integral over 0..x of (cos t - 1)/t dt, the integral on a
+    fine grid (its integrand is smooth and goes to 0 at t = 0)."""
+    t = np.linspace(0, x, 2_000_001)[1:]
+    inner = np.trapezoid(np.r_[0.0, (np.cos(t) - 1) / t], np.r_[0.0, t])
+    return np.euler_gamma + np.log(x) + inner
+
+
+def bench_grid():
+    return np.logspace(0, 9, 181)  # the bench's 20 points a decade, 1 Hz to 1 GHz
+
+
+@pytest.mark.parametrize("k", [3.7, 0.5])
+def test_cross_term_of_flicker_noise(k):
+    # v_n^2 = a/f through flat loops: READ carries (1+k) v_n, the frozen sample -k v_n, so
+    # -2 k (1+k) a integral of cos(2 pi f T)/f from f0 to 10/T = -2 k (1+k) a (Ci(20 pi) - Ci(2 pi f0 T))
+    freq, a = bench_grid(), 7e-12
+    got = noise.cross_term(freq, (1 + k) ** 2 * a / freq, k ** 2 * a / freq)
+    expected = -2 * k * (1 + k) * a * (cosine_integral(20 * np.pi) - cosine_integral(2 * np.pi * T))
+    assert expected < 0
+    assert got == pytest.approx(expected, rel=1e-3)
+
+
+def test_cross_term_of_white_noise_is_nil():
+    # flat densities: -2 k (1+k) S (sin(20 pi) - sin(2 pi f0 T))/(2 pi T), against a READ
+    # variance of (1+k)^2 S over the band
+    freq, k, white = bench_grid(), 3.7, 2.4e-16
+    got = noise.cross_term(freq, np.full_like(freq, (1 + k) ** 2 * white),
+                           np.full_like(freq, k ** 2 * white))
+    expected = 2 * k * (1 + k) * white * np.sin(2 * np.pi * T) / (2 * np.pi * T)
+    band = (1 + k) ** 2 * white * 10 / T
+    assert abs(got - expected) < 1e-5 * band
+
+
+def test_frozen_read_and_cross_make_the_weight_of_the_two_samples():
+    # below 10/T, where both loops are flat, frozen + READ + cross is the integral of
+    # v_n^2 |(1+k) - k exp(-j 2 pi f T)|^2, here for white and 1/f noise together
+    k, white, a = 3.7, 2.4e-16, 7e-12
+    freq = np.logspace(0, np.log10(10 / T), 401)
+    v_n = white + a / freq
+    read, frozen = (1 + k) ** 2 * v_n, k ** 2 * v_n
+    got = (noise.integral(freq, read) + noise.integral(freq, frozen)
+           + noise.cross_term(freq, read, frozen))
+    fine = np.r_[np.logspace(0, np.log10(1 / (400 * T)), 2001),
+                 np.linspace(1 / (400 * T), 10 / T, 400_001)[1:]]
+    weight = np.abs((1 + k) - k * np.exp(-2j * np.pi * fine * T)) ** 2
+    assert got == pytest.approx(np.trapezoid((white + a / fine) * weight, fine), rel=2e-3)
+    # without the cross-term the two samples count as independent, several times more
+    assert noise.integral(freq, read) + noise.integral(freq, frozen) > 1.2 * got
+
+
+@pytest.mark.parametrize("periods", [0, 2.5])
+def test_cross_term_band_must_be_whole_periods(periods):
+    freq = bench_grid()
+    with pytest.raises(noise.NoiseError):
+        noise.cross_term(freq, 1e-16 / freq, 1e-16 / freq, periods=periods)
+
+
+def test_cross_term_garbled_fails():
+    freq = bench_grid()
+    with pytest.raises(noise.NoiseError):
+        noise.cross_term(freq, np.full(180, 1e-16), np.full(181, 1e-16))
+    with pytest.raises(noise.NoiseError):
+        short = np.logspace(0, 4, 81)  # stops at 10 kHz, below 10/T
+        noise.cross_term(short, np.full(81, 1e-16), np.full(81, 1e-16))
+    with pytest.raises(noise.NoiseError):
+        noise.cross_term(freq, np.r_[np.full(180, 1e-16), np.nan], np.full(181, 1e-16))
+
+
+def test_dc_path_gain():
+    # R_DC across C_f: the noise gain is 1 below the path's pole and 1 + k far above
+    k, r_dc, c_f = 3.7, 1e8, 0.667e-12
+    pole = 1 / (2 * np.pi * r_dc * c_f)
+    factor = noise.dc_path(np.array([1e-6 * pole, pole, 1e6 * pole]), k, r_dc, c_f)
+    assert factor[0] == pytest.approx(1 / (1 + k), rel=1e-5)
+    assert factor[2] == pytest.approx(1, rel=1e-5)
+    assert abs(factor[1]) ** 2 == pytest.approx((1 + (1 + k) ** 2) / (2 * (1 + k) ** 2), rel=1e-12)
+    # the bench's density, divided by it, is the frame's (1+k)^2 v_n^2 at every frequency
+    freq = np.logspace(0, 6, 61)
+    bench = 1e-16 * np.abs(1 + k * 1j * freq / pole / (1 + 1j * freq / pole)) ** 2
+    frame = bench / np.abs(noise.dc_path(freq, k, r_dc, c_f)) ** 2
+    assert frame == pytest.approx(np.full_like(freq, (1 + k) ** 2 * 1e-16), rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.dc_path(freq, k, 0.0, c_f)
+
+
+def test_loop_phase_of_real_and_opposite_loops():
+    freq = np.logspace(0, 6, 61)
+    assert noise.loop_phase(freq, np.full(61, 4.7 + 0j), np.full(61, -3.7 + 0j)) == \
+        pytest.approx(0, abs=1e-9)
+    turned = np.full(61, -3.7 * np.exp(1j * np.radians(20)))
+    assert noise.loop_phase(freq, np.full(61, 4.7 + 0j), turned) == pytest.approx(20, rel=1e-9)
+    # above 10/T the phase is not the premise's business
+    late = np.where(freq > 10 / T, -3.7j, -3.7 + 0j)
+    assert noise.loop_phase(freq, np.full(61, 4.7 + 0j), late) == pytest.approx(0, abs=1e-9)
+
+
+def test_frozen_term_takes_the_switch_the_source_and_the_ota():
+    freq = np.linspace(1, 1e4, 11)
+    ota = "m.xdut.xctia.x17.nsg13_hv_nmos"
+    switch = "m.xdut.xctia.x3.nsg13_hv_pmos"
+    vectors = table(freq, **{ota: np.full(11, 3e-8), f"{ota}_1overf": np.full(11, 1e-6),
+                             switch: np.full(11, 4e-8), "rref": np.full(11, 1e-8),
+                             "m.xdut.xsh.xm1.nsg13_hv_nmos": np.full(11, 9e-8)})
+    keep_ota = noise.generator_filter(["x17"])
+    keep_reset = noise.generator_filter(["x3"])
+    v2, s_ota = noise.frozen_terms(vectors, keep_reset, keep_ota)
+    assert v2 == pytest.approx(17e-16 * (1e4 - 1), rel=1e-12)  # switch and source, not the S/H
+    assert s_ota == pytest.approx(np.full(11, 9e-16), rel=1e-12)
+    with pytest.raises(noise.NoiseError):  # no OTA generator
+        noise.frozen_terms(vectors, keep_reset, noise.generator_filter(["x99"]))
+    with pytest.raises(noise.NoiseError):  # a generator in two blocks
+        noise.frozen_terms(vectors, keep_reset, noise.generator_filter(["x17", "x3"]))
+    without_source = {n: v for n, v in vectors.items() if n != "onoise_rref"}
+    with pytest.raises(noise.NoiseError):
+        noise.frozen_terms(without_source, keep_reset, keep_ota)
+
+
+def test_ota_parts_add_and_keep_the_former_method_beside():
+    k, r_dc, c_f = 3.7, 1e8, 0.667e-12
+    freq = bench_grid()
+    v_n = 2.4e-16 + 7e-12 / freq
+    path = noise.dc_path(freq, k, r_dc, c_f)
+    s_int = (1 + k) ** 2 * v_n * np.abs(path) ** 2 / (1 + (freq / 1.2e6) ** 2)
+    s_frozen = k ** 2 * v_n / (1 + (freq / 6e6) ** 2)
+    parts = noise.ota_parts(freq, s_frozen, s_int, k, path)
+    s_read = s_int / np.abs(path) ** 2
+    assert parts["read"] == pytest.approx(noise.integral(freq, s_read), rel=1e-12)
+    assert parts["frozen"] == pytest.approx(noise.integral(freq, s_frozen), rel=1e-12)
+    assert parts["cross"] == pytest.approx(noise.cross_term(freq, s_read, s_frozen), rel=1e-12)
+    assert parts["ota"] == pytest.approx(parts["frozen"] + parts["read"] + parts["cross"], rel=1e-12)
+    assert parts["old"] == pytest.approx(noise.ota_term(freq, s_int, k), rel=1e-12)
+    # the frame's READ density, not the bench's: the DC path's factor is taken out
+    assert parts["read"] > noise.integral(freq, s_int)

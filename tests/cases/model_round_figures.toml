@@ -9,10 +9,13 @@ q_inj = 1e-15
 q_ped = -0.1e-15
 c_h = 2e-12
 i_leak = 3e-12
-i_dark_85 = 20e-12
+i_dark = 20e-12
+t_dark = 85
+dark_doubling = 10
 dark = 1
 q_reset = 0.1e-15
 f_cl = 1e6
+f_reset = 5e6
 ota_white = 2.25e-16
 ota_flicker = 6.75e-12
 r_ref = 1e3

@@ -40,6 +40,7 @@ Commands: `make crossings`, `make buffer-mismatch`, `make powerup`, `make ratio-
 | `make ratio-ibias` | DR-10 | met at every corner |
 | `make noise-checks` | DR-1 | met, with k read at 30 kHz |
 | `make vref-noise` | DR-2 | the estimate's first VREF term was short; the noise bench now adds the source's integrate-state term, and the two together agree with the transient within 3 % |
+| `make ota-noise` | LD-4 | the OTA's term as the noise bench now forms it (frozen in the reset state, at READ in the integrate state, the cross-term) agrees with the transient within 3 % (standard error 5 %); the former method was 40 % short |
 | `make powerup` | DR-9 | met at every corner; the project row powerup_fs_error holds it in CI |
 | `make sinc` | the specification's sinc response | met: every frequency within 0.8 mV of the model (tolerance 6 mV), fitted T 99.87 us |
 | `make overrange` | DR-6 | met at every corner with the core's anti-saturation clamp; the 3.6 V rail itself is above the kit's 3.3 V V_GS maximum |
@@ -377,25 +378,28 @@ The `noise` bench (an ESTIMATE from .noise) with its DC path and start frequency
 
 | run (bench.corner) | noise_uv | noise_reset_uv | noise_ota_uv | noise_current_uv | k | int_ctia_out_v | rows |
 |---|---|---|---|---|---|---|---|
-| noise.ff_hot.rdc1e8.f0.1 | 251.69 | 166.5 | 157.1 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e8.f1 | 251.6 | 166.5 | 157 | 34.14 | 4.098 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f0.1 | 252.46 | 166.8 | 158 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.ff_hot.rdc1e9.f1 | 252.36 | 166.8 | 158 | 34.13 | 4.108 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f0.1 | 215.71 | 138.9 | 136.4 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e8.f1 | 215.61 | 138.9 | 136.4 | 10.96 | 3.706 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f0.1 | 216.29 | 139.1 | 137.1 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
-| noise.tt.rdc1e9.f1 | 216.19 | 139.1 | 137.1 | 10.96 | 3.713 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f0.1 | 299.14 | 163.1 | 227.7 | 34.12 | 4.091 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e8.f1 | 299.02 | 163.1 | 227.7 | 34.12 | 4.091 | 2.2974 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f0.1 | 299.58 | 163.4 | 228.1 | 34.11 | 4.101 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.ff_hot.rdc1e9.f1 | 299.46 | 163.4 | 228.1 | 34.11 | 4.101 | 2.2738 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f0.1 | 251.94 | 138.5 | 188.8 | 10.97 | 3.701 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e8.f1 | 251.81 | 138.5 | 188.8 | 10.97 | 3.701 | 2.2997 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f0.1 | 252.22 | 138.7 | 189 | 10.96 | 3.709 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
+| noise.tt.rdc1e9.f1 | 252.1 | 138.7 | 189 | 10.96 | 3.709 | 2.2967 | output_noise met on the schematic; output_noise_typ met on the schematic |
 
-Spread of noise_uv over the four settings, ff_hot: 251.6 to 252.46 uV, 0.34 %; tt: 215.61 to 216.29 uV, 0.32 %.
+Spread of noise_uv over the four settings, ff_hot: 299.02 to 299.58 uV, 0.19 %; tt: 251.81 to 252.22 uV, 0.16 %.
 
-Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
-Source: commit 9bcc743 with uncommitted changes. CPU time of the target: 182 s (signoff and ngspice, user + system); the runs' wall times add up to 178 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv and 1 more.
+Source: commit ee9050e with uncommitted changes. CPU time of the target: 198 s (signoff and ngspice, user + system); the runs' wall times add up to 192 s.
 <!-- END noise_checks -->
 
 The estimate moves by under 1% at both corners with k read at 30 kHz, as the `noise`
 bench now does. It did not when k was read at 10 kHz: there the 100 MOhm path's pole
 (2.4 kHz with C1) lowered the measured k and the estimate moved by 1.2% at tt (document
-Design failures).
+Design failures). With the OTA's term of LD-4 (its READ density with the DC path taken
+out, and the cross-term with its frozen sample) it moves by 0.16 % at tt and 0.19 % at
+ff_hot; the term's parts move more (at tt with 0.1 Hz, READ 112.8 to 114.6 uV, cross
+-40.2 to -47.3 uV) and cancel.
 
 ### VREF noise in transient (DR-2)
 
@@ -438,6 +442,45 @@ integrate state's narrower bandwidth. Fixed in the noise bench: it now adds the 
 source's integrate-state generators, unweighted (its term `noise_vref_uv`), so the
 estimate's VREF part is `vref_both_uv`, 28.4 uV against 27.5 uV in the transient (3 %,
 inside the spread). The total moved from 206.9 to 207.8 uV at tt.
+
+### OTA noise in transient (LD-4)
+
+`benches/ota_noise.py` injects the OTA's own input-referred density, fitted as white and
+1/f from the noise bench's integrate-state run, in series with the channel's VREF pin (the
+OTA's non-inverting input), 20 times the amplitude. The 1/f part runs through each whole
+run (Fourier lines 1/L apart, joined every 100 ns); the white part, independent samples
+every 2 ns, runs only in two windows of each frame, from 1.5 us before the reset opens to
+0.3 us after and from 2.5 us before the S/H opens to 0.3 us after. Four runs of fixed seeds
+make the 200 frames. Each frame gives the charge frozen on SUM (V(CTIA_OUT) - (1 + k) V(SUM)
+2 us after the reset opens) and OUT at READ; their spread, each run about its own mean,
+stands beside the estimate for the injected density: the noise bench's method (frozen in
+the reset state, at READ in the integrate state, the cross-term), the former method (the
+integrate state under the weight |(1+k) - k e^(-j 2 pi f T)|^2) and the bench's own OTA
+term. `floor_uv` is the numerical error at READ: four frames of the first run again with
+reltol ten times tighter, frame by frame.
+
+<!-- BEGIN ota_noise: generated by scripts/recorded_runs.py; do not edit -->
+The `ota_noise` bench (LD-4): seeded white and 1/f noise of the OTA's input-referred density (times `scale`) in series with its VREF input over `frames` whole frames, rms of OUT at READ and its parts against the estimate for the injected density (the noise bench's method, and the former one), and the bench's own OTA term; `make ota-noise`.
+
+| run (bench.corner) | ota_transient_uv | ota_injected_uv | agreement_pct | ota_injected_old_uv | agreement_old_pct | se_pct | ota_frozen_transient_uv | ota_frozen_injected_uv | ota_read_transient_uv | ota_read_injected_uv | ota_cross_transient_uv | ota_cross_injected_uv | noise_ota_uv | noise_ota_old_uv | floor_uv | frames | scale | rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ota_noise.tt | 186.3 | 180.9 | 2.95 | 133.5 | 39.5 | 5.05 | 154.3 | 147.5 | 106.5 | 106.7 | -21.3 | -19.77 | 188.7 | 136.8 | 12 | 200 | 20 | - |
+
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv and 1 more.
+Source: commit c830d82 with uncommitted changes. CPU time of the target: 12648 s (signoff and ngspice, user + system); the runs' wall times add up to 3632 s.
+<!-- END ota_noise -->
+
+The transient agrees with the noise bench's method for the injected density (186.3 against
+180.9 uV, 3 %, inside the 5 % standard error of 200 frames) and not with the former method
+(133.5 uV, 40 % short, eight standard errors). Its parts agree too: the frozen charge
+(154.3 against 147.5 uV) takes the OTA's noise through the reset loop's bandwidth, which
+the former method took through the integrating loop's; the READ part (106.5 against
+106.7 uV) and the covariance of the two (-21.3 against -19.8 uV) follow. The exact figure
+of the two samples with the loops' phases (`ota_injected_exact_uv` in the run's output,
+181.0 uV) agrees with the cross-term's flat, real loops below 10/T. The injected 1/f noise
+starts at the runs' length (170 Hz), so its cross-term is smaller than the bench's, which
+counts from 1 Hz (-40.2 uV). The injected density is the integrate state's input-referred
+one, white and 1/f; the bench's own term (188.7 uV) takes each state's own generators.
 
 ## Power-up (DR-9)
 
