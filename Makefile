@@ -77,7 +77,8 @@ clean:
 # run as signoff/channel.toml lists the cells (the extracted core where it is drawn);
 # SIM_FLAGS=--schematic holds every cell to its schematic. RUN_CORES bounds the cores of
 # one run (its mismatch samples); run one target at a time.
-#   make crossings         each block's shortest deck at the crossings of the ranges
+#   make crossings         each block's shortest deck at the crossings of the ranges (the
+#                          driver rail and shifters at the locked corners too)
 #   make inl-mismatch      inl over 10 seeds at tt (DR-5)
 #   make buffer-mismatch   the buffer's unity-gain DC error over 30 seeds (DR-5)
 #   make dark-mismatch     dark over 30 seeds at tt and ff_hot
@@ -99,7 +100,9 @@ RUN := scripts/run_sim.sh
 CORNERS := tt ss_cold ff_hot ss_hot
 CROSSINGS := ff_hot_3v0_bcs ff_hot_3v0_wcs ss_cold_3v6 ss_cold_3v0_bcs
 CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk_sh \
-  blk_buf_loop buf_loop blk_ls blk_inv
+  blk_buf_loop buf_loop blk_ls blk_inv blk_vdrv blk_vdrv_loop
+# the driver rail and the shifters at the locked corners too (their shares are new)
+RAIL_BENCHES := blk_ls blk_vdrv blk_vdrv_loop
 NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 
 .PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch sh-mismatch lvlshift-powerup \
@@ -108,6 +111,8 @@ NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 crossings: all
 	rm -rf $(RUNS)/crossings
 	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  $(RUN) $(RUNS)/crossings $$b.$$c benches/blocks/crossings.toml $$b --corner $$c -j 1; done; done
+	for c in $(CORNERS); do for b in $(RAIL_BENCHES); do \
 	  $(RUN) $(RUNS)/crossings $$b.$$c benches/blocks/crossings.toml $$b --corner $$c -j 1; done; done
 	$(RECORD) crossings $(RUNS)/crossings doc/recorded_runs.md
 
