@@ -215,3 +215,25 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    difference (the worst of -21 and -11 mV came out as -32 mV): the excursion figures
    fill their vectors element by element. `meas ... max` takes a vector, not an
    expression: the difference is a `let` first.
+
+## Noise estimate, corrected (step 4)
+
+1. **The OTA's release sample was read from the wrong loop (LD-4).** The bench weighted
+   the OTA's integrate-state density by |(1+k) - k e^(-j2 pi f T)|^2 and left its
+   reset-state generators out, so the sample frozen at release went through the integrate
+   loop (1.19 MHz) instead of the reset loop (about 6.6 MHz): 136.9 against 188.8 uV at
+   tt. Fix: the OTA's reset-state generators in the frozen term, its integrate-state
+   density at READ, and a cross-term only below 10/T where both loops pass the same 1/f
+   noise. The seeded transient (`make ota-noise`) gives 186.3 uV against 180.9 uV (new
+   method) and 133.5 uV (old), with a standard error of 5 %.
+2. **The READ density carried the bench's DC path.** Below the pole of the noiseless
+   100 MOhm across C_f the integrate-state gain is 1, not 1 + k, which tied the READ and
+   cross terms to `NOISE_RDC`. Fix: the path's transfer is divided out before the terms
+   are formed; the estimate then moves 0.16 % at tt with the DC path and start frequency.
+3. **The cross-term's grid read 1.2 % high under 1/f noise** until its log grid reached
+   down to 1/T; it now starts there.
+4. **The driver rail left the static decks without an operating point at ss_cold.** With
+   the vdrv cell in `noise` and `model`, gmin and source stepping failed and ngspice's
+   transient fallback settled SUM at 1.93 V (the benches fail on that fallback). Fix in
+   the decks: a starting guess at the rail's level (`.nodeset`, as for SUM and CTIA_OUT);
+   the loop benches and `frame` converge without one.
