@@ -18,8 +18,9 @@ class TableError(ValueError):
     """A log, figure or marker that the tables cannot be made from."""
 
 
-# Each table: its first column's heading, a line naming its source, and rows of
-# (label, bench, figures, format). Figures is one name or a tuple shown as "a / b".
+# Each table: its first column's heading, a line naming its source, rows of (label, bench,
+# figures, format[, scale]) and optionally its columns as (heading, corner) pairs (default:
+# one a corner). Figures is one name or a tuple shown as "a / b".
 TABLES = {
     "swing": ("full-scale swing (`frame`, extracted)", "the `frame` bench", [
         ("10 nA range (V)", "frame", "fs10_v", "{:.4f}"),
@@ -46,10 +47,41 @@ TABLES = {
         ("model: 10 nA full scale (V)", "model", "model_fs10_v", "{:.4f}"),
         ("model: dark output, 10 nA range (mV)", "model", "model_dark_mv", "{:.3g}"),
     ]),
+    "noise": ("term, bench / model (uV rms at OUT; estimates)",
+              "the `model` bench, which runs the `noise` bench at the same corner "
+              "(estimates; extracted core)", [
+        ("reset switch and VREF source, frozen at release", "model",
+         ("bench_noise_reset_uv", "model_noise_reset_uv"), "{:.1f}"),
+        ("VREF source in integrate", "model", ("bench_noise_vref_uv", "model_noise_vref_uv"), "{:.1f}"),
+        ("OTA, in all", "model", ("bench_noise_ota_uv", "model_noise_ota_uv"), "{:.1f}"),
+        ("- OTA frozen at release (reset loop)", "model",
+         ("bench_noise_ota_frozen_uv", "model_noise_ota_frozen_uv"), "{:.1f}"),
+        ("- OTA at READ (integrate loop)", "model",
+         ("bench_noise_ota_read_uv", "model_noise_ota_read_uv"), "{:.1f}"),
+        ("- their cross-term below 10/T (signed)", "model",
+         ("bench_noise_ota_cross_uv", "model_noise_ota_cross_uv"), "{:.1f}"),
+        ("shot noise of the current into SUM", "model",
+         ("bench_noise_current_uv", "model_noise_current_uv"), "{:.1f}"),
+        ("S/H kT/C", "model", ("bench_noise_sh_uv", "model_noise_sh_uv"), "{:.1f}"),
+        ("buffer on 5 pF", "model", ("bench_noise_buffer_uv", "model_noise_buffer_uv"), "{:.1f}"),
+        ("total", "model", ("bench_noise_uv", "model_noise_uv"), "{:.1f}"),
+        ("total by the former method (OTA through the integrate loop alone), bench", "noise",
+         "noise_old_uv", "{:.1f}"),
+    ]),
     "imin": ("smallest detectable current (model)", "the `model` bench (model)", [
         ("one frame (pA)", "model", "imin_fa", "{:.3g}", 1e-3),
         ("100 frames averaged, 11.5 ms (pA)", "model", "imin100_fa", "{:.3g}", 1e-3),
     ]),
+    "logic": ("figure", "the `logic` and `flow` benches (RTL and flow)", [
+        ("self-checking bench: checks / frames", "logic", ("sequencer_tb.checks", "sequencer_tb.frames"), "{:.0f}"),
+        ("self-checking bench: READs / changes of bank", "logic",
+         ("sequencer_tb.reads", "sequencer_tb.bank_changes"), "{:.0f}"),
+        ("self-checking bench: failed checks", "logic", "failures", "{:.0f}"),
+        ("reset test: output samples / unknown", "logic",
+         ("sequencer_reset_tb.reset_samples", "reset_unknowns"), "{:.0f}"),
+        ("flow: routing violations and unrouted nets", "flow", "violations", "{:.0f}"),
+        ("flow: worst slack, slow / fast corner (ns)", "flow", ("slack_slow_ns", "slack_fast_ns"), "{:.3f}"),
+    ], (("value", "tt"),)),
     "supply": ("supply and stress", "the `current` and `stress` benches (extracted)", [
         ("largest V_GS or V_GD of a 3.3 V device (V)", "stress", "hv_max_v", "{:.3f}"),
         ("largest V_GS or V_GD of a 1.2 V device (V)", "stress", "lv_max_v", "{:.3f}"),
@@ -100,10 +132,13 @@ def cell(values, names, fmt, scale, where):
     return " / ".join(out)
 
 
-def table(name, spec, run, corners=CORNERS):
-    heading, source, rows = TABLES[name]
+def table(name, spec, run):
+    heading, source, rows = TABLES[name][:3]
+    columns = TABLES[name][3] if len(TABLES[name]) > 3 else tuple((c, c) for c in CORNERS)
+    corners = [corner for _, corner in columns]
     cache = {}
-    out = ["| " + " | ".join([heading, *corners]) + " |", "|" + "---|" * (len(corners) + 1)]
+    out = ["| " + " | ".join([heading, *(label for label, _ in columns)]) + " |",
+           "|" + "---|" * (len(columns) + 1)]
     for row in rows:
         label, bench, names, fmt = row[:4]
         scale = row[4] if len(row) > 4 else 1.0

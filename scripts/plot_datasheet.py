@@ -91,8 +91,8 @@ def plot_noise(spec, run, path):
         ax.bar(x + (i - 1.5) * width, bench, width, label=f"{corner} (noise bench)")
         ax.plot(x + (i - 1.5) * width, model, "k_", ms=9,
                 label="model" if i == 0 else None)
-    ax.set_xticks(x, ["reset\n(frozen)", "VREF\n(integrate)", "OTA", "current\nshot", "S/H\nkT/C",
-                      "buffer"], fontsize=8)
+    ax.set_xticks(x, ["reset switch,\nVREF (frozen)", "VREF\n(integrate)",
+                      "OTA (frozen,\nREAD, cross)", "current\nshot", "S/H\nkT/C", "buffer"], fontsize=8)
     ax.set_ylabel("uV rms at OUT")
     ax.grid(alpha=0.3, axis="y")
     ax.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.22))
