@@ -248,12 +248,10 @@ figures from any parameter file:
 <!-- table model: begin -->
 <!-- table model: end -->
 
-The model reads the 100 nA full scale 0.06 to 0.09 % below the transistors (row
-model_agreement, at most 1 %; the bench runs its own 100 nA frame), its 10 nA full scale
-within 0.04 % of the `frame` bench's at tt, and its dark output within 0.02 mV of the
-`dark` bench's at every corner. The current into SUM is what the simulator gives the photodiode's junction and the
-off switches, ngspice's minimum junction conductance included. The C_f in the core
-carries the extracted strays across each bank (2.7 fF on C1, 15 fF on C10).
+The model's 100 nA full scale against the transistors' is the row model_agreement (corner
+table). The current into SUM is what the simulator gives the photodiode's junction and the
+off switches, ngspice's minimum junction conductance included. The C_f in the core carries
+the extracted strays across each bank, which the bench copy of the array lacks.
 
 ## Block figures
 
@@ -289,11 +287,13 @@ bottom, the row of switches and the clamp above it, the 7 x 5 capacitor array on
 the array C1 sits at the centre with dummies on its four sides, C10's ten units around it
 point-symmetric, a ring of dummies outside, every dummy on VSS, and each active unit
 reached by the same TopMetal2 strap. SUM runs on Metal2 between two VSS lines over a
-Metal1 VSS plane. The OTA's input pair, fold sources and mirror are common-centroid with
+Metal1 VSS plane. The switch gates run on Metal5 in pairs (rst and rst_b, s1 and s1_b,
+s10 and s10_b) with a VSS line between pairs, so an edge of one phase does not kick
+another phase's idle line. The OTA's input pair, fold sources and mirror are common-centroid with
 end dummies.
 
 `signoff run signoff/ctia.toml` (CI) gives DRC 0 errors on the kit's KLayout deck, an LVS
-match (59 devices, 16 ports) and the extraction (capacitance only); its rows (phase margin
+match and the extraction (capacitance only); its rows (phase margin
 of the core alone in reset, the stray across C1 and the reset gates' imbalance) are in the
 corner table above. The stray includes Magic's 1.24 fF plate-to-plate fringe of the C1
 unit itself, which every unit has alike.
