@@ -3,8 +3,9 @@ Design review
 
 The channel's one review table: each finding of the design review of the plan (DR-1 to
 DR-13), of the second review of the plan (case 1), of the review of the layout plan (LR-1
-to LR-4) and of the review of the first landing (R-1 to R-3), and each finding of later
-work (L-1 on), with its severity, the fix or the reason for none, and the test or run
+to LR-4), of the review of the first landing (R-1 to R-3), of the review of the third
+landing (LD-1 to LD-8) and of the plan for steps 4 to 6 (PR-1 to PR-5), and each finding of
+later work (L-1 on), with its severity, the fix or the reason for none, and the test or run
 that covers it. "CI" is ``make check``: ``signoff run`` on the channel's configuration
 (every row at the four locked corners, on the extracted core) and on the core's own.
 Recorded runs are make targets outside CI, their figures in the document Recorded runs.
@@ -39,7 +40,7 @@ check could be wrong; low, a document or a margin.
        bench now adds (L-4; extracted core)
    * - DR-3 The model took C_in from the OTA alone
      - medium
-     - The model uses 1 + k measured on the CTIA (|V(CTIA_OUT)/V(VREF)| at 30 kHz in
+     - The model uses 1 + k measured on the CTIA (abs(V(CTIA_OUT)/V(VREF)) at 30 kHz in
        integrate, photodiode and loads attached), and C_f measured in the core with its
        strays
      - CI: ``model`` at every corner prints k of each range, each of its noise terms
@@ -171,9 +172,9 @@ check could be wrong; low, a document or a margin.
        above the 3.3 V maximum of the kit's process specification (sections HV-NMOS and
        HV-PMOS)
      - medium
-     - None in the channel: the specification's rail reaches 3.6 V on its 3.3 V devices.
-       Raised with the specification's owner in the closing note of this step
-     - Recorded: ``make overrange`` prints the clean frame's largest gate-source voltage
+     - Superseded by LD-3: the switch gates and the shifters on a driver rail of at most
+       3.2 V
+     - CI: row ``stress``
    * - L-6 The noise bench read the OTA's term 9 % low: its weight
        abs((1+k) - k exp(-j 2 pi f T))^2 swings with period 1/T in frequency and was
        sampled on the .noise grid of 20 points a decade
@@ -190,3 +191,126 @@ check could be wrong; low, a document or a margin.
      - C_f measured in the core (SUM held, CTIA_OUT driven); the copy's figure printed
        beside it
      - CI: ``model`` (``cf1_pf`` and ``cf1_array_pf``, row model_agreement)
+   * - LD-1 A level shifter's latch node went below VSS on every rising input; an idle
+       shifter's output was kicked below VSS by another phase's line (3.425 V gate-source
+       on ``xlr.xp1``, 3.484 V gate-drain on ``xl10.xt_n`` at tt)
+     - high
+     - Cross-coupled NMOS keepers hold each latch node until the other is down; both
+       outputs from final inverters; the shifter's wells on its own rail; in the core a
+       VSS line on Metal5 between the phases' gate-line pairs (L-8). Every shifter node
+       within 39 mV of its rails, every gate line within 32 mV (block decks at the
+       corners and crossings)
+     - Recorded: ``make crossings`` (rows share_ls_excursion_above, _below,
+       share_ls_lines_above, _below); CI: row ``stress``
+   * - LD-2 No check could see a device over its rating
+     - high
+     - Project rows ``stress`` (largest abs(V_GS) and abs(V_GD) of every 3.3 V device, at
+       most 3.3 V) and ``stress_lv`` (1.2 V devices, 1.65 V) over a clean frame, an
+       over-range frame and both ranges, at every corner, naming the device in the log;
+       ``overrange`` loses its clean-frame-relative count and is a plain deck again. Planted
+       fault: the 100 nA range's shifter wired to VDD (3.63 V at ff_hot, caught)
+     - CI: ``stress`` at every corner; fault ``tests/faults/shifter_on_vdd.patch``
+   * - LD-3 At 3.6 V every rail-to-rail gate was over 3.3 V
+     - high
+     - A driver rail ``vdrv``: VDRV = 1.356 VREF (3.11 V) from a PMOS pass mirrored off a
+       diode, default on, 15 pF; the shifters' high side and every switch gate on it; at the
+       low rail it follows VDD (at most 91 mV below). The switches keep their drive at
+       3.0 V (reset Ron at most 8.1 kOhm, series range Ron at most 3.9 kOhm). The row
+       ``stress`` holds at ff_hot, so ``device_rating_3v6`` leaves the pending list
+     - CI: ``stress`` at ff_hot; recorded: ``make crossings`` (the rail's level, low-rail
+       margin, phase margin, current)
+   * - LD-4 The noise estimate took the OTA's release sample from the integrate loop
+     - medium
+     - The OTA's reset-state generators in the frozen term, its integrate-state density
+       at READ with the DC path divided out, the cross-term below 10/T; the model alike.
+       At tt the OTA's term rises from 136.9 to 188.8 uV and the estimate from 215.7 to
+       251.8 uV (stretch 300 uV still met); every corner within 600 uV
+     - Recorded: ``make ota-noise``, a seeded transient of the OTA's noise over 200 frames:
+       186.3 uV against 180.9 uV (new) and 133.5 uV (former), standard error 5 %; CI:
+       ``noise`` and ``model`` at every corner
+   * - LD-5 The core's stray rows passed on a lost net
+     - medium
+     - ``strays`` fails when a named net is missing or no capacitor touches it
+     - ``tests/test_strays.py`` (a netlist without T1); CI: ``signoff/ctia.toml``
+   * - LD-6 Command benches and recorded runs could carry a stale figure
+     - medium
+     - Fresh measure names and one-frame windows in the command benches' loops, and a
+       failed measure fails the run; a recorded run with a non-zero exit or a missing log,
+       time or folder is marked failed
+     - ``tests/test_command.py``, ``tests/test_vref_noise.py``,
+       ``tests/test_recorded_runs.py``
+   * - LD-7 Figures in the documents with no run behind them
+     - low
+     - ``make sh-mismatch`` and ``make lvlshift-powerup`` with recorded sections (the
+       shifter's power-up figure in the datasheet was 33 mV; the run gave 36.3 mV on the
+       former shifter); the datasheet's tables and the README's table of results written by
+       ``make datasheet`` from the CI run it names; block figures from block decks outside
+       any recorded run left the datasheet
+     - ``make datasheet`` after CI; ``tests/test_datasheet_tables.py``,
+       ``tests/test_corner_table.py``
+   * - LD-8 Four model parameters were typed in
+     - low
+     - T measured between the reset and S/H gate edges at the corner; the photodiode's
+       dark current law and the VREF source's R and C read from the fixture
+     - CI: ``model`` (``frame_tint_us``); ``tests/test_fixture.py``
+   * - PR-1 Long mode: dark current and leakage take the full-scale row to its bound
+     - high
+     - Planned for step 6 (gain from two photocurrents, dark offset apart, OTA and S/H
+       ranges to 0.57 V); not built in this step
+     - Step 6: the long mode's function row
+   * - PR-2 Long mode: the INL budget's leakage share does not close
+     - medium
+     - Planned for step 6 (a 0.2 pA leakage target over 0.58 to 2.3 V at 85 C); not built
+     - Step 6: the leakage sweep and ``make inl-long``
+   * - PR-3 CI time of the long mode
+     - low
+     - Planned for step 6 (one deck a bank in CI, INL recorded); not built
+     - Step 6: the CI time
+   * - PR-4 The driver rail's decoupling could not hold two shifters on one edge
+     - medium
+     - 15 pF in ``vdrv``, the frame unchanged: one shifter edge draws 0.37 to 0.61 pC with
+       its switch load, the two at cycle 0 0.62 to 0.89 pC; droop at most 64 mV, back
+       within 0.03 mV before the release and hold edges
+     - Recorded: ``make crossings`` (share_vdrv_droop, share_vdrv_residual)
+   * - PR-5 CDS: the S/H tracks again on the edge where the ADC samples
+     - medium
+     - Planned for step 6 (track again at cycle 10); not built
+     - Step 6: the CDS function row and the logic bench
+   * - L-8 An idle gate line was kicked past its rail by another phase through the core's
+       wiring: g_s1_b's fall took g_s10 to -0.18 V (5.1 fF), g_rst_b's rise took g_s1 75 mV
+       above VDRV (3.8 fF)
+     - medium
+     - Final inverters of 3 um and 3.6 um on every shifter output; VSS lines between the
+       phases' line pairs in the core (no phase-to-phase coupling left in the extraction)
+     - Recorded: ``make crossings`` (``blk_vdrv`` with the extracted line capacitances)
+   * - L-9 The channel decks' edge searches had no end, so a missing edge would find the
+       next frame's
+     - low
+     - Every search ends at its frame's end (figures unchanged: dark at tt 1.181 mV)
+     - CI: every channel deck
+   * - L-10 The loop benches held the switch gates at VDD after the gates moved to VDRV
+     - medium
+     - ``ota_loop`` and ``core_loop`` take the gates' level from the vdrv cell
+       (pm_ota_reset 76.39 deg, pm_core_reset 71.95 deg at ss_hot, as before)
+     - CI: ``ota_loop``, ``core_loop``
+   * - L-11 ``powerup`` measured the safe state's gates against VDD, no longer their rail
+     - low
+     - Against VDRV: at most 0.473 V at tt, while VDRV lags VDD early in the 20 us ramp
+       (VDD about 1.2 V); SUM stays at 2.300 V
+     - CI: ``powerup`` (row powerup_fs_error); recorded: ``make powerup``
+   * - L-12 With the driver rail the static decks of ``noise`` and ``model`` had no
+       operating point at ss_cold (transient fallback, SUM at 1.93 V)
+     - medium
+     - A starting guess at the rail's level in those decks; the fallback still fails a run
+     - CI: ``noise`` and ``model`` at ss_cold
+   * - L-13 Generators in no term of the noise estimate: at tt the bias cell (23.6 uV
+       frozen, 15.2 uV at READ), the photodiode's own junction (34.3 / 6.2 uV), the driver
+       rail (6.6 / 3.0 uV), and the S/H's and buffer's generators seen at CTIA_OUT in the
+       frozen readout (44 and 41 uV); the frozen readout above 20 MHz reads about 2 % of the
+       OTA's frozen term high
+     - low
+     - None yet: how each belongs to the phases (the bias cell's through the OTA, the
+       junction's beside the analytic shot term, the S/H's beside its own kT/C term) is not
+       settled. Added as independent variances they would raise the estimate at tt from
+       251.8 to about 263 uV, inside the 300 uV stretch; no row moves across its limit
+     - ``noise`` per-generator spectra at tt (a trial outside CI, not a project run)
