@@ -33,7 +33,6 @@ value is missing.
 """
 import os
 import re
-import subprocess
 import sys
 from functools import partial
 
@@ -245,19 +244,8 @@ end
 
 
 def simulate(paths, workdir):
-    """Run the decks, JOBS at a time (one thread each); a failed measure fails the run
-    (its log holds 'Error: measure ...')."""
-    waiting, running = list(paths), []
-    while waiting or running:
-        while waiting and len(running) < JOBS:
-            path = waiting.pop(0)
-            out = open(path[:-3] + ".log", "w", encoding="utf-8")
-            running.append((path, out, subprocess.Popen(["ngspice", "-b", path], cwd=workdir,
-                                                        stdout=out, stderr=subprocess.STDOUT)))
-        path, out, proc = running.pop(0)
-        proc.wait()
-        out.close()
-        command.check_log("ota_noise", path, proc.returncode)
+    """Run the decks, JOBS at a time (one thread each); a failed measure fails the run."""
+    command.ngspice_many("ota_noise", paths, workdir, JOBS)
 
 
 def samples(path, frames):

@@ -26,7 +26,6 @@ Exits non-zero when a simulation fails or a value is missing.
 """
 import os
 import re
-import subprocess
 import sys
 from functools import partial
 
@@ -130,18 +129,8 @@ end
 
 
 def simulate(paths, workdir):
-    """Run the decks, JOBS at a time (one thread each)."""
-    waiting, running = list(paths), []
-    while waiting or running:
-        while waiting and len(running) < JOBS:
-            path = waiting.pop(0)
-            out = open(path[:-3] + ".log", "w", encoding="utf-8")
-            running.append((path, out, subprocess.Popen(["ngspice", "-b", path], cwd=workdir,
-                                                        stdout=out, stderr=subprocess.STDOUT)))
-        path, out, proc = running.pop(0)
-        proc.wait()
-        out.close()
-        command.check_log("vref_noise", path, proc.returncode)
+    """Run the decks, JOBS at a time (one thread each); a failed measure fails the run."""
+    command.ngspice_many("vref_noise", paths, workdir, JOBS)
 
 
 def reads(path, frames):

@@ -52,6 +52,22 @@ def ngspice(bench, deck, workdir, errors=ERRORS):
     return check_log(bench, deck, proc.returncode, errors)
 
 
+def ngspice_many(bench, decks, workdir, jobs):
+    """Run the decks in batch mode in workdir, jobs at a time (one thread each), checking
+    each log as it finishes (a failed measure fails the run)."""
+    waiting, running = list(decks), []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            deck = waiting.pop(0)
+            out = open(deck[:-3] + ".log", "w", encoding="utf-8")
+            running.append((deck, out, subprocess.Popen(["ngspice", "-b", deck], cwd=workdir,
+                                                        stdout=out, stderr=subprocess.STDOUT)))
+        deck, out, proc = running.pop(0)
+        proc.wait()
+        out.close()
+        check_log(bench, deck, proc.returncode)
+
+
 def figures(text):
     """{name: value} of the "name = value" lines of an ngspice log."""
     values = {}

@@ -85,8 +85,9 @@ Single benches while designing: `signoff sim signoff/channel.toml BENCH --corner
 Block-level decks: `make block B=blk_ota_loop C=tt` (list in `benches/blocks/blocks.toml`;
 not run by CI). The drawn core: `make layout` writes its GDS, `signoff run
 signoff/ctia.toml` checks it, `signoff extract signoff/ctia.toml ctia` writes its
-extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about an
-hour and a half of CPU in all. The model from a parameter file (the `model` bench writes
+extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about six
+hours of CPU in all, of which `make ota-noise` takes three and a half (an hour on four
+cores). The model from a parameter file (the `model` bench writes
 one for its corner, `model_parameters.toml` in its run folder): `python3 -m model FILE`.
 The sinc response against the model: `make sinc`. The datasheet's corner table and plots
 from the run that `make check` leaves: `make datasheet`. The sequencer alone: `signoff sim
