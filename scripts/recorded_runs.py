@@ -41,9 +41,23 @@ class Run:
             elif sep and " " in head and "=" in rest:
                 target = self.spread if head.endswith(" mismatch") else self.figures
                 for name, value in re.findall(r"(\w+)=([^,]+)", rest):
-                    target[name] = value.strip()
+                    # the line ends "... and N more" where signoff leaves figures out
+                    target[name] = re.sub(r" and \d+ more$", "", value.strip())
             elif sep and " " in head and not self.error and "=" not in rest:
                 self.error = rest.strip()
+        # signoff's summary line names only the first figures; the run's own log has all
+        # (read only where signoff printed figures, so a failed run stays without them)
+        for path in glob.glob(os.path.join(folder, label, "spec", "*", "*")) if self.figures else []:
+            if "_sample_" in os.path.basename(path):
+                continue
+            for name in ("run.log", "command.log"):
+                if os.path.exists(os.path.join(path, name)):
+                    for line in open(os.path.join(path, name), encoding="utf-8", errors="replace"):
+                        m = re.match(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
+                                     line)
+                        if m and m.group(1) not in self.figures:
+                            self.figures[m.group(1)] = m.group(2)
+                    break
         self.samples = []
         for path in sorted(glob.glob(os.path.join(folder, label, "spec", "*", "*_sample_*")),
                            key=lambda p: int(p.rsplit("_", 1)[1])):
@@ -258,10 +272,12 @@ SECTIONS = {
         "gates from the level shifter), 30 fixed seeds at each corner; `make sh-mismatch`.",
         extremes=True),
     "lvlshift_powerup": lambda f: samples_section(
-        f, [f"{name}_{k}" for k in range(5) for name in ("out_max_v", "outb_min_after_ramp_v")],
-        "The level shifter's power-up (`benches/blocks/switches/ls_pu.sp`): VDD ramps of "
-        "0.1 us, 1 us, 10 us, 100 us and 1 ms (figures _0 to _4) with VDDD and IN at 0, then "
-        "VDDD; 30 fixed seeds at each corner; `make lvlshift-powerup`.",
+        f, [f"{name}_{k}" for k in range(10) for name in ("out_max_v", "outb_low_v")],
+        "The level shifter's power-up on the driver rail (`benches/blocks/switches/ls_pu.sp`): "
+        "VDD ramps of 0.1 us, 1 us, 10 us, 100 us and 1 ms with VDDD and IN at 0, then VDDD; "
+        "figures _0 to _4 with IBIAS ramping with VDD, _5 to _9 with IBIAS absent; out_max_v is "
+        "OUT's highest level, outb_low_v OUT_B's largest drop below VDRV from 10 us after the "
+        "ramp; 30 fixed seeds at each corner; `make lvlshift-powerup`.",
         extremes=True),
     "overrange": lambda f: figures_section(
         f, ["clean2_fs_v", "after150_pct", "after1000_pct", "rstlevel_after1000_mv",

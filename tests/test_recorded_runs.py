@@ -148,3 +148,13 @@ def test_samples_extremes_give_lowest_and_highest(tmp_path):
     line = [row for row in out if row.startswith("| inl.tt | inl10_pct")]
     cells = [c.strip() for c in line[0].split("|")[1:-1]]
     assert cells[-3:] == ["-0.03", "0.02", "-0.03"]
+
+
+def test_figures_beyond_the_summary_line_come_from_the_run_log(tmp_path):
+    (tmp_path / "deck.tt.log").write_text(
+        "deck tt: a=1.5, b=2 and 1 more\nNot a sign-off. Schematic of bias; runs in x\n")
+    run_log = tmp_path / "deck.tt" / "spec" / "deck" / "tt" / "run.log"
+    run_log.parent.mkdir(parents=True)
+    run_log.write_text("a                   =  1.500000e+00\nb = 2\nc_us = 3.25\nd = 1.2.3\n")
+    run = recorded_runs.Run(str(tmp_path), "deck.tt")
+    assert run.figures == {"a": "1.5", "b": "2", "c_us": "3.25"}

@@ -82,50 +82,50 @@ Each block's shortest deck once at each crossing, every row of `benches/blocks/c
 | ota | `benches/blocks/ota/loop.sp` | ff_hot_3v0_wcs | share_ota_pm: 65.6311 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
 | ota | `benches/blocks/ota/loop.sp` | ss_cold_3v0_bcs | share_ota_pm: 60.0782 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
 | ota | `benches/blocks/ota/loop.sp` | ss_cold_3v6 | share_ota_pm: 62.4226 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_injection: 0.06734 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_injection: 0.06734 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_injection: 0 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_injection: 0.198653 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage: 0.211942 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage: 0.211942 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_injection: 0.074074 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_injection: 0.074074 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_injection: 0.016835 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_injection: 0.053872 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage: 0.21194 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage: 0.211941 pA | at most 10 | dark_output | met |
 | sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage: 6.644e-05 pA | at most 10 | dark_output | met |
 | sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage: 6.63046e-05 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage_signal: 0.0056363 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage_signal: 0.0056363 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage_signal: 0.0056379 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage_signal: 0.0056372 pA | at most 2 | inl_10n | met |
 | sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
 | sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage_signal: 0.00460005 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_ron: 5387.35 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_ron: 5387.35 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_ron: 6798.84 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_ron: 5203.93 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage: 0.204357 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage: 0.204357 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_ron: 5421.26 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_ron: 5407.72 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_ron: 6803.27 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_ron: 7679.57 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage: 0.204352 pA | at most 10 | dark_output | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage: 0.204354 pA | at most 10 | dark_output | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_leakage: 0.000109305 pA | at most 10 | dark_output | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_leakage: 0.000109228 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage_signal: 0.0062719 pA | at most 2 | inl_10n | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage_signal: 0.0062719 pA | at most 2 | inl_10n | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage_signal: 0.0062742 pA | at most 2 | inl_10n | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage_signal: 0.0062733 pA | at most 2 | inl_10n | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_ron: 2764.46 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_ron: 2764.46 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_ron: 2764.59 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_ron: 2764.54 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_ron: 3146.96 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_ron: 2591.15 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_ron: 3666.16 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ff_hot_3v0_bcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ff_hot_3v0_wcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ss_cold_3v0_bcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ss_cold_3v6 | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_droop: 0.0044 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_droop: 0.0036 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_droop: 0 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_droop: 0 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal: 0.0574 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal: 0.0452 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal: 0.0689 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal: 0.0775 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal_change: 0.0144 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal_change: 0.0102 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal_change: 0.0419 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal_change: 0.0385 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_droop: 0.0098 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_droop: 0.0088 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_droop: 0.0031 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_droop: 0.008 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal: 0.044 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal: 0.037 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal: 0.028 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal: 0.029 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal_change: 0.0137 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal_change: 0.0096 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal_change: 0.008 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal_change: 0.011 mV | at most 0.3 | inl_10n, inl_100n | met |
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_bcs | pm_buffer: 62.4548 deg | at least 55 | pm_buffer (locked) | met |
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_wcs | pm_buffer: 79.8245 deg | at least 55 | pm_buffer (locked) | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v0_bcs | pm_buffer: 73.4053 deg | at least 55 | pm_buffer (locked) | met |
@@ -142,21 +142,117 @@ Each block's shortest deck once at each crossing, every row of `benches/blocks/c
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_wcs | share_buffer_pm_channel: 79.8245 deg | at least 60 | pm_buffer | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v0_bcs | share_buffer_pm_channel: 73.4053 deg | at least 60 | pm_buffer | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v6 | share_buffer_pm_channel: 95.2818 deg | at least 60 | pm_buffer | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_out: 9.53987e-08 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_out: 9.53985e-08 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_out: 5.58418e-12 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_safe_out: 6.84979e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_above: 38.4458 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_above: 34.4534 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_above: 37.5082 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_above: 35.0463 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_above: 34.996 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_above: 34.8135 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_above: 27.8137 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_above: 30.8424 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_below: 31.0877 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_below: 31.4905 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_below: 29.7925 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_below: 39.2045 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_below: 39.2213 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_below: 39.2417 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_below: 24.0729 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_below: 30.5401 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_safe_out: 3.38466e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_out: 3.24761e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_out: 3.25111e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_safe_out: 1.27603e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_out: 1.28047e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_safe_out: 1.34821e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_safe_out: 3.03411e-09 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_safe_out: 2.87621e-10 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvinv | `benches/blocks/switches/inv.sp` | ff_hot_3v0_bcs | share_inv_safe: 0.000104174 mV | at most 100 | the safe state, DR-9 | met |
 | lvinv | `benches/blocks/switches/inv.sp` | ff_hot_3v0_wcs | share_inv_safe: 0.000104174 mV | at most 100 | the safe state, DR-9 | met |
-| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v0_bcs | share_inv_safe: 8.65902e-07 mV | at most 100 | the safe state, DR-9 | met |
-| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v6 | share_inv_safe: 1.12875e-06 mV | at most 100 | the safe state, DR-9 | met |
+| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v0_bcs | share_inv_safe: 1.12875e-06 mV | at most 100 | the safe state, DR-9 | met |
+| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v6 | share_inv_safe: 1.12871e-06 mV | at most 100 | the safe state, DR-9 | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_above: 26.7565 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_above: 27.3175 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_above: 25.3907 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_above: 30.8865 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_above: 33.2689 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_above: 31.8098 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_above: 27.6872 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_above: 26.2007 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_below: 27.4226 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_below: 26.6084 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_below: 26.6999 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_below: 25.0205 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_below: 24.0395 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_below: 25.5125 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_below: 21.4367 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_below: 27.0931 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_current: 2.17671 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_current: 1.9398 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_current: 1.69442 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_current: 1.60308 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_current: 1.7877 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_current: 1.88595 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_current: 1.6124 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_current: 1.84994 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_droop: 64.26 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_droop: 58.686 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_droop: 51.87 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_droop: 38.734 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_droop: 43.714 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_droop: 43.263 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_droop: 48.972 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_droop: 51.144 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_level: 3.10974 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_level: 2.99158 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_level: 2.99494 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_level: 2.99717 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_level: 2.99529 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_level: 3.11718 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_level: 2.99483 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_level: 3.11449 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_low_rail: 91.2444 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_low_rail: 91.2444 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_low_rail: 86.0668 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold | share_vdrv_low_rail: 82.9007 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v0_bcs | share_vdrv_low_rail: 85.8995 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v6 | share_vdrv_low_rail: 82.9007 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_low_rail: 85.8255 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | tt | share_vdrv_low_rail: 85.8544 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_peak: 3.11075 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_peak: 2.9916 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_peak: 2.99496 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_peak: 2.9972 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_peak: 2.99531 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_peak: 3.11823 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_peak: 2.99485 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_peak: 3.11539 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_pm: 74.2407 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_pm: 74.2407 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_pm: 75.9168 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold | share_vdrv_pm: 76.5701 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v0_bcs | share_vdrv_pm: 73.6745 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v6 | share_vdrv_pm: 76.5701 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_pm: 71.683 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | tt | share_vdrv_pm: 74.8165 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_residual: 0.001 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_residual: 0.001 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_residual: 0.028 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_residual: 0.006 mV | at most 1 | share_vdrv_residual (locked) | met |
 
-Netlists, as signoff printed them: Schematic of bias; Schematic of bias, buffer; Schematic of bias, ota; Schematic of buffer; Schematic of cap_array; Schematic of lvinv, lvlshift; Schematic of lvlshift; Schematic of lvlshift, sh; Schematic of sw_rng, lvlshift; Schematic of sw_rst, lvlshift.
-Source: commit 78da851 with uncommitted changes. CPU time of the target: 108 s (signoff and ngspice, user + system); the runs' wall times add up to 95 s.
+Netlists, as signoff printed them: Schematic of bias; Schematic of bias, buffer; Schematic of bias, ota; Schematic of bias, vdrv; Schematic of bias, vdrv, lvinv, lvlshift; Schematic of bias, vdrv, lvinv, lvlshift, sw_rst and 2 more; Schematic of bias, vdrv, lvlshift, sh; Schematic of bias, vdrv, lvlshift, sw_rng; Schematic of bias, vdrv, sw_rng, lvlshift; Schematic of bias, vdrv, sw_rst, lvlshift; Schematic of buffer; Schematic of cap_array.
+Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5; commit a8b8dc5 with uncommitted changes; commit d7dcc54; commit e2852e7; commit e2852e7 with uncommitted changes. CPU time of the target: 392 s (signoff and ngspice, user + system); the runs' wall times add up to 378 s.
 <!-- END crossings -->
 
 Every share is met at every crossing. Two mends came out of these runs, both in the buffer
@@ -265,29 +361,30 @@ The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/
 
 | run (bench.corner) | figure | no mismatch | samples | seeds | mean | sigma | abs(mean) + 3 sigma | lowest | highest | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| blk_sh.ff_hot | ped_min_mv | - | 30 | 1..30 | -0.08055 | 0.0155 | 0.127 | -0.1122 | -0.0509 | -0.1122 |
-| blk_sh.ff_hot | ped_max_mv | - | 30 | 1..30 | -0.05393 | 0.0133 | 0.0937 | -0.086 | -0.03 | -0.086 |
-| blk_sh.ff_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.08055 | 0.0155 | 0.127 | 0.0509 | 0.1122 | 0.1122 |
-| blk_sh.ff_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.02662 | 0.00881 | 0.053 | 0.0142 | 0.0469 | 0.0469 |
-| blk_sh.ff_hot | droop_max_mv | - | 30 | 1..30 | 0.01276 | 5.63e-05 | 0.0129 | 0.0127 | 0.0129 | 0.0129 |
-| blk_sh.ss_cold | ped_min_mv | - | 30 | 1..30 | -0.05361 | 0.00957 | 0.0823 | -0.0744 | -0.033 | -0.0744 |
-| blk_sh.ss_cold | ped_max_mv | - | 30 | 1..30 | -0.0202 | 0.00666 | 0.0402 | -0.033 | -0.005 | -0.033 |
-| blk_sh.ss_cold | ped_abs_max_mv | - | 30 | 1..30 | 0.05361 | 0.00957 | 0.0823 | 0.033 | 0.0744 | 0.0744 |
-| blk_sh.ss_cold | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.03341 | 0.00853 | 0.059 | 0.017 | 0.0498 | 0.0498 |
-| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 1e-05 | 3.05e-05 | 0.000102 | 0 | 0.0001 | 0.0001 |
-| blk_sh.ss_hot | ped_min_mv | - | 30 | 1..30 | -0.06637 | 0.0112 | 0.1 | -0.0913 | -0.0411 | -0.0913 |
-| blk_sh.ss_hot | ped_max_mv | - | 30 | 1..30 | -0.0305 | 0.00845 | 0.0558 | -0.049 | -0.014 | -0.049 |
-| blk_sh.ss_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.06637 | 0.0112 | 0.1 | 0.0411 | 0.0913 | 0.0913 |
-| blk_sh.ss_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.03587 | 0.0087 | 0.062 | 0.0173 | 0.0523 | 0.0523 |
-| blk_sh.ss_hot | droop_max_mv | - | 30 | 1..30 | 0.00113 | 4.66e-05 | 0.00127 | 0.0011 | 0.0012 | 0.0012 |
-| blk_sh.tt | ped_min_mv | - | 30 | 1..30 | -0.0638 | 0.0122 | 0.1 | -0.0893 | -0.0396 | -0.0893 |
-| blk_sh.tt | ped_max_mv | - | 30 | 1..30 | -0.03373 | 0.00938 | 0.0619 | -0.052 | -0.017 | -0.052 |
-| blk_sh.tt | ped_abs_max_mv | - | 30 | 1..30 | 0.0638 | 0.0122 | 0.1 | 0.0396 | 0.0893 | 0.0893 |
-| blk_sh.tt | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.03007 | 0.00928 | 0.0579 | 0.0133 | 0.0483 | 0.0483 |
-| blk_sh.tt | droop_max_mv | - | 30 | 1..30 | 0.0001433 | 0.000236 | 0.000851 | 0 | 0.001 | 0.001 |
+| blk_sh.ff_hot | ped_min_mv | - | 30 | 1..30 | -0.04973 | 0.00994 | 0.0796 | -0.071 | -0.032 | -0.071 |
+| blk_sh.ff_hot | ped_max_mv | - | 30 | 1..30 | -0.03175 | 0.0141 | 0.0741 | -0.0601 | 0.001 | -0.0601 |
+| blk_sh.ff_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.04973 | 0.00994 | 0.0796 | 0.032 | 0.071 | 0.071 |
+| blk_sh.ff_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01798 | 0.0108 | 0.0504 | 0.001 | 0.0405 | 0.0405 |
+| blk_sh.ff_hot | droop_max_mv | - | 30 | 1..30 | 0.01647 | 0.000486 | 0.0179 | 0.0155 | 0.0175 | 0.0175 |
+| blk_sh.ss_cold | ped_min_mv | - | 30 | 1..30 | -0.02866 | 0.00852 | 0.0542 | -0.043 | -0.011 | -0.043 |
+| blk_sh.ss_cold | ped_max_mv | - | 30 | 1..30 | -0.01459 | 0.0084 | 0.0398 | -0.036 | 0.0021 | -0.036 |
+| blk_sh.ss_cold | ped_abs_max_mv | - | 30 | 1..30 | 0.02866 | 0.00852 | 0.0542 | 0.011 | 0.043 | 0.043 |
+| blk_sh.ss_cold | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01407 | 0.0078 | 0.0375 | 0.003 | 0.0391 | 0.0391 |
+| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 0.003503 | 0.000411 | 0.00474 | 0.003 | 0.004 | 0.004 |
+| blk_sh.ss_hot | ped_min_mv | - | 30 | 1..30 | -0.0364 | 0.0116 | 0.0712 | -0.06 | 0 | -0.06 |
+| blk_sh.ss_hot | ped_max_mv | - | 30 | 1..30 | 0.2127 | 1.28 | 4.06 | -0.046 | 7 | 7 |
+| blk_sh.ss_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.2697 | 1.27 | 4.08 | 0.02 | 7 | 7 |
+| blk_sh.ss_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.2491 | 1.28 | 4.07 | 0.0057 | 7 | 7 |
+| blk_sh.ss_hot | droop_max_mv | - | 30 | 1..30 | 0.2399 | 1.28 | 4.07 | 0.0061 | 7 | 7 |
+| blk_sh.tt | ped_min_mv | - | 30 | 1..30 | -0.04064 | 0.00939 | 0.0688 | -0.057 | -0.022 | -0.057 |
+| blk_sh.tt | ped_max_mv | - | 30 | 1..30 | -0.02538 | 0.0106 | 0.0572 | -0.049 | -0.0017 | -0.049 |
+| blk_sh.tt | ped_abs_max_mv | - | 30 | 1..30 | 0.04064 | 0.00939 | 0.0688 | 0.022 | 0.057 | 0.057 |
+| blk_sh.tt | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01526 | 0.00829 | 0.0401 | 0.0052 | 0.0408 | 0.0408 |
+| blk_sh.tt | droop_max_mv | - | 30 | 1..30 | 0.00838 | 0.000521 | 0.00994 | 0.0073 | 0.0092 | 0.0092 |
 
-Netlists, as signoff printed them: Schematic of lvlshift, sh.
-Source: commit 7a8079c with uncommitted changes. CPU time of the target: 490 s (signoff and ngspice, user + system); the runs' wall times add up to 249 s.
+Netlists, as signoff printed them: Schematic of bias, vdrv, lvlshift, sh.
+Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5 with uncommitted changes. CPU time of the target: 1051 s (signoff and ngspice, user + system); the runs' wall times add up to 540 s.
+FAILED run blk_sh.ss_hot: exit 1; 1 of 30 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vref", tran simulation(s) aborted and 21 more; see build/runs/sh-mismatch/blk_sh.ss_hot/spec/blk_sh/ss_hot_sample_30/run.log (see build/runs/sh-mismatch/blk_sh.ss_hot.log)
 <!-- END sh_mismatch -->
 
 ### Level shifter power-up over 30 seeds
@@ -297,53 +394,93 @@ Source: commit 7a8079c with uncommitted changes. CPU time of the target: 490 s (
 lowest after VDD's ramp, for ramps of 0.1 us (K = 0) to 1 ms (K = 4).
 
 <!-- BEGIN lvlshift_powerup: generated by scripts/recorded_runs.py; do not edit -->
-The level shifter's power-up (`benches/blocks/switches/ls_pu.sp`): VDD ramps of 0.1 us, 1 us, 10 us, 100 us and 1 ms (figures _0 to _4) with VDDD and IN at 0, then VDDD; 30 fixed seeds at each corner; `make lvlshift-powerup`.
+The level shifter's power-up on the driver rail (`benches/blocks/switches/ls_pu.sp`): VDD ramps of 0.1 us, 1 us, 10 us, 100 us and 1 ms with VDDD and IN at 0, then VDDD; figures _0 to _4 with IBIAS ramping with VDD, _5 to _9 with IBIAS absent; out_max_v is OUT's highest level, outb_low_v OUT_B's largest drop below VDRV from 10 us after the ramp; 30 fixed seeds at each corner; `make lvlshift-powerup`.
 
 | run (bench.corner) | figure | no mismatch | samples | seeds | mean | sigma | abs(mean) + 3 sigma | lowest | highest | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| blk_ls_pu.ff_hot | out_max_v_0 | - | 30 | 1..30 | 0.02118 | 0.00143 | 0.0255 | 0.01831 | 0.02372 | 0.02372 |
-| blk_ls_pu.ff_hot | outb_min_after_ramp_v_0 | - | 30 | 1..30 | 3.594 | 4.62e-05 | 3.59 | 3.594 | 3.594 | 3.594 |
-| blk_ls_pu.ff_hot | out_max_v_1 | - | 30 | 1..30 | 0.01562 | 0.00144 | 0.02 | 0.01112 | 0.01795 | 0.01795 |
-| blk_ls_pu.ff_hot | outb_min_after_ramp_v_1 | - | 30 | 1..30 | 3.599 | 6.48e-06 | 3.6 | 3.599 | 3.599 | 3.599 |
-| blk_ls_pu.ff_hot | out_max_v_2 | - | 30 | 1..30 | 0.01185 | 0.000995 | 0.0148 | 0.00993 | 0.0139 | 0.0139 |
-| blk_ls_pu.ff_hot | outb_min_after_ramp_v_2 | - | 30 | 1..30 | 3.6 | 0 | 3.6 | 3.6 | 3.6 | 3.6 |
-| blk_ls_pu.ff_hot | out_max_v_3 | - | 30 | 1..30 | 0.009698 | 0.000915 | 0.0124 | 0.00773 | 0.01188 | 0.01188 |
-| blk_ls_pu.ff_hot | outb_min_after_ramp_v_3 | - | 30 | 1..30 | 3.6 | 0 | 3.6 | 3.6 | 3.6 | 3.6 |
-| blk_ls_pu.ff_hot | out_max_v_4 | - | 30 | 1..30 | 0.01671 | 0.00227 | 0.0235 | 0.01199 | 0.0222 | 0.0222 |
-| blk_ls_pu.ff_hot | outb_min_after_ramp_v_4 | - | 30 | 1..30 | 3.6 | 0 | 3.6 | 3.6 | 3.6 | 3.6 |
-| blk_ls_pu.ss_cold | out_max_v_0 | - | 30 | 1..30 | 0.03287 | 0.00194 | 0.0387 | 0.02914 | 0.03632 | 0.03632 |
-| blk_ls_pu.ss_cold | outb_min_after_ramp_v_0 | - | 30 | 1..30 | 2.993 | 3.68e-05 | 2.99 | 2.993 | 2.993 | 2.993 |
-| blk_ls_pu.ss_cold | out_max_v_1 | - | 30 | 1..30 | 0.02892 | 0.00173 | 0.0341 | 0.02577 | 0.03195 | 0.03195 |
-| blk_ls_pu.ss_cold | outb_min_after_ramp_v_1 | - | 30 | 1..30 | 2.999 | 4.5e-06 | 3 | 2.999 | 2.999 | 2.999 |
-| blk_ls_pu.ss_cold | out_max_v_2 | - | 30 | 1..30 | 0.02632 | 0.00178 | 0.0317 | 0.02274 | 0.02923 | 0.02923 |
-| blk_ls_pu.ss_cold | outb_min_after_ramp_v_2 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.ss_cold | out_max_v_3 | - | 30 | 1..30 | 0.02357 | 0.00166 | 0.0286 | 0.02042 | 0.02645 | 0.02645 |
-| blk_ls_pu.ss_cold | outb_min_after_ramp_v_3 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.ss_cold | out_max_v_4 | - | 30 | 1..30 | 0.0205 | 0.00159 | 0.0253 | 0.01766 | 0.02327 | 0.02327 |
-| blk_ls_pu.ss_cold | outb_min_after_ramp_v_4 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.ss_hot | out_max_v_0 | - | 30 | 1..30 | 0.02827 | 0.00202 | 0.0343 | 0.02435 | 0.03173 | 0.03173 |
-| blk_ls_pu.ss_hot | outb_min_after_ramp_v_0 | - | 30 | 1..30 | 2.991 | 5.21e-05 | 2.99 | 2.991 | 2.991 | 2.991 |
-| blk_ls_pu.ss_hot | out_max_v_1 | - | 30 | 1..30 | 0.02276 | 0.00135 | 0.0268 | 0.01998 | 0.0253 | 0.0253 |
-| blk_ls_pu.ss_hot | outb_min_after_ramp_v_1 | - | 30 | 1..30 | 2.999 | 6.07e-06 | 3 | 2.999 | 2.999 | 2.999 |
-| blk_ls_pu.ss_hot | out_max_v_2 | - | 30 | 1..30 | 0.01848 | 0.00125 | 0.0222 | 0.01625 | 0.02072 | 0.02072 |
-| blk_ls_pu.ss_hot | outb_min_after_ramp_v_2 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.ss_hot | out_max_v_3 | - | 30 | 1..30 | 0.01442 | 0.00105 | 0.0176 | 0.01242 | 0.01649 | 0.01649 |
-| blk_ls_pu.ss_hot | outb_min_after_ramp_v_3 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.ss_hot | out_max_v_4 | - | 30 | 1..30 | 0.01159 | 0.000937 | 0.0144 | 0.009571 | 0.01369 | 0.01369 |
-| blk_ls_pu.ss_hot | outb_min_after_ramp_v_4 | - | 30 | 1..30 | 3 | 0 | 3 | 3 | 3 | 3 |
-| blk_ls_pu.tt | out_max_v_0 | - | 30 | 1..30 | 0.02596 | 0.00173 | 0.0312 | 0.02328 | 0.02954 | 0.02954 |
-| blk_ls_pu.tt | outb_min_after_ramp_v_0 | - | 30 | 1..30 | 3.294 | 4.09e-05 | 3.29 | 3.294 | 3.294 | 3.294 |
-| blk_ls_pu.tt | out_max_v_1 | - | 30 | 1..30 | 0.02068 | 0.0015 | 0.0252 | 0.01843 | 0.02401 | 0.02401 |
-| blk_ls_pu.tt | outb_min_after_ramp_v_1 | - | 30 | 1..30 | 3.299 | 5.21e-06 | 3.3 | 3.299 | 3.299 | 3.299 |
-| blk_ls_pu.tt | out_max_v_2 | - | 30 | 1..30 | 0.01839 | 0.00141 | 0.0226 | 0.01601 | 0.02083 | 0.02083 |
-| blk_ls_pu.tt | outb_min_after_ramp_v_2 | - | 30 | 1..30 | 3.3 | 0 | 3.3 | 3.3 | 3.3 | 3.3 |
-| blk_ls_pu.tt | out_max_v_3 | - | 30 | 1..30 | 0.01503 | 0.00121 | 0.0187 | 0.01284 | 0.01733 | 0.01733 |
-| blk_ls_pu.tt | outb_min_after_ramp_v_3 | - | 30 | 1..30 | 3.3 | 0 | 3.3 | 3.3 | 3.3 | 3.3 |
-| blk_ls_pu.tt | out_max_v_4 | - | 30 | 1..30 | 0.01146 | 0.00104 | 0.0146 | 0.009513 | 0.01349 | 0.01349 |
-| blk_ls_pu.tt | outb_min_after_ramp_v_4 | - | 30 | 1..30 | 3.3 | 0 | 3.3 | 3.3 | 3.3 | 3.3 |
+| blk_ls_pu.ff_hot | out_max_v_0 | - | 30 | 1..30 | 0.03257 | 0.000937 | 0.0354 | 0.03088 | 0.03445 | 0.03445 |
+| blk_ls_pu.ff_hot | outb_low_v_0 | - | 30 | 1..30 | 9.197e-08 | 1.51e-08 | 1.37e-07 | 6.283e-08 | 1.239e-07 | 1.239e-07 |
+| blk_ls_pu.ff_hot | out_max_v_1 | - | 30 | 1..30 | 0.02932 | 0.00128 | 0.0331 | 0.02667 | 0.03167 | 0.03167 |
+| blk_ls_pu.ff_hot | outb_low_v_1 | - | 30 | 1..30 | 9.197e-08 | 1.51e-08 | 1.37e-07 | 6.283e-08 | 1.239e-07 | 1.239e-07 |
+| blk_ls_pu.ff_hot | out_max_v_2 | - | 30 | 1..30 | 0.02644 | 0.00187 | 0.0321 | 0.02283 | 0.02961 | 0.02961 |
+| blk_ls_pu.ff_hot | outb_low_v_2 | - | 30 | 1..30 | 9.197e-08 | 1.51e-08 | 1.37e-07 | 6.283e-08 | 1.239e-07 | 1.239e-07 |
+| blk_ls_pu.ff_hot | out_max_v_3 | - | 30 | 1..30 | 0.02948 | 0.00278 | 0.0378 | 0.024 | 0.03524 | 0.03524 |
+| blk_ls_pu.ff_hot | outb_low_v_3 | - | 30 | 1..30 | 9.191e-08 | 1.51e-08 | 1.37e-07 | 6.273e-08 | 1.239e-07 | 1.239e-07 |
+| blk_ls_pu.ff_hot | out_max_v_4 | - | 30 | 1..30 | 0.04107 | 0.0102 | 0.0716 | 0.02626 | 0.07015 | 0.07015 |
+| blk_ls_pu.ff_hot | outb_low_v_4 | - | 30 | 1..30 | 9.178e-08 | 1.51e-08 | 1.37e-07 | 6.258e-08 | 1.237e-07 | 1.237e-07 |
+| blk_ls_pu.ff_hot | out_max_v_5 | - | 30 | 1..30 | 0.0326 | 0.00114 | 0.036 | 0.03049 | 0.03488 | 0.03488 |
+| blk_ls_pu.ff_hot | outb_low_v_5 | - | 30 | 1..30 | 1.032e-07 | 1.71e-08 | 1.54e-07 | 7.009e-08 | 1.392e-07 | 1.392e-07 |
+| blk_ls_pu.ff_hot | out_max_v_6 | - | 30 | 1..30 | 0.0287 | 0.00172 | 0.0339 | 0.02567 | 0.0315 | 0.0315 |
+| blk_ls_pu.ff_hot | outb_low_v_6 | - | 30 | 1..30 | 1.032e-07 | 1.71e-08 | 1.54e-07 | 7.008e-08 | 1.392e-07 | 1.392e-07 |
+| blk_ls_pu.ff_hot | out_max_v_7 | - | 30 | 1..30 | 0.02681 | 0.00194 | 0.0326 | 0.02271 | 0.03006 | 0.03006 |
+| blk_ls_pu.ff_hot | outb_low_v_7 | - | 30 | 1..30 | 1.031e-07 | 1.71e-08 | 1.54e-07 | 7.003e-08 | 1.392e-07 | 1.392e-07 |
+| blk_ls_pu.ff_hot | out_max_v_8 | - | 30 | 1..30 | 0.02987 | 0.00313 | 0.0393 | 0.02378 | 0.03647 | 0.03647 |
+| blk_ls_pu.ff_hot | outb_low_v_8 | - | 30 | 1..30 | 1.03e-07 | 1.71e-08 | 1.54e-07 | 6.988e-08 | 1.391e-07 | 1.391e-07 |
+| blk_ls_pu.ff_hot | out_max_v_9 | - | 30 | 1..30 | 0.05684 | 0.0338 | 0.158 | 0.02548 | 0.1815 | 0.1815 |
+| blk_ls_pu.ff_hot | outb_low_v_9 | - | 30 | 1..30 | 1.029e-07 | 1.71e-08 | 1.54e-07 | 6.98e-08 | 1.389e-07 | 1.389e-07 |
+| blk_ls_pu.ss_cold | out_max_v_0 | - | 30 | 1..30 | 0.04234 | 0.000387 | 0.0435 | 0.04167 | 0.04308 | 0.04308 |
+| blk_ls_pu.ss_cold | outb_low_v_0 | - | 30 | 1..30 | 2.621e-09 | 6.78e-10 | 4.65e-09 | 1.722e-09 | 4.398e-09 | 4.398e-09 |
+| blk_ls_pu.ss_cold | out_max_v_1 | - | 30 | 1..30 | 0.03882 | 0.000326 | 0.0398 | 0.03802 | 0.03941 | 0.03941 |
+| blk_ls_pu.ss_cold | outb_low_v_1 | - | 30 | 1..30 | 2.639e-09 | 6.77e-10 | 4.67e-09 | 1.762e-09 | 4.111e-09 | 4.111e-09 |
+| blk_ls_pu.ss_cold | out_max_v_2 | - | 30 | 1..30 | 0.03569 | 0.000267 | 0.0365 | 0.03528 | 0.0364 | 0.0364 |
+| blk_ls_pu.ss_cold | outb_low_v_2 | - | 30 | 1..30 | 2.449e-09 | 6.54e-10 | 4.41e-09 | 1.605e-09 | 4.171e-09 | 4.171e-09 |
+| blk_ls_pu.ss_cold | out_max_v_3 | - | 30 | 1..30 | 0.03475 | 0.000286 | 0.0356 | 0.03421 | 0.03536 | 0.03536 |
+| blk_ls_pu.ss_cold | outb_low_v_3 | - | 30 | 1..30 | 1.468e-09 | 2.68e-10 | 2.27e-09 | 9.732e-10 | 2.005e-09 | 2.005e-09 |
+| blk_ls_pu.ss_cold | out_max_v_4 | - | 30 | 1..30 | 0.03217 | 0.000427 | 0.0335 | 0.03138 | 0.03302 | 0.03302 |
+| blk_ls_pu.ss_cold | outb_low_v_4 | - | 30 | 1..30 | 6.882e-10 | 1.92e-10 | 1.26e-09 | 2.882e-10 | 1.047e-09 | 1.047e-09 |
+| blk_ls_pu.ss_cold | out_max_v_5 | - | 30 | 1..30 | 0.04235 | 0.000312 | 0.0433 | 0.04176 | 0.04296 | 0.04296 |
+| blk_ls_pu.ss_cold | outb_low_v_5 | - | 30 | 1..30 | 2.697e-09 | 9.15e-10 | 5.44e-09 | 1.513e-09 | 4.685e-09 | 4.685e-09 |
+| blk_ls_pu.ss_cold | out_max_v_6 | - | 30 | 1..30 | 0.03877 | 0.000268 | 0.0396 | 0.03826 | 0.0393 | 0.0393 |
+| blk_ls_pu.ss_cold | outb_low_v_6 | - | 30 | 1..30 | 2.65e-09 | 9.16e-10 | 5.4e-09 | 1.564e-09 | 4.702e-09 | 4.702e-09 |
+| blk_ls_pu.ss_cold | out_max_v_7 | - | 30 | 1..30 | 0.03581 | 0.000287 | 0.0367 | 0.03529 | 0.03638 | 0.03638 |
+| blk_ls_pu.ss_cold | outb_low_v_7 | - | 30 | 1..30 | 2.406e-09 | 7.87e-10 | 4.77e-09 | 1.361e-09 | 4.275e-09 | 4.275e-09 |
+| blk_ls_pu.ss_cold | out_max_v_8 | - | 30 | 1..30 | 0.03324 | 0.00031 | 0.0342 | 0.03269 | 0.03415 | 0.03415 |
+| blk_ls_pu.ss_cold | outb_low_v_8 | - | 30 | 1..30 | 1.252e-09 | 3.52e-10 | 2.31e-09 | 6.137e-10 | 2.046e-09 | 2.046e-09 |
+| blk_ls_pu.ss_cold | out_max_v_9 | - | 30 | 1..30 | 0.03029 | 0.000853 | 0.0328 | 0.02764 | 0.03139 | 0.03139 |
+| blk_ls_pu.ss_cold | outb_low_v_9 | - | 30 | 1..30 | 4.906e-10 | 1.81e-10 | 1.03e-09 | 1.592e-10 | 8.197e-10 | 8.197e-10 |
+| blk_ls_pu.ss_hot | out_max_v_0 | - | 30 | 1..30 | 0.04154 | 0.00073 | 0.0437 | 0.04011 | 0.04295 | 0.04295 |
+| blk_ls_pu.ss_hot | outb_low_v_0 | - | 30 | 1..30 | 6.367e-09 | 9.07e-10 | 9.09e-09 | 4.464e-09 | 8.417e-09 | 8.417e-09 |
+| blk_ls_pu.ss_hot | out_max_v_1 | - | 30 | 1..30 | 0.03688 | 0.000864 | 0.0395 | 0.03532 | 0.0384 | 0.0384 |
+| blk_ls_pu.ss_hot | outb_low_v_1 | - | 30 | 1..30 | 6.364e-09 | 9.08e-10 | 9.09e-09 | 4.462e-09 | 8.419e-09 | 8.419e-09 |
+| blk_ls_pu.ss_hot | out_max_v_2 | - | 30 | 1..30 | 0.03458 | 0.00139 | 0.0387 | 0.03217 | 0.03721 | 0.03721 |
+| blk_ls_pu.ss_hot | outb_low_v_2 | - | 30 | 1..30 | 6.334e-09 | 9.06e-10 | 9.05e-09 | 4.444e-09 | 8.383e-09 | 8.383e-09 |
+| blk_ls_pu.ss_hot | out_max_v_3 | - | 30 | 1..30 | 0.03446 | 0.00189 | 0.0401 | 0.03163 | 0.03861 | 0.03861 |
+| blk_ls_pu.ss_hot | outb_low_v_3 | - | 30 | 1..30 | 6.136e-09 | 8.99e-10 | 8.83e-09 | 4.36e-09 | 8.205e-09 | 8.205e-09 |
+| blk_ls_pu.ss_hot | out_max_v_4 | - | 30 | 1..30 | 0.03531 | 0.00292 | 0.0441 | 0.03015 | 0.04076 | 0.04076 |
+| blk_ls_pu.ss_hot | outb_low_v_4 | - | 30 | 1..30 | 6.068e-09 | 9.08e-10 | 8.79e-09 | 4.188e-09 | 8.192e-09 | 8.192e-09 |
+| blk_ls_pu.ss_hot | out_max_v_5 | - | 30 | 1..30 | 0.04121 | 0.000696 | 0.0433 | 0.03998 | 0.04255 | 0.04255 |
+| blk_ls_pu.ss_hot | outb_low_v_5 | - | 30 | 1..30 | 6.696e-09 | 9.13e-10 | 9.44e-09 | 4.746e-09 | 8.715e-09 | 8.715e-09 |
+| blk_ls_pu.ss_hot | out_max_v_6 | - | 30 | 1..30 | 0.03711 | 0.00103 | 0.0402 | 0.03483 | 0.0389 | 0.0389 |
+| blk_ls_pu.ss_hot | outb_low_v_6 | - | 30 | 1..30 | 6.682e-09 | 9.15e-10 | 9.43e-09 | 4.735e-09 | 8.705e-09 | 8.705e-09 |
+| blk_ls_pu.ss_hot | out_max_v_7 | - | 30 | 1..30 | 0.03474 | 0.00157 | 0.0395 | 0.03201 | 0.03749 | 0.03749 |
+| blk_ls_pu.ss_hot | outb_low_v_7 | - | 30 | 1..30 | 6.584e-09 | 9.11e-10 | 9.32e-09 | 4.655e-09 | 8.619e-09 | 8.619e-09 |
+| blk_ls_pu.ss_hot | out_max_v_8 | - | 30 | 1..30 | 0.03763 | 0.00253 | 0.0452 | 0.03341 | 0.04203 | 0.04203 |
+| blk_ls_pu.ss_hot | outb_low_v_8 | - | 30 | 1..30 | 6.264e-09 | 9.05e-10 | 8.98e-09 | 4.474e-09 | 8.36e-09 | 8.36e-09 |
+| blk_ls_pu.ss_hot | out_max_v_9 | - | 30 | 1..30 | 0.04336 | 0.00408 | 0.0556 | 0.03586 | 0.0522 | 0.0522 |
+| blk_ls_pu.ss_hot | outb_low_v_9 | - | 30 | 1..30 | 5.975e-09 | 9.03e-10 | 8.68e-09 | 4.214e-09 | 8.087e-09 | 8.087e-09 |
+| blk_ls_pu.tt | out_max_v_0 | - | 30 | 1..30 | 0.03596 | 0.000387 | 0.0371 | 0.03517 | 0.03663 | 0.03663 |
+| blk_ls_pu.tt | outb_low_v_0 | - | 30 | 1..30 | 9.833e-10 | 1.26e-10 | 1.36e-09 | 6.931e-10 | 1.197e-09 | 1.197e-09 |
+| blk_ls_pu.tt | out_max_v_1 | - | 30 | 1..30 | 0.03163 | 0.000548 | 0.0333 | 0.03058 | 0.03267 | 0.03267 |
+| blk_ls_pu.tt | outb_low_v_1 | - | 30 | 1..30 | 9.825e-10 | 1.26e-10 | 1.36e-09 | 6.889e-10 | 1.192e-09 | 1.192e-09 |
+| blk_ls_pu.tt | out_max_v_2 | - | 30 | 1..30 | 0.02782 | 0.000654 | 0.0298 | 0.02627 | 0.02902 | 0.02902 |
+| blk_ls_pu.tt | outb_low_v_2 | - | 30 | 1..30 | 9.638e-10 | 1.27e-10 | 1.34e-09 | 6.804e-10 | 1.189e-09 | 1.189e-09 |
+| blk_ls_pu.tt | out_max_v_3 | - | 30 | 1..30 | 0.0261 | 0.000992 | 0.0291 | 0.02401 | 0.02762 | 0.02762 |
+| blk_ls_pu.tt | outb_low_v_3 | - | 30 | 1..30 | 7.754e-10 | 1.11e-10 | 1.11e-09 | 5.355e-10 | 9.992e-10 | 9.992e-10 |
+| blk_ls_pu.tt | out_max_v_4 | - | 30 | 1..30 | 0.02287 | 0.00193 | 0.0287 | 0.01746 | 0.026 | 0.026 |
+| blk_ls_pu.tt | outb_low_v_4 | - | 30 | 1..30 | 6.676e-10 | 1.06e-10 | 9.85e-10 | 4.595e-10 | 9.081e-10 | 9.081e-10 |
+| blk_ls_pu.tt | out_max_v_5 | - | 30 | 1..30 | 0.03595 | 0.000365 | 0.037 | 0.0352 | 0.03668 | 0.03668 |
+| blk_ls_pu.tt | outb_low_v_5 | - | 30 | 1..30 | 1.038e-09 | 1.48e-10 | 1.48e-09 | 6.854e-10 | 1.296e-09 | 1.296e-09 |
+| blk_ls_pu.tt | out_max_v_6 | - | 30 | 1..30 | 0.0318 | 0.000391 | 0.033 | 0.03089 | 0.03247 | 0.03247 |
+| blk_ls_pu.tt | outb_low_v_6 | - | 30 | 1..30 | 1.028e-09 | 1.48e-10 | 1.47e-09 | 6.782e-10 | 1.288e-09 | 1.288e-09 |
+| blk_ls_pu.tt | out_max_v_7 | - | 30 | 1..30 | 0.02768 | 0.000642 | 0.0296 | 0.02614 | 0.02901 | 0.02901 |
+| blk_ls_pu.tt | outb_low_v_7 | - | 30 | 1..30 | 9.847e-10 | 1.42e-10 | 1.41e-09 | 6.52e-10 | 1.203e-09 | 1.203e-09 |
+| blk_ls_pu.tt | out_max_v_8 | - | 30 | 1..30 | 0.0252 | 0.00104 | 0.0283 | 0.02346 | 0.02704 | 0.02704 |
+| blk_ls_pu.tt | outb_low_v_8 | - | 30 | 1..30 | 7.554e-10 | 1.16e-10 | 1.1e-09 | 5.235e-10 | 1.004e-09 | 1.004e-09 |
+| blk_ls_pu.tt | out_max_v_9 | - | 30 | 1..30 | 0.02413 | 0.0015 | 0.0286 | 0.02094 | 0.02716 | 0.02716 |
+| blk_ls_pu.tt | outb_low_v_9 | - | 30 | 1..30 | 6.457e-10 | 1.13e-10 | 9.85e-10 | 4.291e-10 | 8.993e-10 | 8.993e-10 |
 
-Netlists, as signoff printed them: Schematic of lvlshift.
-Source: commit 7a8079c with uncommitted changes. CPU time of the target: 98 s (signoff and ngspice, user + system); the runs' wall times add up to 51 s.
+Netlists, as signoff printed them: Schematic of bias, vdrv, lvlshift.
+Source: commit 10c5264; commit a8b8dc5; commit d7dcc54. CPU time of the target: 502 s (signoff and ngspice, user + system); the runs' wall times add up to 260 s.
 <!-- END lvlshift_powerup -->
 
 ## Range ratio with IBIAS doubled (DR-10)
@@ -496,13 +633,13 @@ The `powerup` bench (DR-9) at each corner; `make powerup`. Row powerup_fs_error:
 
 | run (bench.corner) | unsafe_max_v | sum_max_v | sequencer_moves_us | fs1_v | tint_us | cf1_pf | fs_error_pct | frame1_frame2_pct | rows |
 |---|---|---|---|---|---|---|---|---|---|
-| powerup.ff_hot | 5.068e-05 | 2.3001 | 47.502 | 1.658 | 100 | 0.60043 | 0.44618 | 0 | powerup_fs_error met on the schematic |
-| powerup.ss_cold | 5.5169e-05 | 2.3 | 47.502 | 1.3571 | 100 | 0.73279 | 0.55298 | 0 | powerup_fs_error met on the schematic |
-| powerup.ss_hot | 6.5049e-05 | 2.3001 | 47.502 | 1.6581 | 100 | 0.60043 | 0.44494 | 0 | powerup_fs_error met on the schematic |
-| powerup.tt | 4.7969e-05 | 2.3001 | 47.502 | 1.4911 | 100 | 0.66663 | 0.59705 | 6.6667e-06 | powerup_fs_error met on the schematic |
+| powerup.ff_hot | 0.29181 | 2.3001 | 47.502 | 1.6586 | 100 | 0.60043 | 0.41474 | 0 | powerup_fs_error met on the schematic |
+| powerup.ss_cold | 0.64372 | 2.3 | 47.502 | 1.3571 | 100 | 0.73279 | 0.55454 | 0 | powerup_fs_error met on the schematic |
+| powerup.ss_hot | 0.43898 | 2.3001 | 47.502 | 1.658 | 100 | 0.60043 | 0.44718 | 6.6667e-06 | powerup_fs_error met on the schematic |
+| powerup.tt | 0.47327 | 2.3 | 47.502 | 1.4912 | 100 | 0.66663 | 0.59072 | 0 | powerup_fs_error met on the schematic |
 
-Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvinv, lvlshift.
-Source: commit c5b09d5; commit c5b09d5 with uncommitted changes. CPU time of the target: 196 s (signoff and ngspice, user + system); the runs' wall times add up to 264 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, vdrv, lvinv and 1 more.
+Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5; commit bd5555a. CPU time of the target: 223 s (signoff and ngspice, user + system); the runs' wall times add up to 227 s.
 <!-- END powerup -->
 
 ## Over-range (DR-6)
@@ -520,21 +657,21 @@ Rev. 1.2, section 2.4 HV-NMOS and section 2.5 HV-PMOS, "V_GS <= 3.3 V (maximum)"
 drain-source breakdown of at least 5.3 V (BVDSS, same sections).
 
 <!-- BEGIN overrange: generated by scripts/recorded_runs.py; do not edit -->
-The `overrange` bench (DR-6) at each corner, and at each corner with VDD = 3.6 V (label .vdd3v6); `make overrange`. Limits: the 2% frames within 0.2 % FS of the clean one; recovery inside the next 5 us reset; device voltages against 3.3 V.
+The `overrange` bench (DR-6) at each corner, and at each corner with VDD = 3.6 V (label .vdd3v6); `make overrange`. Limits: the 2% frames within 0.2 % FS of the clean one; recovery inside the next 5 us reset. The device voltages are the row stress's, in CI.
 
-| run (bench.corner) | clean2_fs_v | after150_pct | after1000_pct | rstlevel_after1000_mv | rstlevel_after150_mv | read_after150_pct | read_after1000_pct | recovery_after150_us | recovery_after1000_us | margin_after1000_us | sum_max_v | ctia_out_min_v | stress_vgs_v | stress_vgd_v | stress_vds_v | normal_vgs_v | beyond_rail_devices | rows |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| overrange.ff_hot | 0.035223 | 0.0023333 | 0.0032667 | 0.026 | 0.016 | 0.0012667 | 0.0015333 | 3.6765 | 3.7635 | 1.2366 | 2.305 | 0.15442 | 3.7676 | 3.8197 | 3.7676 | 3.7676 | 0 | - |
-| overrange.ff_hot.vdd3v6 | 0.035223 | 0.0023333 | 0.0032667 | 0.026 | 0.016 | 0.0012667 | 0.0015333 | 3.6765 | 3.7635 | 1.2366 | 2.305 | 0.15442 | 3.7676 | 3.8197 | 3.7676 | 3.7676 | 0 | - |
-| overrange.ss_cold | 0.026141 | 0.0002 | 0.0017333 | -0.035 | -0.005 | 0.00053333 | 0.0006 | 3.9053 | 4.1078 | 0.8923 | 2.308 | 0.13693 | 3.0912 | 3.1403 | 3.0912 | 3.0912 | 0 | - |
-| overrange.ss_cold.vdd3v6 | 0.025921 | 0.00086667 | 0.00033333 | -0.016 | 0.004 | 0.0006 | 0.00073333 | 3.9082 | 4.1119 | 0.8882 | 2.3096 | 0.13666 | 3.696 | 3.7617 | 3.696 | 3.696 | 0 | - |
-| overrange.ss_hot | 0.035399 | 0.0013333 | 0.0015333 | 0.015 | 0.012 | 0.00053333 | 0.00053333 | 3.542 | 3.6451 | 1.355 | 2.3096 | 0.16019 | 3.109 | 3.1619 | 3.109 | 3.109 | 0 | - |
-| overrange.ss_hot.vdd3v6 | 0.035231 | 0.0016667 | 0.0020667 | 0.02 | 0.015 | 0.00066667 | 0.00073333 | 3.5596 | 3.6637 | 1.3364 | 2.3123 | 0.1599 | 3.7139 | 3.7833 | 3.7139 | 3.7139 | 0 | - |
-| overrange.tt | 0.028704 | 0.0024 | 0.0029333 | 0.028 | 0.025 | 0.00073333 | 0.0010667 | 3.9444 | 4.0369 | 0.9632 | 2.3087 | 0.14488 | 3.425 | 3.4837 | 3.425 | 3.425 | 0 | - |
-| overrange.tt.vdd3v6 | 0.028496 | 0.0026667 | 0.0032 | 0.031 | 0.028 | 0.0008 | 0.0011333 | 3.9456 | 4.0367 | 0.9634 | 2.3097 | 0.14473 | 3.7283 | 3.8006 | 3.7283 | 3.7283 | 0 | - |
+| run (bench.corner) | clean2_fs_v | after150_pct | after1000_pct | rstlevel_after1000_mv | rstlevel_after150_mv | read_after150_pct | read_after1000_pct | recovery_after150_us | recovery_after1000_us | margin_after1000_us | sum_max_v | ctia_out_min_v | rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| overrange.ff_hot | 0.035764 | 0.0024667 | 0.0034 | 0.029 | 0.018 | 0.0012667 | 0.0014667 | 3.6943 | 3.7837 | 1.2164 | 2.305695e+00 | 1.546740e-01 | - |
+| overrange.ff_hot.vdd3v6 | 0.035764 | 0.0024667 | 0.0034 | 0.029 | 0.018 | 0.0012667 | 0.0014667 | 3.6943 | 3.7837 | 1.2164 | 2.305695e+00 | 1.546740e-01 | - |
+| overrange.ss_cold | 0.026131 | 0.0002 | 0.0017333 | -0.035 | -0.005 | 0.00053333 | 0.0006 | 3.9059 | 4.1086 | 0.8915 | 2.307977e+00 | 1.368483e-01 | - |
+| overrange.ss_cold.vdd3v6 | 0.026251 | 0.0010667 | 2.9606e-14 | -0.011 | 0.007 | 0.0006 | 0.00073333 | 3.9206 | 4.1235 | 0.8766 | 2.309395e+00 | 1.367468e-01 | - |
+| overrange.ss_hot | 0.035382 | 0.0013333 | 0.0016 | 0.015 | 0.012 | 0.00053333 | 0.0006 | 3.5431 | 3.6462 | 1.3539 | 2.309640e+00 | 1.601958e-01 | - |
+| overrange.ss_hot.vdd3v6 | 0.035658 | 0.0016667 | 0.002 | 0.02 | 0.016 | 0.0006 | 0.00066667 | 3.5685 | 3.673 | 1.3271 | 2.312238e+00 | 1.600841e-01 | - |
+| overrange.tt | 0.028819 | 0.0024 | 0.0029333 | 0.028 | 0.025 | 0.00073333 | 0.0010667 | 3.9468 | 4.0392 | 0.9609 | 2.308635e+00 | 1.449209e-01 | - |
+| overrange.tt.vdd3v6 | 0.028924 | 0.0027333 | 0.0033333 | 0.032 | 0.029 | 0.0008 | 0.0012 | 3.954 | 4.0456 | 0.9545 | 2.309566e+00 | 1.449085e-01 | - |
 
-Netlists, as signoff printed them: Schematic of bias, sh, buffer, lvlshift, lvinv.
-Source: commit c5b09d5; commit c5b09d5 with uncommitted changes; commit fa61a90. CPU time of the target: 686 s (signoff and ngspice, user + system); the runs' wall times add up to 858 s.
+Netlists, as signoff printed them: Schematic of bias, sh, buffer, vdrv, lvinv and 1 more.
+Source: commit 10c5264; commit 64ecdad; commit a8b8dc5; commit a8b8dc5 with uncommitted changes. CPU time of the target: 767 s (signoff and ngspice, user + system); the runs' wall times add up to 777 s.
 <!-- END overrange -->
 
 Met at every corner, with the core's anti-saturation clamp (an hv NMOS from SUM to
