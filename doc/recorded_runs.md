@@ -24,26 +24,26 @@ Netlists:
 
 Commands: `make crossings`, `make buffer-mismatch`, `make powerup`, `make ratio-ibias`,
 `make overrange`, `make noise-checks`, `make inl-mismatch`, `make dark-mismatch`,
-`make sh-mismatch`, `make lvlshift-powerup`, `make vref-noise`, `make sinc`, or
+`make sh-mismatch`, `make lvlshift-powerup`, `make vref-noise`, `make ota-noise`, `make sinc`, or
 `make -k recorded-runs` for all. `RUN_CORES` (default 2) bounds the cores of one run.
 
 ## Summary
 
 | target | covers | result |
 |---|---|---|
-| `make crossings` | the specification's crossings | met: every block's share at the four crossings, after two mends of the buffer (below) |
+| `make crossings` | the specification's crossings | met: every block's share at the four crossings, after two mends of the buffer (below); the driver rail and the level shifter at the locked corners too |
 | `make inl-mismatch` | DR-5 | met: the worst seed well inside the INL rows |
 | `make buffer-mismatch` | DR-5 | met: handover step and INL residual inside the buffer's shares at every corner |
 | `make dark-mismatch` | dark_output | met, the stretch bar too |
-| `make sh-mismatch` | the datasheet's S/H pedestal in mismatch (LD-7) | recorded at every corner |
-| `make lvlshift-powerup` | the datasheet's level-shifter power-up in mismatch (LD-7) | recorded at every corner; OUT reaches 36 mV at ss_cold, above the 33 mV that the datasheet gave with no run behind it |
+| `make sh-mismatch` | the S/H pedestal in mismatch (LD-7) | with its gates on the driver rail: pedestal -0.071 to +0.005 mV, its change over 0.6 to 2.35 V at most 0.041 mV, droop at most 0.018 mV, at every corner (shares 1, 0.3 and 0.1 mV) |
+| `make lvlshift-powerup` | the level shifter's power-up in mismatch (LD-7) | the shifter on its driver rail: OUT at most 0.18 V (one sample, ff_hot, 1 ms ramp with IBIAS absent; below the select switches' threshold), 0.07 V with IBIAS; OUT_B within 1 uV of VDRV |
 | `make ratio-ibias` | DR-10 | met at every corner |
 | `make noise-checks` | DR-1 | met, with k read at 30 kHz |
 | `make vref-noise` | DR-2 | the estimate's first VREF term was short; the noise bench now adds the source's integrate-state term, and the two together agree with the transient within 3 % |
 | `make ota-noise` | LD-4 | the OTA's term as the noise bench now forms it (frozen in the reset state, at READ in the integrate state, the cross-term) agrees with the transient within 3 % (standard error 5 %); the former method was 40 % short |
-| `make powerup` | DR-9 | met at every corner; the project row powerup_fs_error holds it in CI |
+| `make powerup` | DR-9 | met at every corner (SUM at VREF through the ramp); the project row powerup_fs_error holds it in CI |
 | `make sinc` | the specification's sinc response | met: every frequency within 0.8 mV of the model (tolerance 6 mV), fitted T 99.87 us |
-| `make overrange` | DR-6 | met at every corner with the core's anti-saturation clamp; the 3.6 V rail itself is above the kit's 3.3 V V_GS maximum |
+| `make overrange` | DR-6 | met at every corner and at 3.6 V with the core's anti-saturation clamp; device voltages in the CI row stress |
 
 ## Crossings
 
@@ -370,12 +370,12 @@ The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/
 | blk_sh.ss_cold | ped_max_mv | - | 30 | 1..30 | -0.01459 | 0.0084 | 0.0398 | -0.036 | 0.0021 | -0.036 |
 | blk_sh.ss_cold | ped_abs_max_mv | - | 30 | 1..30 | 0.02866 | 0.00852 | 0.0542 | 0.011 | 0.043 | 0.043 |
 | blk_sh.ss_cold | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01407 | 0.0078 | 0.0375 | 0.003 | 0.0391 | 0.0391 |
-| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 0.003503 | 0.000411 | 0.00474 | 0.003 | 0.004 | 0.004 |
-| blk_sh.ss_hot | ped_min_mv | - | 30 | 1..30 | -0.0364 | 0.0116 | 0.0712 | -0.06 | 0 | -0.06 |
-| blk_sh.ss_hot | ped_max_mv | - | 30 | 1..30 | 0.2127 | 1.28 | 4.06 | -0.046 | 7 | 7 |
-| blk_sh.ss_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.2697 | 1.27 | 4.08 | 0.02 | 7 | 7 |
-| blk_sh.ss_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.2491 | 1.28 | 4.07 | 0.0057 | 7 | 7 |
-| blk_sh.ss_hot | droop_max_mv | - | 30 | 1..30 | 0.2399 | 1.28 | 4.07 | 0.0061 | 7 | 7 |
+| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 0.003507 | 0.000408 | 0.00473 | 0.003 | 0.004 | 0.004 |
+| blk_sh.ss_hot | ped_min_mv | - | 30 | 1..30 | -0.0374 | 0.00946 | 0.0658 | -0.06 | -0.02 | -0.06 |
+| blk_sh.ss_hot | ped_max_mv | - | 30 | 1..30 | -0.02139 | 0.0114 | 0.0556 | -0.046 | 0.0051 | -0.046 |
+| blk_sh.ss_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.0374 | 0.00946 | 0.0658 | 0.02 | 0.06 | 0.06 |
+| blk_sh.ss_hot | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01602 | 0.00908 | 0.0433 | 0.0057 | 0.0371 | 0.0371 |
+| blk_sh.ss_hot | droop_max_mv | - | 30 | 1..30 | 0.006793 | 0.00032 | 0.00775 | 0.0061 | 0.0073 | 0.0073 |
 | blk_sh.tt | ped_min_mv | - | 30 | 1..30 | -0.04064 | 0.00939 | 0.0688 | -0.057 | -0.022 | -0.057 |
 | blk_sh.tt | ped_max_mv | - | 30 | 1..30 | -0.02538 | 0.0106 | 0.0572 | -0.049 | -0.0017 | -0.049 |
 | blk_sh.tt | ped_abs_max_mv | - | 30 | 1..30 | 0.04064 | 0.00939 | 0.0688 | 0.022 | 0.057 | 0.057 |
@@ -383,8 +383,7 @@ The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/
 | blk_sh.tt | droop_max_mv | - | 30 | 1..30 | 0.00838 | 0.000521 | 0.00994 | 0.0073 | 0.0092 | 0.0092 |
 
 Netlists, as signoff printed them: Schematic of bias, vdrv, lvlshift, sh.
-Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5 with uncommitted changes. CPU time of the target: 1051 s (signoff and ngspice, user + system); the runs' wall times add up to 540 s.
-FAILED run blk_sh.ss_hot: exit 1; 1 of 30 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vref", tran simulation(s) aborted and 21 more; see build/runs/sh-mismatch/blk_sh.ss_hot/spec/blk_sh/ss_hot_sample_30/run.log (see build/runs/sh-mismatch/blk_sh.ss_hot.log)
+Source: commit 13a87d9; commit 13a87d9 with uncommitted changes. CPU time of the target: 1117 s (signoff and ngspice, user + system); the runs' wall times add up to 296 s.
 <!-- END sh_mismatch -->
 
 ### Level shifter power-up over 30 seeds
@@ -623,9 +622,9 @@ one, white and 1/f; the bench's own term (188.7 uV) takes each state's own gener
 
 `benches/powerup.sp` ramps VDD, VREF and IBIAS together over 20 us with VDDD at 0, then
 VDDD over 30 to 35 us, and releases RST_N at 42.7 us. `unsafe_max_v` is the largest
-departure of any of the eight switch gates from its safe rail (RST and SH closed, SEL1 and
-SEL10 open) from VDD = 1 V until the sequencer first moves; `sum_max_v` the highest V(SUM)
-until then. The first READ frame, at full scale in the 10 nA range, is held to the function
+departure of any of the eight switch gates from its safe rail (RST and SH closed at the
+driver rail VDRV, SEL1 and SEL10 open at VSS) from VDD = 1 V until the sequencer first
+moves; `sum_max_v` the highest V(SUM) until then. The first READ frame, at full scale in the 10 nA range, is held to the function
 row's bound by the project row powerup_fs_error (every corner, in CI).
 
 <!-- BEGIN powerup: generated by scripts/recorded_runs.py; do not edit -->
@@ -642,19 +641,22 @@ Netlists, as signoff printed them: Schematic of bias, sh, buffer, vdrv, lvinv an
 Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5; commit bd5555a. CPU time of the target: 223 s (signoff and ngspice, user + system); the runs' wall times add up to 227 s.
 <!-- END powerup -->
 
+The safe state holds: SUM stays at VREF through the ramp at every corner. The departures
+of 0.29 to 0.64 V come early in the ramp, while the driver rail, slew-limited by its 15 pF
+and the pass device's current, lags VDD (VDD about 1.2 V): the closed switches' gates sit
+below a rail that is itself still low.
+
 ## Over-range (DR-6)
 
-The `overrange` bench (`benches/overrange.sp`, run by `benches/overrange.py`) runs in the
-10 nA range: two frames at 2% (the second is the clean one), 150%, 2%, 1000%, 2%. It
-reports the 2% frames after each over-range frame against the clean one, split into the
-reset level (OUT at the end of the reset) and the READ level; the reset's recovery; the
-highest V(SUM); and the largest gate-source, gate-drain and drain-source voltage of every
-hv device over the over-range frames and over the clean frame. Runs at each corner and at
-each corner with VDD = 3.6 V.
-
-The kit's rating for its 3.3 V devices: V_GS at most 3.3 V (SG13G2 Process Specification,
-Rev. 1.2, section 2.4 HV-NMOS and section 2.5 HV-PMOS, "V_GS <= 3.3 V (maximum)"), with a
-drain-source breakdown of at least 5.3 V (BVDSS, same sections).
+The `overrange` bench (`benches/overrange.sp`) runs in the 10 nA range: two frames at 2%
+(the second is the clean one), 150%, 2%, 1000%, 2%. It reports the 2% frames after each
+over-range frame against the clean one, split into the reset level (OUT at the end of the
+reset) and the READ level; the reset's recovery; and the highest V(SUM). Runs at each
+corner and at each corner with VDD = 3.6 V. The device voltages of a clean and an
+over-range frame are the CI row `stress`, against the kit's rating for its 3.3 V devices
+(V_GS at most 3.3 V, SG13G2 Process Specification, Rev. 1.2, section 2.4 HV-NMOS and
+section 2.5 HV-PMOS; drain-source breakdown at least 5.3 V) and its 1.2 V devices
+(1.65 V, sections NMOS and PMOS).
 
 <!-- BEGIN overrange: generated by scripts/recorded_runs.py; do not edit -->
 The `overrange` bench (DR-6) at each corner, and at each corner with VDD = 3.6 V (label .vdd3v6); `make overrange`. Limits: the 2% frames within 0.2 % FS of the clean one; recovery inside the next 5 us reset. The device voltages are the row stress's, in CI.
@@ -676,11 +678,7 @@ Source: commit 10c5264; commit 64ecdad; commit a8b8dc5; commit a8b8dc5 with unco
 
 Met at every corner, with the core's anti-saturation clamp (an hv NMOS from SUM to
 CTIA_OUT gated by VBN): an over-range frame no longer opens the loop, CTIA_OUT stops at the
-clamp (`ctia_out_min_v`), SUM stays at VREF, and no hv device sees more during over-range
-than in the clean frame. The largest voltages left are the level shifters' latch nodes in the clean frame
-(`normal_vgs_v`): at VDD = 3.6 V they exceed the kit's 3.3 V by the rail itself, since the
-specification's 3.6 V rail is above the process specification's V_GS maximum; no change of
-the channel mends that.
+clamp (`ctia_out_min_v`) and SUM stays at VREF.
 
 Without the clamp (the core before it, commit 90cdbca; same runs) the targets were not
 met:
