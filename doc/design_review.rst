@@ -298,11 +298,16 @@ check could be wrong; low, a document or a margin.
      - Against VDRV: at most 0.473 V at tt, while VDRV lags VDD early in the 20 us ramp
        (VDD about 1.2 V); SUM stays at 2.300 V
      - CI: ``powerup`` (row powerup_fs_error); recorded: ``make powerup``
-   * - L-12 With the driver rail the static decks of ``noise`` and ``model`` had no
-       operating point at ss_cold (transient fallback, SUM at 1.93 V)
+   * - L-12 With the driver rail the static decks of ``noise`` and ``model``, and ``frame``
+       in CI, had no operating point at ss_cold (gmin and source stepping failed; SUM at
+       1.93 V after the transient fallback in ``noise``); one mismatch sample of the S/H
+       deck at ss_hot took VBN to -3e17 V
      - medium
-     - A starting guess at the rail's level in those decks; the fallback still fails a run
-     - CI: ``noise`` and ``model`` at ss_cold
+     - Starting guesses for VDRV and VBN (``.nodeset``) in those decks and in the channel
+       decks' fixture (zero in ``powerup``, whose supplies start at 0); a fallback still
+       fails a run. The cell itself is unchanged: the guesses only help ngspice find the
+       one operating point
+     - CI: every channel deck at ss_cold; recorded: ``make sh-mismatch``
    * - L-13 Generators in no term of the noise estimate: at tt the bias cell (23.6 uV
        frozen, 15.2 uV at READ), the photodiode's own junction (34.3 / 6.2 uV), the driver
        rail (6.6 / 3.0 uV), and the S/H's and buffer's generators seen at CTIA_OUT in the

@@ -235,5 +235,7 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 4. **The driver rail left the static decks without an operating point at ss_cold.** With
    the vdrv cell in `noise` and `model`, gmin and source stepping failed and ngspice's
    transient fallback settled SUM at 1.93 V (the benches fail on that fallback). Fix in
-   the decks: a starting guess at the rail's level (`.nodeset`, as for SUM and CTIA_OUT);
-   the loop benches and `frame` converge without one.
+   the decks: a starting guess at the rail's level (`.nodeset`, as for SUM and CTIA_OUT).
+   The first CI run after it found `frame` alike at ss_cold, and one mismatch sample of
+   the S/H deck at ss_hot had taken VBN to -3e17 V; the channel decks' fixture now guesses
+   VDRV and VBN too (zero in `powerup`, whose supplies start at 0).
