@@ -50,9 +50,8 @@ RB10  b_sel10 sel10 1k
 * the channel, its output on the ADC's 5 pF
 XDUT  vdd 0 vddd in vref ibias out rst sh sel1 sel10 channel
 CADC  out 0 5p
-* starting guesses for the operating point (released once it is found): at ss_cold the
-* driver rail in dropout left gmin and source stepping without a solution in `frame`,
-* and one mismatch sample at ss_hot took VBN to -3e17 V; a deck whose supplies start at
-* 0 sets both to 0
-.param start_vdrv={min(vdd, 1.356*2.3)} start_vbn=0.8
-.nodeset v(xdut.vdrv)={start_vdrv} v(xdut.vbn)={start_vbn}
+* 1e15 Ohm from every node to ground (2.3 fA at SUM): with the driver rail, gmin and source
+* stepping found no operating point for `frame` at ss_cold and for one mismatch sample of
+* `ratio` at tt; with it they find it directly (starting guesses helped one case and broke
+* another)
+.option rshunt=1e15

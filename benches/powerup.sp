@@ -16,8 +16,6 @@
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/cap_array.spice
-* the supplies start at 0: the fixture's starting guesses follow them
-.param start_vdrv=0 start_vbn=0
 .param dark=1
 .option method=gear reltol=1e-4
 .csparam vdd_level={vdd} vddd_level={vddd}

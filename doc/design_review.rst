@@ -303,11 +303,14 @@ check could be wrong; low, a document or a margin.
        1.93 V after the transient fallback in ``noise``); one mismatch sample of the S/H
        deck at ss_hot took VBN to -3e17 V
      - medium
-     - Starting guesses for VDRV and VBN (``.nodeset``) in those decks and in the channel
-       decks' fixture (zero in ``powerup``, whose supplies start at 0); a fallback still
-       fails a run. The cell itself is unchanged: the guesses only help ngspice find the
-       one operating point
-     - CI: every channel deck at ss_cold; recorded: ``make sh-mismatch``
+     - Starting guesses for VDRV (``.nodeset``) in ``noise`` and ``model``; in the channel
+       decks' fixture and the S/H deck 1e15 Ohm from every node to ground (``rshunt``, as
+       the noise bench had), since starting guesses there mended one case and broke
+       another (a mismatch sample of ``ratio`` at tt). A fallback still fails the
+       project's command benches. Open: in ``ratio`` at tt one sample of 30 (seed 19)
+       still reaches its operating point only through ngspice's transient fallback, which
+       signoff accepts; its ratio lies inside the others' spread
+     - CI: every channel deck at every corner; recorded: ``make sh-mismatch``
    * - L-13 Generators in no term of the noise estimate: at tt the bias cell (23.6 uV
        frozen, 15.2 uV at READ), the photodiode's own junction (34.3 / 6.2 uV), the driver
        rail (6.6 / 3.0 uV), and the S/H's and buffer's generators seen at CTIA_OUT in the

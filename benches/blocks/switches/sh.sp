@@ -10,9 +10,9 @@ CREF vref 0 100p
 IBIAS vdd ibias 2u
 XB vdd 0 ibias vbn vbnc vbp vbpc bias
 XV vdd 0 vref vdrv vdrv vbn vdrv
-* starting guess for the bias: in one mismatch sample at ss_hot ngspice's operating point
-* took VBN to -3e17 V and the transient could not start
-.nodeset v(vbn)=0.8
+* 1e15 Ohm from every node to ground: in one mismatch sample at ss_hot ngspice's operating
+* point took VBN to -3e17 V and the transient could not start
+.option rshunt=1e15
 * gate drive from the level shifter; the channel's VDDD inverter makes SH = 1 -> IN = 0,
 * so EN = OUT_B and EN_B = OUT; opening at 1 us
 VIN inx 0 PWL(0 0 1u 0 1.0005u {vddd})

@@ -237,5 +237,7 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    transient fallback settled SUM at 1.93 V (the benches fail on that fallback). Fix in
    the decks: a starting guess at the rail's level (`.nodeset`, as for SUM and CTIA_OUT).
    The first CI run after it found `frame` alike at ss_cold, and one mismatch sample of
-   the S/H deck at ss_hot had taken VBN to -3e17 V; the channel decks' fixture now guesses
-   VDRV and VBN too (zero in `powerup`, whose supplies start at 0).
+   the S/H deck at ss_hot had taken VBN to -3e17 V. Starting guesses in the fixture mended
+   those and broke a mismatch sample of `ratio` at tt; 1e15 Ohm from every node to ground
+   (`rshunt`) mends all three, and is what the channel decks' fixture and the S/H deck
+   use.
