@@ -221,6 +221,11 @@ def results(inputs, run):
         unknown = [name for name in values if name not in specs]
         if unknown:
             raise TableError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
+        library = config.get("library", {})
+        drawn = [e.get("name") for e in config.get("cell", []) if "layout" in e]
+        kinds = {"schematic": (", ".join(drawn) + " extracted, other cells schematic")
+                 if drawn and "layout" not in library else "schematic",
+                 "layout": "extracted", "configured": "RTL or flow"}
         for name, spec in specs.items():
             label = f"`{name}`" + (" (stretch)" if spec.get("stretch") else "")
             found = values.get(name, [])
@@ -230,7 +235,7 @@ def results(inputs, run):
                 for _, where, _ in found:
                     corner_of(where, names, values_path)
                 value, where = worst([(v, w) for v, w, _ in found], spec)
-                netlist = sorted({n for v, w, n in found if (v, w) == (value, where)})
+                netlist = sorted({kinds.get(n, n) for v, w, n in found if (v, w) == (value, where)})
                 line = [label, f"{limit_text(spec)} {spec.get('unit', '')}".strip(),
                         f"{value:.5g}", where, margin_text(value, spec), ", ".join(netlist)]
             out.append("| " + " | ".join(cell.replace("|", r"\|") for cell in line) + " |")

@@ -82,7 +82,7 @@ TABLES = {
         ("flow: routing violations and unrouted nets", "flow", "violations", "{:.0f}"),
         ("flow: worst slack, slow / fast corner (ns)", "flow", ("slack_slow_ns", "slack_fast_ns"), "{:.3f}"),
     ], (("value", "tt"),)),
-    "supply": ("supply and stress", "the `current` and `stress` benches (extracted)", [
+    "supply": ("device stress", "the `stress` bench (extracted)", [
         ("largest V_GS or V_GD of a 3.3 V device (V)", "stress", "hv_max_v", "{:.3f}"),
         ("largest V_GS or V_GD of a 1.2 V device (V)", "stress", "lv_max_v", "{:.3f}"),
     ]),
