@@ -1,6 +1,6 @@
 * sh: sample and hold, transmission gate IN -> HOLD and 2 pF MIM from HOLD to VSS.
-* EN = VDD tracks. Half-size dummies on HOLD, gated opposite to the main devices, take
-* back the channel charge each main device leaves on HOLD at opening.
+* EN at the driver rail VDRV tracks. Half-size dummies on HOLD, gated opposite to the
+* main devices, take back the channel charge each main device leaves on HOLD at opening.
 .subckt sh VDD VSS IN HOLD EN EN_B
 * main TG: 1 um each, Ron x 2 pF <= 18 ns in the 1.8..2.0 V gap where both devices are
 * weak (0.6 um gave 0.44 mV lag at 15 mV/us, ss_cold); charge is cancelled by the dummies

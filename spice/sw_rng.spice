@@ -1,4 +1,4 @@
-* sw_rng: range switch, transmission gate A-B, EN = VDD closes it. Used as the series S
+* sw_rng: range switch, transmission gate A-B, EN at VDRV closes it. Used as the series S
 * switch (bank top plate to SUM at ~2.3 V, inside the loop, Ron <= 5 kOhm) and as the
 * shunt H switch (top plate to CTIA_OUT, 0.5..2.4 V). The series use sets the PMOS.
 .subckt sw_rng A B EN EN_B VDD VSS

@@ -1,7 +1,8 @@
 * sw_rst: CTIA reset switch, transmission gate between A = SUM and B = CTIA_OUT.
-* EN = VDD closes it. At SUM = 2.3 V the NMOS is nearly off (body effect, gate only
-* 0.7 V above the source at VDD = 3.0 V), so the PMOS carries Ron. A PMOS dummy on the
-* SUM side, gated by EN, takes back the main PMOS's channel charge at opening.
+* EN at the driver rail VDRV closes it. At SUM = 2.3 V the NMOS is nearly off (body
+* effect, gate only 0.7 V above the source with VDRV at 3.0 V), so the PMOS carries Ron.
+* A PMOS dummy on the SUM side, gated by EN, takes back the main PMOS's channel charge
+* at opening.
 .subckt sw_rst A B EN EN_B VDD VSS
 * main PMOS: Ron at 2.3 V, ss_hot 3.0 V, ~9 kOhm per um -> 1.4 um for margin below 10 kOhm
 XP A EN_B B VDD sg13_hv_pmos w=1.4u l=0.4u ng=1

@@ -370,7 +370,7 @@ The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/
 | blk_sh.ss_cold | ped_max_mv | - | 30 | 1..30 | -0.01459 | 0.0084 | 0.0398 | -0.036 | 0.0021 | -0.036 |
 | blk_sh.ss_cold | ped_abs_max_mv | - | 30 | 1..30 | 0.02866 | 0.00852 | 0.0542 | 0.011 | 0.043 | 0.043 |
 | blk_sh.ss_cold | ped_change_0v6_2v35_mv | - | 30 | 1..30 | 0.01407 | 0.0078 | 0.0375 | 0.003 | 0.0391 | 0.0391 |
-| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 0.003507 | 0.000408 | 0.00473 | 0.003 | 0.004 | 0.004 |
+| blk_sh.ss_cold | droop_max_mv | - | 30 | 1..30 | 0.003503 | 0.000411 | 0.00474 | 0.003 | 0.004 | 0.004 |
 | blk_sh.ss_hot | ped_min_mv | - | 30 | 1..30 | -0.0374 | 0.00946 | 0.0658 | -0.06 | -0.02 | -0.06 |
 | blk_sh.ss_hot | ped_max_mv | - | 30 | 1..30 | -0.02139 | 0.0114 | 0.0556 | -0.046 | 0.0051 | -0.046 |
 | blk_sh.ss_hot | ped_abs_max_mv | - | 30 | 1..30 | 0.0374 | 0.00946 | 0.0658 | 0.02 | 0.06 | 0.06 |
@@ -383,7 +383,7 @@ The S/H's pedestal at eight levels from 0.6 to 2.35 V (`benches/blocks/switches/
 | blk_sh.tt | droop_max_mv | - | 30 | 1..30 | 0.00838 | 0.000521 | 0.00994 | 0.0073 | 0.0092 | 0.0092 |
 
 Netlists, as signoff printed them: Schematic of bias, vdrv, lvlshift, sh.
-Source: commit 13a87d9; commit 13a87d9 with uncommitted changes. CPU time of the target: 1117 s (signoff and ngspice, user + system); the runs' wall times add up to 296 s.
+Source: commit 65a0e8b; commit 65a0e8b with uncommitted changes. CPU time of the target: 995 s (signoff and ngspice, user + system); the runs' wall times add up to 265 s.
 <!-- END sh_mismatch -->
 
 ### Level shifter power-up over 30 seeds
