@@ -224,8 +224,9 @@ let kk = {k:.6g}
 let n = 1
 repeat {frames}
   let td = {fix.t_start:.6e} + n*{fix.t_frame:.6e}
-  meas tran trel_$&n when v(rst)=0.6 fall=1 td=$&td
-  meas tran tread_$&n when v(read)=0.6 rise=1 td=$&td
+  let tend = td + {fix.t_frame:.6e}
+  meas tran trel_$&n when v(rst)=0.6 fall=1 td=$&td to=$&tend
+  meas tran tread_$&n when v(read)=0.6 rise=1 td=$&td to=$&tend
   let tq = trel_$&n + {FROZEN_AT:.3e}
   let tr = tread_$&n
   meas tran vo_$&n find v(xdut.ctia_out) at=$&tq
@@ -235,7 +236,7 @@ repeat {frames}
   let dv = (vr_$&n - 2.3)*1e6
   echo "frozen_uv_$&n = $&frozen"
   echo "read_uv_$&n = $&dv"
-  unlet tq tr frozen dv
+  unlet tq tr tend frozen dv
   let n = n + 1
 end
 .endc

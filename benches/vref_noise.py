@@ -36,6 +36,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import noise  # noqa: E402  (the noise bench: its decks and spectrum sums)
 import command  # noqa: E402  (on the path that noise puts there)
+sys.path.insert(0, ROOT)
+from model import fixture as fixture_values  # noqa: E402
 
 FRAMES = int(os.environ.get("VREF_NOISE_FRAMES", "100"))
 FLOOR = int(os.environ.get("VREF_NOISE_FLOOR", "10"))
@@ -44,9 +46,11 @@ CHUNKS = 2                                         # independent runs of FRAMES/
 JOBS = int(os.environ.get("VREF_NOISE_JOBS", "2"))  # seeds SEED, SEED + 1, ...
 SCALE = 100.0
 STEP = 20e-9
-R_SOURCE = 1e3
 K_BOLTZMANN = 1.380649e-23
-T0, T_FRAME = 5.5e-6, 115e-6                       # the fixture's tf(n) = T0 + n*T_FRAME
+# the fixture's VREF source resistance and frame timing (frame n starts at T0 + n*T_FRAME)
+FIXTURE = fixture_values.load()
+R_SOURCE = FIXTURE.r_ref
+T0, T_FRAME = FIXTURE.t_start, FIXTURE.t_frame
 WINDOWS = ((2e-6, 9e-6), (100e-6, 107e-6))         # reset opens at 5 us, S/H at 105 us
 
 

@@ -96,6 +96,8 @@ def test_deck_measures_afresh_in_each_frame():
     loop = text[text.index("repeat 3"):text.index("end\n.endc")]
     for name in ("trel", "tread", "vo", "vs", "vr"):
         assert f"meas tran {name}_$&n " in loop
-    assert "unlet tq tr frozen dv" in loop
+    assert "unlet tq tr tend frozen dv" in loop
+    # each edge search ends at its own frame's end, so a missing edge fails
+    assert loop.count("to=$&tend") == 2
     assert "XDUT  vdd 0 vddd in vref_ota ibias" in text
     assert ".include x.pwl" in text
