@@ -7,13 +7,14 @@ import sys
 
 import kit
 
-NMOS_L, PMOS_L = '0.45u', '0.4u'
+# the kit states the 3.3 V gate rating from these lengths up (design review LF-6)
+NMOS_L, PMOS_L = '0.6u', '0.5u'
 GATE_Y = -0.65          # gate contacts below the diffusions
 BAR_Y = 0.25            # A (Metal3) and B (Metal2) bars, inside the narrowest diffusion
 TOP, BOTTOM = 4.7, -2.2 # the cell's stub ends
 RAIL = 0.4              # rail width
 A_LINK_Y = -1.15        # the NMOS-PMOS link of A, between the gate contacts and VSS
-WIDTH = 10.5            # cell pitch in a row
+WIDTH = 10.85           # cell pitch: sw_rst's well ends 0.34 um short of the next ptap
 X0 = -2.0               # the cell's left edge
 
 
@@ -45,29 +46,31 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     nmos = kit.pcell(layout, 'nmosHV', w=nmos_w, l=NMOS_L, ng='1')
     pmos = kit.pcell(layout, 'pmosHV', w=pmos_w, l=PMOS_L, ng='1')
     wp = float(pmos_w[:-1])
+    ln, lp = float(NMOS_L[:-1]), float(PMOS_L[:-1])
 
-    # NMOS at the origin: strips at 0.15 (A) and 0.98 (B), gate 0.34..0.79
+    # NMOS at the origin: strips at 0.15 (A) and ln + 0.53 (B), gate from 0.34
     kit.place(cell, nmos, 0, 0)
-    xn_a, xn_b = 0.15, 0.98
-    _gate_contact(cell, 0.565, GATE_Y, 0.34, 0.79, -0.18)
+    xn_a, xn_b = 0.15, ln + 0.53
+    _gate_contact(cell, 0.34 + ln / 2, GATE_Y, 0.34, 0.34 + ln, -0.18)
 
     # PMOS: its NWell 0.62 beyond the diffusion, 1.6 clear of the NMOS diffusion
-    xp = 3.35
+    xp = ln + 0.68 + 1.6 + 0.62
     kit.place(cell, pmos, xp, 0)
-    xp_b, xp_a = xp + 0.15, xp + 0.93
-    _gate_contact(cell, xp + 0.54, wp + 0.65, xp + 0.34, xp + 0.74, wp + 0.18)
+    xp_b, xp_a = xp + 0.15, xp + lp + 0.53
+    xg = xp + 0.34 + lp / 2
+    _gate_contact(cell, xg, wp + 0.65, xp + 0.34, xp + 0.34 + lp, wp + 0.18)
 
     a_strips = [xn_a, xp_a]
-    x_right = xp + 1.08
-    en_right = 0.565
+    x_right = xp + lp + 0.68
+    en_right = 0.34 + ln / 2
     if dummy_w:
         dummy = kit.pcell(layout, 'pmosHV', w=dummy_w, l=PMOS_L, ng='1')
-        xd = xp + 1.08 + 0.9
+        xd = x_right + 0.9
         kit.place(cell, dummy, xd, 0)
-        a_strips += [xd + 0.15, xd + 0.93]
-        _gate_contact(cell, xd + 0.54, GATE_Y, xd + 0.34, xd + 0.74, -0.18)
-        en_right = xd + 0.54
-        x_right = xd + 1.08
+        a_strips += [xd + 0.15, xd + lp + 0.53]
+        _gate_contact(cell, xd + 0.34 + lp / 2, GATE_Y, xd + 0.34, xd + 0.34 + lp, -0.18)
+        en_right = xd + 0.34 + lp / 2
+        x_right = xd + lp + 0.68
 
     # A on Metal3 across every A strip; B on Metal2 between the two B strips
     for x in a_strips:
@@ -80,16 +83,17 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     for x in (xn_a, xp_a):
         kit.rect(cell, 'Metal1', x - 0.08, A_LINK_Y - 0.1, x + 0.08, 0.0)
     kit.rect(cell, 'Metal1', xn_a - 0.08, A_LINK_Y - 0.1, xp_a + 0.08, A_LINK_Y + 0.1)
-    a_right = max(a_strips[-1], xp + 1.7)
+    a_right = max(a_strips[-1], xp + lp + 1.3)
     a_bar = (xp_a - 0.15, BAR_Y - 0.15, a_right + 0.15, BAR_Y + 0.15)
     b_bar = (xn_b - 0.145, BAR_Y - 0.1, xp_b + 0.145, BAR_Y + 0.1)
     kit.rect(cell, 'Metal3', *a_bar)
     kit.rect(cell, 'Metal2', *b_bar)
 
     # EN below on Metal2 (NMOS gate, and the dummy's), EN_B above (PMOS gate)
-    en_right = max(en_right, 2.8)
-    kit.rect(cell, 'Metal2', 0.565 - 0.15, GATE_Y - 0.15, en_right + 0.15, GATE_Y + 0.15)
-    kit.rect(cell, 'Metal2', xp + 0.54 - 0.15, wp + 0.5, xp + 0.54 + 0.15, wp + 0.8)
+    xb, xe = xp - 1.15, xp - 0.6
+    en_right = max(en_right, xe + 0.05)
+    kit.rect(cell, 'Metal2', 0.34 + ln / 2 - 0.15, GATE_Y - 0.15, en_right + 0.15, GATE_Y + 0.15)
+    kit.rect(cell, 'Metal2', xg - 0.15, wp + 0.5, xg + 0.15, wp + 0.8)
 
     # stubs: A down or up at the bar's ends, B up from its bar's middle on Metal2, then
     # Metal3; gates up on Metal4 (EN from the gap between NMOS and PMOS)
@@ -98,18 +102,15 @@ def draw(layout, name, pmos_w, nmos_w, dummy_w=None, a_side='down'):
     else:
         a_pin = (a_bar[2] - 0.3, BAR_Y, a_bar[2], TOP)
     kit.rect(cell, 'Metal3', *a_pin)
-    xb = 2.2
     kit.rect(cell, 'Metal2', xb - 0.19, BAR_Y, xb + 0.19, TOP - 0.8)
     kit.via(cell, 'Metal2', 'Metal3', xb, TOP - 0.8)
     _pads(cell, xb, TOP - 0.8, ('Metal2', 'Metal3'))
     b_pin = (xb - 0.15, TOP - 0.8, xb + 0.15, TOP)
     kit.rect(cell, 'Metal3', *b_pin)
-    xe = 2.75
     kit.via(cell, 'Metal2', 'Metal4', xe, GATE_Y)
     _pads(cell, xe, GATE_Y, ('Metal3', 'Metal4'))
     en = (xe - 0.15, GATE_Y, xe + 0.15, TOP)
     kit.rect(cell, 'Metal4', *en)
-    xg = xp + 0.54
     kit.via(cell, 'Metal2', 'Metal4', xg, wp + 0.65)
     _pads(cell, xg, wp + 0.65, ('Metal3', 'Metal4'))
     en_b = (xg - 0.15, wp + 0.65, xg + 0.15, TOP)
@@ -169,12 +170,12 @@ def clamp(layout):
 
 def sw_rst(layout):
     # sizes as spice/sw_rst.spice; A (SUM) leaves downward
-    return draw(layout, 'sw_rst', '1.4u', '0.5u', dummy_w='0.5u')
+    return draw(layout, 'sw_rst', '1.7u', '0.5u', dummy_w='0.7u')
 
 
 def sw_rng(layout, a_side='down', name='sw_rng'):
     # sizes as spice/sw_rng.spice; A leaves down for a series switch (SUM), up for a shunt
-    return draw(layout, name, '2.4u', '1u', a_side=a_side)
+    return draw(layout, name, '2.8u', '1u', a_side=a_side)
 
 
 if __name__ == '__main__':
