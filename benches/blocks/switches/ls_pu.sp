@@ -3,7 +3,8 @@
 * follows VDD. out_max: OUT's highest level; outb_low: OUT_B's largest drop below VDRV
 * from 10 us after the ramp on (the rail itself is slew-limited to ~0.6 V/us by the vdrv
 * cell, so after the fastest ramps it is still coming up at the ramp's end); vdrv_lag:
-* VDD - VDRV at the ramp's end.
+* VDD - VDRV at the ramp's end. With IBIAS absent the vdrv cell's clamp alone holds VDRV,
+* one body-biased threshold below VDD.
 .option method=gear reltol=1e-4
 .param tr=10u ib=2u
 VDD vdd 0 PWL(0 0 {tr} {vdd})
