@@ -17,6 +17,8 @@ XSH   VDD VSS CTIA_OUT HOLD g_sh g_sh_b sh
 XBUF  VDD VSS HOLD OUT OUT VBN VBP buffer
 * driver rail from VREF, SENSE tied to its output
 XVDRV VDD VSS VREF VDRV VDRV VBN vdrv
+* keep-alive bias and photocurrent sink while IBIAS is off
+XSTBY VDD VSS VREF IBIAS VBN CTIA_OUT standby
 * phase drivers (identical paths for RST and SH, so T = RST fall to SH fall is exact)
 XIR   VDDD VSS RST rst_inv lvinv
 XLR   VDD VDRV VDDD VSS rst_inv g_rst_b g_rst lvlshift

@@ -9,6 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 
 # words in an ngspice log that void a run
 ERRORS = ("Error", "error:", "Timestep too small")
+# stdout line-buffered, so that a note on stderr never lands inside a printed figure
+NGSPICE = ["stdbuf", "-oL", "ngspice", "-b"]
 # a failed operating point silently becomes a transient one, which need not have settled
 # a slow DC path: that voids a run of a static deck
 STATIC_ERRORS = ERRORS + ("singular", "Transient op started")
@@ -47,7 +49,7 @@ def check_log(bench, deck, returncode, errors=ERRORS):
 def ngspice(bench, deck, workdir, errors=ERRORS):
     """Run deck in batch mode in workdir; its checked log."""
     with open(deck[:-3] + ".log", "w", encoding="utf-8") as out:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=out,
+        proc = subprocess.run(NGSPICE + [deck], cwd=workdir, stdout=out,
                               stderr=subprocess.STDOUT, check=False)
     return check_log(bench, deck, proc.returncode, errors)
 
@@ -60,7 +62,7 @@ def ngspice_many(bench, decks, workdir, jobs):
         while waiting and len(running) < jobs:
             deck = waiting.pop(0)
             out = open(deck[:-3] + ".log", "w", encoding="utf-8")
-            running.append((deck, out, subprocess.Popen(["ngspice", "-b", deck], cwd=workdir,
+            running.append((deck, out, subprocess.Popen(NGSPICE + [deck], cwd=workdir,
                                                         stdout=out, stderr=subprocess.STDOUT)))
         deck, out, proc = running.pop(0)
         proc.wait()
