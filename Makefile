@@ -100,9 +100,10 @@ RUN := scripts/run_sim.sh
 CORNERS := tt ss_cold ff_hot ss_hot
 CROSSINGS := ff_hot_3v0_bcs ff_hot_3v0_wcs ss_cold_3v6 ss_cold_3v0_bcs
 CROSSING_BENCHES := blk_bias blk_ota_dc blk_ota_loop blk_rst blk_rng blk_cap blk_sh \
-  blk_buf_loop buf_loop blk_ls blk_inv blk_vdrv blk_vdrv_loop
-# the driver rail and the shifters at the locked corners too (their shares are new)
-RAIL_BENCHES := blk_ls blk_vdrv blk_vdrv_loop
+  blk_buf_loop buf_loop blk_ls blk_inv blk_vdrv blk_vdrv_loop blk_vdrv_pd blk_standby
+# the driver rail, the shifters and the standby cell at the locked corners too (their
+# shares are new)
+RAIL_BENCHES := blk_ls blk_vdrv blk_vdrv_loop blk_vdrv_pd blk_standby
 NOISE_CHECKS := 1e9:1 1e8:1 1e9:0.1 1e8:0.1
 
 .PHONY: crossings inl-mismatch buffer-mismatch dark-mismatch sh-mismatch lvlshift-powerup \

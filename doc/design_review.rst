@@ -4,8 +4,9 @@ Design review
 The channel's one review table: each finding of the design review of the plan (DR-1 to
 DR-13), of the second review of the plan (case 1), of the review of the layout plan (LR-1
 to LR-4), of the review of the first landing (R-1 to R-3), of the review of the third
-landing (LD-1 to LD-8) and of the plan for steps 4 to 6 (PR-1 to PR-5), and each finding of
-later work (L-1 on), with its severity, the fix or the reason for none, and the test or run
+landing (LD-1 to LD-8), of the plan for steps 4 to 6 (PR-1 to PR-5), of the review of the
+fourth landing (LF-1 to LF-6) and of the power-down plan (PD-1 to PD-5), and each finding
+of later work (L-1 on), with its severity, the fix or the reason for none, and the test or run
 that covers it. "CI" is ``make check``: ``signoff run`` on the channel's configuration
 (every row at the four locked corners, on the extracted core) and on the core's own.
 Recorded runs are make targets outside CI, their figures in the document Recorded runs.
@@ -276,6 +277,86 @@ check could be wrong; low, a document or a margin.
      - medium
      - Planned for step 6 (track again at cycle 10); not built
      - Step 6: the CDS function row and the logic bench
+   * - LF-1 Power-down was over the ratings: with IBIAS absent the driver rail's default-on
+       path took VDRV to 3.597 V at ff_hot, and 100 nA of photocurrent floated SUM,
+       CTIA_OUT and HOLD to 3.80 V, forward-biasing drain-to-well junctions
+     - high
+     - A defined power-down state (RST_N low, then IBIAS off; VREF kept). The default-on
+       path is gone: without bias the driver rail's clamp alone holds VDRV (2.47 to 2.61 V
+       at VDD 3.6 V, 1.95 to 2.10 V at 3.0 V). A new cell ``standby``: a keep-alive of 4.2
+       to 5.6 nA into IBIAS runs the channel at about 1/400 of its bias, so no node rests
+       on leakage; a detector on VBN switches a two-diode sink onto CTIA_OUT that carries
+       up to 1 uA at 1.44 to 1.83 V. Largest device voltage powered down 3.077 V (ff_hot,
+       3.6 V); SUM, CTIA_OUT, HOLD and OUT at least 0.88 V inside the rails; 0.77 uA from
+       VDD 50 us after IBIAS stops (ff_hot, 3.6 V); the first READ frame after waking
+       within 0.58 % of I*T/C_f at tt
+     - CI: ``powerdown`` (rows ``stress_powerdown``, ``stress_powerdown_lv``,
+       ``powerdown_inside_rails``, ``powerdown_shunt_shift``, at VDD 3.0 and 3.6 V),
+       ``standby`` (``standby_current``, ``standby_current_vddd``), ``stress``
+       (``wake_fs_error``, and the device voltages over the wake-up); block decks
+       ``blk_standby``, ``blk_vdrv_pd`` at the corners and crossings
+   * - LF-2 The noise sum leaves generators out
+     - medium
+     - Not in this step: the issue "A complete noise sum" takes it (every generator in
+       one term, the variance left out printed and held under 1 %)
+     - Next: ``noise`` at every corner, a test with an unassigned generator
+   * - LF-3 An operating point by transient fallback in CI (``ratio`` at tt, seed 19)
+     - medium
+     - Not in this step: the issue "A complete noise sum" takes it. The new command
+       benches (``powerdown``, ``stress``) fail on a fallback
+     - Next: no fallback note in CI's log
+   * - LF-4 Recorded runs from an older circuit
+     - low
+     - Planned for the release: every recorded run at one commit, after steps 5 and 6
+       change the circuit again
+     - The recorded sections' commits
+   * - LF-5 The results table has figures with no unit
+     - low
+     - Not in this step: the issue "A complete noise sum" takes it
+     - ``make datasheet``
+   * - LF-6 Switches, shifters and the driver rail's clamp were shorter than the rating's
+       devices (HV-NMOS 0.6 um, HV-PMOS 0.5 um)
+     - high
+     - Every hv device at least that long: the reset, range and S/H switches and their
+       dummies (widths re-sized: reset Ron at most 9.21 kOhm at ss_cold_3v6, series range
+       Ron at most 4.32 kOhm at ss_hot, reset injection at most 0.14 fC, S/H pedestal at
+       most 0.052 mV), the level shifter (W/L kept, one inverter re-balanced) and the
+       clamp; the core's switches redrawn (DRC 0, LVS match, ``pm_core_reset`` 70.29 deg,
+       strays 2.639 and 0.327 fF). ``stress`` and ``powerdown`` read every device's length
+       from the netlist they simulate and fail on a shorter one before simulating. Planted
+       fault: the core's switch NMOS PCell left at 0.45 um, caught
+     - CI: ``stress`` (the length check, then the row), fault
+       ``tests/faults/switch_nmos_short.patch``, ``tests/test_devices.py``; the core's
+       configuration
+   * - PD-1 A photocurrent path at VSS would put VDD across OTA and buffer devices
+     - high
+     - The sink holds CTIA_OUT (and SUM, HOLD, OUT through the closed switches and the
+       live buffer) at 0.88 to 1.83 V, and the keep-alive keeps every bias line off its
+       rail: no device with gate and drain at opposite rails (largest 3.077 V)
+     - CI: ``powerdown`` (``stress_powerdown``, ``powerdown_inside_rails``)
+   * - PD-2 "Or VDDD off" did not give the safe state
+     - medium
+     - The order of the datasheet's section Power-down: RST_N low first, then IBIAS;
+       VDDD may go after; exit in reverse. The bench takes VDDD off by a DC sweep from
+       the point with it on, so the shifters keep the state RST_N set
+     - CI: ``powerdown`` (VDDD on and off at each point)
+   * - PD-3 A transient cannot show a state that lasts any time
+     - high
+     - The ratings at DC operating points (a transient fallback fails the bench), at both
+       shunts; with the keep-alive every node carries nA, and the largest move between
+       1e15 and 1e17 Ohm is 51 mV (an amplifier node of the driver rail, ss_cold, 3.0 V)
+     - CI: ``powerdown`` (``powerdown_shunt_shift``, at most 100 mV)
+   * - PD-4 The wake row could not be taken as written
+     - medium
+     - IBIAS steps on, RST_N released 5 us later, frame 1 (the first with READ) judged;
+       the time from IBIAS to that READ is 232.8 us
+     - CI: ``stress`` (``wake_fs_error``, ``wake_read_us``)
+   * - PD-5 Two driver-rail targets contradicted each other
+     - medium
+     - The step-4 floor with the bias present (82.9 to 91.2 mV below VDD at 3.0 V); the
+       unbiased VDRV its own range, at least 1.5 V and at most 3.3 V (1.94 to 2.63 V)
+     - Recorded: ``make crossings`` (``share_vdrv_pd_low``, ``share_vdrv_pd_peak``);
+       CI: ``powerdown`` (``vdrv_min_v``, ``vdrv_max_v``)
    * - L-8 An idle gate line was kicked past its rail by another phase through the core's
        wiring: g_s1_b's fall took g_s10 to -0.18 V (5.1 fF), g_rst_b's rise took g_s1 75 mV
        above VDRV (3.8 fF)
@@ -322,3 +403,31 @@ check could be wrong; low, a document or a margin.
        settled. Added as independent variances they would raise the estimate at tt from
        251.8 to about 263 uV, inside the 300 uV stretch; no row moves across its limit
      - ``noise`` per-generator spectra at tt (a trial outside CI, not a project run)
+   * - L-14 The extracted core gives the reset switch's dummy PMOS (source and drain on
+       SUM) a junction of 13.9 um2 and 122.5 um of perimeter, where its drawn diffusion is
+       far smaller (13.5 um2 before the longer switches)
+     - medium
+     - None yet: the extraction may overstate SUM's junction leakage and capacitance in
+       every channel deck (the dark and noise rows read it as it stands); to be read
+       against the drawn diffusion when the leaves are drawn (step 5)
+     - ``signoff extract signoff/ctia.toml ctia`` (the netlist's as/ps on that device)
+   * - L-15 A fresh operating point of the standby block deck at 2 uA found a false
+       solution at ss_hot (VBN at 5.6e16 V)
+     - low
+     - The deck takes its biased figures from the last point of its IBIAS sweep, a
+       continuation; the channel decks start from their own operating point, which no
+       row showed false
+     - ``make block B=blk_standby`` at every corner and crossing
+   * - L-16 A note on ngspice's standard error landed inside a printed figure of a
+       command bench ("n56_iNote: Starting dynamic gmin stepping"), which then read as
+       missing
+     - medium
+     - The command benches run ngspice with standard output line-buffered (``stdbuf
+       -oL``), as signoff does
+     - CI: every command bench
+   * - L-17 The driver rail's frame deck (``blk_vdrv``) reaches its operating point only
+       through the transient fallback at tt, ss_cold, ss_hot and two crossings
+     - low
+     - None yet (starting guesses on VDRV, VBN and the latches did not mend it); a block
+       deck outside CI, whose figures are edge droops and residuals after a 2 us settle
+     - ``make crossings``

@@ -156,7 +156,8 @@ BLOCK_OF_BENCH = {"blk_bias": "bias", "blk_ota_dc": "ota", "blk_ota_loop": "ota"
                   "blk_rst": "sw_rst", "blk_rng": "sw_rng", "blk_cap": "cap_array",
                   "blk_sh": "sh", "blk_buf_loop": "buffer", "buf_loop": "buffer",
                   "blk_ls": "lvlshift", "blk_inv": "lvinv", "blk_vdrv": "vdrv",
-                  "blk_vdrv_loop": "vdrv"}
+                  "blk_vdrv_loop": "vdrv", "blk_vdrv_pd": "vdrv", "blk_ls_pu": "lvlshift",
+                  "blk_standby": "standby"}
 
 
 def crossings(folder):

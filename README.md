@@ -11,9 +11,11 @@ Transfer: Vout = Vreset - I*T/C_f*|sinc(fT)|, T = 100 us.
 Every block is on transistors. The CTIA core (OTA, reset and range switches, the
 feedback capacitor array and their wiring) is drawn, checked and extracted as one cell,
 and every channel row is judged on that extracted core; the other blocks (bias, S/H,
-buffer, driver rail, level shifters) are schematics with estimated wire loads. The
-switch gates swing on a driver rail of at most 3.2 V, so no device sees more than the
-kit's rating at any supply. A numpy model of the channel takes its parameters from block
+buffer, driver rail, level shifters, standby) are schematics with estimated wire loads.
+The switch gates swing on a driver rail of at most 3.2 V, every 3.3 V device is drawn at
+least as long as the kit's rating is stated for, and with its bias taken away (powered
+down) the channel idles on a keep-alive of about 5 nA with a sink for the photocurrent,
+so no device sees more than the kit's rating at any supply, running or powered down. A numpy model of the channel takes its parameters from block
 simulations at each corner and is held to the transistors. What is not met stands in
 `signoff/pending`.
 
@@ -30,6 +32,7 @@ simulations at each corner and is held to the transistors. What is not met stand
                                +-(-) ota ---------------------------------+-- CTIA_OUT --[sh: TG + 2 pF]-- HOLD --(+)buffer--> OUT -- ADC 5 pF
                   VREF (pin) --(+) folded cascode, NMOS pair                                                  unity gain
  IBIAS --> bias (wide-swing cascoded mirror) --> ota, buffer, vdrv
+ VREF --> standby: keep-alive ~5 nA into IBIAS; without bias, a sink on CTIA_OUT (power-down)
  VREF --> vdrv (regulator, 15 pF) --> VDRV = 1.356 VREF, at most 3.2 V (VDD at the low rail)
  CLK, RANGE, RST_N --> sequencer (VDDD = 1.2 V) --> RST SH SEL1 SEL10 --> lvinv (RST, SH) --> lvlshift x4 (on VDRV) --> switch gates (0/VDRV)
                                                 +--> READ, RNG_Q (ADC strobe, range of the frame read)

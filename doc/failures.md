@@ -241,3 +241,29 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    those and broke a mismatch sample of `ratio` at tt; 1e15 Ohm from every node to ground
    (`rshunt`) mends all three, and is what the channel decks' fixture and the S/H deck
    use.
+
+## Ratings in every state (step 4b)
+
+1. **The driver rail's default-on path put VDD on its rail without bias (LF-1).** With
+   IBIAS absent the path pulled the pass fully on: VDRV reached VDD (3.597 V at ff_hot),
+   over the 3.3 V rating of every device on VDRV, and its own PMOS saw VDD gate to source.
+   Fix: the path is removed; without bias the clamp alone holds VDRV, one body-biased
+   threshold below VDD, against the divider.
+2. **An unbiased channel had no operating point at all.** With IBIAS at 0 and the OTA off,
+   gmin and source stepping failed and the transient fallback failed too (or, with a
+   larger gmin, settled OUT at 0.07 V with VBP at 3.50 V: the buffer's output PMOS at
+   3.43 V gate to drain). Every node between an off PMOS bias device and an off NMOS one
+   rests on leakage and drifts to a rail. Fix: the standby cell's keep-alive of about
+   5 nA into IBIAS runs the whole channel at 1/400 of its bias; a trial with 3 nA and
+   10 nA on the pin found every device under 2.9 V at tt, 3.6 V.
+3. **1 uA of photocurrent into the keep-alive channel took SUM to 3.72 V.** The OTA at
+   1/400 of its bias sources and sinks a few nA. Fix: the standby cell's two-diode sink on
+   CTIA_OUT, switched on by a detector on VBN only without bias (1.44 to 1.83 V at 1 uA).
+4. **Nodesets alone did not hold the level shifters' latches with VDDD off.** Operating
+   points from scratch with VDDD at 0 failed every stepping method, with the latches
+   metastable, at every trial (VDDD 0, 0.05 and 0.3 V). Fix: the power-down bench takes
+   VDDD off by a DC sweep of its source from the point with it on, each point starting
+   from the last, as the latches keep their state when VDDD falls.
+5. **The longer shifter's outputs came apart.** With every device at the rated length,
+   OUT rose 0.23 ns after OUT_B fell (ss_cold, 3.6 V): the larger final inverters slowed
+   E's path more than the transmission gate's. Fix: E's NMOS 0.3 to 0.4 um.

@@ -82,50 +82,50 @@ Each block's shortest deck once at each crossing, every row of `benches/blocks/c
 | ota | `benches/blocks/ota/loop.sp` | ff_hot_3v0_wcs | share_ota_pm: 65.6311 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
 | ota | `benches/blocks/ota/loop.sp` | ss_cold_3v0_bcs | share_ota_pm: 60.0782 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
 | ota | `benches/blocks/ota/loop.sp` | ss_cold_3v6 | share_ota_pm: 62.4226 deg | at least 55 | pm_ota_reset, pm_ota_int10, pm_ota_int100 | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_injection: 0.074074 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_injection: 0.074074 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_injection: 0.016835 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_injection: 0.053872 fC | at most 3 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage: 0.21194 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage: 0.211941 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage: 6.644e-05 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage: 6.63046e-05 pA | at most 10 | dark_output | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage_signal: 0.0056379 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage_signal: 0.0056372 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage_signal: 0.00460005 pA | at most 2 | inl_10n | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_ron: 5421.26 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_ron: 5407.72 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_ron: 6803.27 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_ron: 7679.57 Ohm | at most 10000 | pm_ota_reset | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage: 0.204352 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage: 0.204354 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_leakage: 0.000109305 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_leakage: 0.000109228 pA | at most 10 | dark_output | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage_signal: 0.0062742 pA | at most 2 | inl_10n | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage_signal: 0.0062733 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_injection: 0.020202 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_injection: 0.023569 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_injection: 0.070707 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_injection: 0.141414 fC | at most 3 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage: 0.273782 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage: 0.273784 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage: 6.63708e-05 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage: 6.62692e-05 pA | at most 10 | dark_output | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_leakage_signal: 0.0047139 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_leakage_signal: 0.0047135 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_leakage_signal: 0.00460005 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_bcs | share_rst_ron: 6609.99 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ff_hot_3v0_wcs | share_rst_ron: 6597.87 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v0_bcs | share_rst_ron: 7355.96 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rst | `benches/blocks/switches/rst.sp` | ss_cold_3v6 | share_rst_ron: 9206.7 Ohm | at most 10000 | pm_ota_reset | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage: 0.239694 pA | at most 10 | dark_output | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage: 0.239696 pA | at most 10 | dark_output | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_leakage: 0.000109291 pA | at most 10 | dark_output | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_leakage: 0.000109203 pA | at most 10 | dark_output | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_leakage_signal: 0.0048082 pA | at most 2 | inl_10n | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_leakage_signal: 0.0048077 pA | at most 2 | inl_10n | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
 | sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_leakage_signal: 0.0046 pA | at most 2 | inl_10n | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_ron: 2764.59 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_ron: 2764.54 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_ron: 3146.96 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
-| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_ron: 3666.16 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_bcs | share_rng_ron: 3246.88 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ff_hot_3v0_wcs | share_rng_ron: 3246.88 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v0_bcs | share_rng_ron: 3405.9 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
+| sw_rng | `benches/blocks/switches/rng.sp` | ss_cold_3v6 | share_rng_ron: 4066.87 Ohm | at most 5000 | pm_ota_int10, pm_ota_int100, range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ff_hot_3v0_bcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ff_hot_3v0_wcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ss_cold_3v0_bcs | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
 | cap_array | `benches/blocks/cap_array/cf.sp` | ss_cold_3v6 | share_cap_ratio: 10 | at least 9.99, at most 10.01 | range_ratio | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_droop: 0.0098 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_droop: 0.0088 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_droop: 0.0031 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_droop: 0.008 mV | at most 0.1 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal: 0.044 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal: 0.037 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal: 0.028 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal: 0.029 mV | at most 1 | dark_output | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal_change: 0.0137 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal_change: 0.0096 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal_change: 0.008 mV | at most 0.3 | inl_10n, inl_100n | met |
-| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal_change: 0.011 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_droop: 0.0174 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_droop: 0.0157 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_droop: 0.007 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_droop: 0.015 mV | at most 0.1 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal: 0.052 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal: 0.043 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal: 0.029 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal: 0.034 mV | at most 1 | dark_output | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_bcs | share_sh_pedestal_change: 0.0175 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ff_hot_3v0_wcs | share_sh_pedestal_change: 0.0108 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v0_bcs | share_sh_pedestal_change: 0.0124 mV | at most 0.3 | inl_10n, inl_100n | met |
+| sh | `benches/blocks/switches/sh.sp` | ss_cold_3v6 | share_sh_pedestal_change: 0.013 mV | at most 0.3 | inl_10n, inl_100n | met |
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_bcs | pm_buffer: 62.4548 deg | at least 55 | pm_buffer (locked) | met |
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_wcs | pm_buffer: 79.8245 deg | at least 55 | pm_buffer (locked) | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v0_bcs | pm_buffer: 73.4053 deg | at least 55 | pm_buffer (locked) | met |
@@ -142,32 +142,32 @@ Each block's shortest deck once at each crossing, every row of `benches/blocks/c
 | buffer | `benches/buf_loop.sp` | ff_hot_3v0_wcs | share_buffer_pm_channel: 79.8245 deg | at least 60 | pm_buffer | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v0_bcs | share_buffer_pm_channel: 73.4053 deg | at least 60 | pm_buffer | met |
 | buffer | `benches/buf_loop.sp` | ss_cold_3v6 | share_buffer_pm_channel: 95.2818 deg | at least 60 | pm_buffer | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_above: 38.4458 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_above: 34.4534 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_above: 37.5082 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_above: 35.0463 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_above: 34.996 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_above: 34.8135 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_above: 27.8137 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_above: 30.8424 mV | at most 50 | share_ls_excursion_above (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_below: 31.0877 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_below: 31.4905 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_below: 29.7925 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_below: 39.2045 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_below: 39.2213 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_below: 39.2417 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_below: 24.0729 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_below: 30.5401 mV | at most 50 | share_ls_excursion_below (locked) | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_safe_out: 3.38466e-08 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_out: 3.24761e-08 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_out: 3.25111e-08 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_safe_out: 1.27603e-12 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_out: 1.28047e-12 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_safe_out: 1.34821e-12 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_safe_out: 3.03411e-09 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_safe_out: 2.87621e-10 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_above: 27.193 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_above: 27.6182 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_above: 25.3581 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_above: 36.2779 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_above: 37.2297 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_above: 37.9661 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_above: 29.6326 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_above: 30.3054 mV | at most 50 | share_ls_excursion_above (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_excursion_below: 38.7664 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_excursion_below: 39.3957 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_excursion_below: 36.7591 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_excursion_below: 35.9597 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_excursion_below: 35.9623 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_excursion_below: 36.0003 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_excursion_below: 28.3925 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_excursion_below: 33.2055 mV | at most 50 | share_ls_excursion_below (locked) | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_safe_out: 3.08113e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_out: 2.9288e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_out: 2.93271e-08 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_safe_out: 1.26644e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_out: 1.27808e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v6 | share_ls_safe_out: 1.33365e-12 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ss_hot | share_ls_safe_out: 3.07172e-09 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_safe_out: 2.91747e-10 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ff_hot | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
-| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
+| lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_bcs | share_ls_safe_outb: 1e-06 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ff_hot_3v0_wcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ss_cold | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvlshift | `benches/blocks/switches/ls.sp` | ss_cold_3v0_bcs | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
@@ -176,83 +176,163 @@ Each block's shortest deck once at each crossing, every row of `benches/blocks/c
 | lvlshift | `benches/blocks/switches/ls.sp` | tt | share_ls_safe_outb: 0 V | at most 0.3 | the safe state, DR-9 | met |
 | lvinv | `benches/blocks/switches/inv.sp` | ff_hot_3v0_bcs | share_inv_safe: 0.000104174 mV | at most 100 | the safe state, DR-9 | met |
 | lvinv | `benches/blocks/switches/inv.sp` | ff_hot_3v0_wcs | share_inv_safe: 0.000104174 mV | at most 100 | the safe state, DR-9 | met |
-| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v0_bcs | share_inv_safe: 1.12875e-06 mV | at most 100 | the safe state, DR-9 | met |
-| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v6 | share_inv_safe: 1.12871e-06 mV | at most 100 | the safe state, DR-9 | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_above: 26.7565 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_above: 27.3175 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_above: 25.3907 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_above: 30.8865 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_above: 33.2689 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_above: 31.8098 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_above: 27.6872 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_above: 26.2007 mV | at most 50 | share_ls_lines_above (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_below: 27.4226 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_below: 26.6084 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_below: 26.6999 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_below: 25.0205 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_below: 24.0395 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_below: 25.5125 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_below: 21.4367 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_below: 27.0931 mV | at most 50 | share_ls_lines_below (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_current: 2.17671 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_current: 1.9398 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_current: 1.69442 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_current: 1.60308 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_current: 1.7877 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_current: 1.88595 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_current: 1.6124 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_current: 1.84994 uA | at most 3 | supply_current | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_droop: 64.26 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_droop: 58.686 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_droop: 51.87 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_droop: 38.734 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_droop: 43.714 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_droop: 43.263 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_droop: 48.972 mV | at most 100 | share_vdrv_droop (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_droop: 51.144 mV | at most 100 | share_vdrv_droop (locked) | met |
+| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v0_bcs | share_inv_safe: 1.12871e-06 mV | at most 100 | the safe state, DR-9 | met |
+| lvinv | `benches/blocks/switches/inv.sp` | ss_cold_3v6 | share_inv_safe: 1.12882e-06 mV | at most 100 | the safe state, DR-9 | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_above: 29.6703 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_above: 29.5326 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_above: 28.5491 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_above: 35.0378 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_above: 36.7772 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_above: 36.942 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_above: 29.4885 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_above: 29.4477 mV | at most 50 | share_ls_lines_above (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_ls_lines_below: 32.7485 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_ls_lines_below: 31.4144 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_ls_lines_below: 31.6825 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_ls_lines_below: 26.5281 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_ls_lines_below: 26.3573 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_ls_lines_below: 26.4525 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_ls_lines_below: 26.6304 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_ls_lines_below: 30.9681 mV | at most 50 | share_ls_lines_below (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_current: 1.67444 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_current: 1.64981 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_current: 1.40443 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_current: 1.3219 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_current: 1.50652 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_current: 1.33352 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_current: 1.40115 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_current: 1.459 uA | at most 3 | supply_current | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_droop: 74.442 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_droop: 67.764 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_droop: 59.103 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_droop: 46.826 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_droop: 53.231 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_droop: 52.473 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_droop: 58.692 mV | at most 100 | share_vdrv_droop (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_droop: 60.116 mV | at most 100 | share_vdrv_droop (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_level: 3.10974 V | at most 3.2 | share_vdrv_level (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_level: 2.99158 V | at most 3.2 | share_vdrv_level (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_level: 2.99494 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_level: 2.99159 V | at most 3.2 | share_vdrv_level (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_level: 2.99495 V | at most 3.2 | share_vdrv_level (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_level: 2.99717 V | at most 3.2 | share_vdrv_level (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_level: 2.99529 V | at most 3.2 | share_vdrv_level (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_level: 3.11718 V | at most 3.2 | share_vdrv_level (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_level: 2.99483 V | at most 3.2 | share_vdrv_level (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_level: 3.11449 V | at most 3.2 | share_vdrv_level (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_low_rail: 91.2444 mV | at most 150 | every row through the switches | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_low_rail: 91.2444 mV | at most 150 | every row through the switches | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_low_rail: 86.0668 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_low_rail: 91.2487 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_low_rail: 91.2487 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_low_rail: 86.0712 mV | at most 150 | every row through the switches | met |
 | vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold | share_vdrv_low_rail: 82.9007 mV | at most 150 | every row through the switches | met |
 | vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v0_bcs | share_vdrv_low_rail: 85.8995 mV | at most 150 | every row through the switches | met |
 | vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v6 | share_vdrv_low_rail: 82.9007 mV | at most 150 | every row through the switches | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_low_rail: 85.8255 mV | at most 150 | every row through the switches | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_low_rail: 85.8261 mV | at most 150 | every row through the switches | met |
 | vdrv | `benches/blocks/vdrv/loop.sp` | tt | share_vdrv_low_rail: 85.8544 mV | at most 150 | every row through the switches | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_peak: 3.11075 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_peak: 2.9916 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_peak: 2.99496 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_current: 0.536914 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_current: 0.536914 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_current: 0.324619 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_current: 0.228729 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_current: 0.379346 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_current: 0.228729 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_current: 0.310218 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_current: 0.342405 uA | at most 1 | standby_current | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_low: 2.09291 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_low: 2.09291 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_low: 2.11095 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_low: 1.95205 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_low: 1.94042 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_low: 1.95205 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_low: 2.00249 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_low: 2.02469 V | at least 1.5 | share_vdrv_pd_low (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_peak: 2.61177 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_peak: 2.61177 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_peak: 2.63042 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_peak: 2.47128 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_peak: 2.45928 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_peak: 2.47128 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_peak: 2.5164 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_peak: 2.54366 V | at most 3.3 | share_vdrv_pd_peak (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_safe: 2.70226e-05 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_safe: 2.70226e-05 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_safe: 2.69019e-05 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_safe: 1.02629e-08 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_safe: 1.02323e-08 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_safe: 1.02629e-08 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_safe: 3.9296e-06 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_safe: 1.27069e-07 mV | at most 50 | share_vdrv_pd_safe (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_shunt: 2.76131e-05 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_shunt: 2.76131e-05 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_shunt: 6.36927e-05 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_shunt: 0.000186986 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_shunt: 2.54153e-05 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_shunt: 0.000186986 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_shunt: 4.16576e-05 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_shunt: 0.0080546 mV | at most 1 | share_vdrv_pd_shunt (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot | share_vdrv_pd_stress: 1.83197 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_bcs | share_vdrv_pd_stress: 1.83197 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ff_hot_3v0_wcs | share_vdrv_pd_stress: 1.83197 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold | share_vdrv_pd_stress: 2.0249 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v0_bcs | share_vdrv_pd_stress: 2.02487 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_cold_3v6 | share_vdrv_pd_stress: 2.0249 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | ss_hot | share_vdrv_pd_stress: 1.79292 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/powerdown.sp` | tt | share_vdrv_pd_stress: 1.81467 V | at most 3.3 | share_vdrv_pd_stress (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_peak: 3.1108 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_peak: 2.99162 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_peak: 2.99497 V | at most 3.25 | the stress row | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_peak: 2.9972 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_peak: 2.99531 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_peak: 3.11823 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_peak: 2.99485 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_peak: 3.11539 V | at most 3.25 | the stress row | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_pm: 74.2407 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_pm: 74.2407 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_pm: 75.9168 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold | share_vdrv_pm: 76.5701 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v0_bcs | share_vdrv_pm: 73.6745 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v6 | share_vdrv_pm: 76.5701 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_pm: 71.683 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/loop.sp` | tt | share_vdrv_pm: 74.8165 deg | at least 55 | share_vdrv_pm (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_residual: 0.001 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_peak: 2.99532 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_peak: 3.11842 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_peak: 2.99486 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_peak: 3.11549 V | at most 3.25 | the stress row | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot | share_vdrv_pm: 74.9237 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_bcs | share_vdrv_pm: 74.9237 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ff_hot_3v0_wcs | share_vdrv_pm: 76.705 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold | share_vdrv_pm: 77.4625 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v0_bcs | share_vdrv_pm: 74.4394 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_cold_3v6 | share_vdrv_pm: 77.4625 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | ss_hot | share_vdrv_pm: 72.7519 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/loop.sp` | tt | share_vdrv_pm: 75.6152 deg | at least 55 | share_vdrv_pm (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot | share_vdrv_residual: 0.002 mV | at most 1 | share_vdrv_residual (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_bcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ff_hot_3v0_wcs | share_vdrv_residual: 0.001 mV | at most 1 | share_vdrv_residual (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold | share_vdrv_residual: 0.001 mV | at most 1 | share_vdrv_residual (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v0_bcs | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
-| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_residual: 0.028 mV | at most 1 | share_vdrv_residual (locked) | met |
+| vdrv | `benches/blocks/vdrv/frame.sp` | ss_cold_3v6 | share_vdrv_residual: 0.036 mV | at most 1 | share_vdrv_residual (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | ss_hot | share_vdrv_residual: 0 mV | at most 1 | share_vdrv_residual (locked) | met |
 | vdrv | `benches/blocks/vdrv/frame.sp` | tt | share_vdrv_residual: 0.006 mV | at most 1 | share_vdrv_residual (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot | share_standby_keep_alive: 5.62177 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_bcs | share_standby_keep_alive: 5.52007 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_wcs | share_standby_keep_alive: 5.52007 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold | share_standby_keep_alive: 4.20515 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v0_bcs | share_standby_keep_alive: 4.20515 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v6 | share_standby_keep_alive: 4.28246 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_hot | share_standby_keep_alive: 4.64894 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | tt | share_standby_keep_alive: 4.94307 nA | at least 1, at most 10 | standby_current, stress_powerdown | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot | share_standby_leak: 3.84997 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_bcs | share_standby_leak: 3.84987 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_wcs | share_standby_leak: 3.84988 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold | share_standby_leak: 0.00179232 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v0_bcs | share_standby_leak: 0.00178506 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v6 | share_standby_leak: 0.00180166 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_hot | share_standby_leak: 0.591542 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | tt | share_standby_leak: 0.0282727 pA | at most 100 | share_standby_leak (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot | share_standby_sink: 1.43746 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_bcs | share_standby_sink: 1.43746 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_wcs | share_standby_sink: 1.43746 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold | share_standby_sink: 1.82915 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v0_bcs | share_standby_sink: 1.82915 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v6 | share_standby_sink: 1.82915 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_hot | share_standby_sink: 1.66334 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | tt | share_standby_sink: 1.63572 V | at least 1, at most 2 | share_standby_sink (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot | share_standby_switch: 212.595 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_bcs | share_standby_switch: 212.587 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ff_hot_3v0_wcs | share_standby_switch: 212.587 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold | share_standby_switch: 256.477 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v0_bcs | share_standby_switch: 256.477 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_cold_3v6 | share_standby_switch: 256.514 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | ss_hot | share_standby_switch: 176.091 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
+| standby | `benches/blocks/standby/sink.sp` | tt | share_standby_switch: 228.429 nA | at least 50, at most 500 | share_standby_switch (locked) | met |
 
-Netlists, as signoff printed them: Schematic of bias; Schematic of bias, buffer; Schematic of bias, ota; Schematic of bias, vdrv; Schematic of bias, vdrv, lvinv, lvlshift; Schematic of bias, vdrv, lvinv, lvlshift, sw_rst and 2 more; Schematic of bias, vdrv, lvlshift, sh; Schematic of bias, vdrv, lvlshift, sw_rng; Schematic of bias, vdrv, sw_rng, lvlshift; Schematic of bias, vdrv, sw_rst, lvlshift; Schematic of buffer; Schematic of cap_array.
-Source: commit 10c5264; commit 64ecdad with uncommitted changes; commit a8b8dc5; commit a8b8dc5 with uncommitted changes; commit d7dcc54; commit e2852e7; commit e2852e7 with uncommitted changes. CPU time of the target: 392 s (signoff and ngspice, user + system); the runs' wall times add up to 378 s.
+Netlists, as signoff printed them: Schematic of bias; Schematic of bias, buffer; Schematic of bias, ota; Schematic of bias, standby; Schematic of bias, vdrv; Schematic of bias, vdrv, lvinv, lvlshift; Schematic of bias, vdrv, lvinv, lvlshift, sw_rst and 2 more; Schematic of bias, vdrv, lvlshift, sh; Schematic of bias, vdrv, lvlshift, sw_rng; Schematic of bias, vdrv, sw_rng, lvlshift; Schematic of bias, vdrv, sw_rst, lvlshift; Schematic of buffer; Schematic of cap_array.
+Source: commit a616a1c with uncommitted changes. CPU time of the target: 466 s (signoff and ngspice, user + system); the runs' wall times add up to 404 s.
 <!-- END crossings -->
 
 Every share is met at every crossing. Two mends came out of these runs, both in the buffer
