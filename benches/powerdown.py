@@ -9,11 +9,11 @@ Prints hv_max_v and lv_max_v (the largest |V_GS| or |V_GD| of any device of each
 the four points, against the kit's 3.3 V and 1.65 V; rows stress_powerdown and
 stress_powerdown_lv), the worst device of each voltage by name, rail_distance_v (the least
 that SUM, CTIA_OUT, HOLD or OUT lies inside VSS and VDD; negative, a junction there is
-forward-biased), vdrv_max_v and vdrv_min_v (the driver rail without bias), idd_ua and iddd_ua (the
-largest DC current from VDD beside the photocurrent and from VDDD; the row standby_current
-takes its figure from a transient instead) and shunt_shift_mv (the largest move of any
-device node when the shunt goes from 1e15 to 1e17 Ohm). Fails before it simulates on an hv
-device shorter than its rating's length.
+forward-biased), vdrv_max_v and vdrv_min_v (the driver rail without bias), idd_ua and
+iddd_ua (the largest DC current from VDD beside the photocurrent and from VDDD; the row
+standby_current takes its figure from a transient instead) and shunt_shift_mv (the largest
+move of any device node when the shunt goes from 1e15 to 1e17 Ohm), naming that node.
+Fails before it simulates on an hv device shorter than its rating's length.
 """
 import os
 import sys
@@ -102,13 +102,9 @@ def main():
 
     body, _ = deck_text(header, netlist, SHUNTS[0], [])
     try:
-        devices = rating.channel(netlist, body)
-        short = rating.too_short(devices)
+        devices = rating.rated(netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
-    if short:
-        fail("shorter than the length the kit states the 3.3 V rating for: " +
-             ", ".join(f"{path} ({model}, L = {um} um)" for path, model, um in short))
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"}
                   | set(SIGNAL_NETS) | {"vdd", "xdut.vdrv"})
 

@@ -49,13 +49,9 @@ def main():
         fail("the stress deck includes something this script does not inline")
 
     try:
-        devices = rating.channel(netlist, body)
-        short = rating.too_short(devices)
+        devices = rating.rated(netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
-    if short:
-        fail("shorter than the length the kit states the 3.3 V rating for: " +
-             ", ".join(f"{path} ({model}, L = {um} um)" for path, model, um in short))
     counts = {kind: sum(rating.KINDS[m] == kind for _, m, _, _ in devices) for kind in ("hv", "lv")}
 
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"})

@@ -1,12 +1,14 @@
 * vdrv: driver rail for the level shifters and the switch gates, VDRV = 1.356 x VREF
-* (3.11 to 3.12 V) from VDD 3.2 to 3.6 V, VDD less 3 to 8 mV at 3.0 V; 1.3 to 1.7 uA.
+* (3.11 to 3.12 V) from VDD 3.2 to 3.6 V, VDD less 83 to 91 mV at 3.0 V; 1.3 to 1.7 uA.
 * An NMOS-pair error amplifier sinks current out of a PMOS diode; the pass PMOS is that
 * diode's 10x mirror, so the gate node is low-impedance and the 15 pF decoupling sets the
 * dominant pole. The diode also limits the pass gate's swing to one V_SG (at most 1.4 V).
 * Without IBIAS (VBN at 0, power-down) the amplifier and the pass are off and the clamp
 * XNB alone holds VDRV, one body-biased threshold below VDD, against the divider: 1.94 to
 * 2.11 V at VDD 3.0 V, 2.46 to 2.63 V at 3.6 V, 0.18 to 0.54 uA from VDD; no device of
-* the cell then sees more than 2.03 V (every corner and crossing).
+* the cell then sees more than 2.03 V (every corner and crossing). In the channel the
+* standby cell's keep-alive leaves VBN at 0.3 to 0.45 V instead of 0; VDRV is the same
+* within a few mV (2.47 to 2.61 V at 3.6 V).
 * SENSE is the divider's top: the channel ties it to VDRV, and the loop bench injects
 * between the two.
 .subckt vdrv VDD VSS VREF VDRV SENSE VBN

@@ -71,14 +71,25 @@ def too_short(devices):
     return short
 
 
-def worst(values, devices, prefix="v"):
+def rated(netlist, body):
+    """The devices of channel(netlist, body), failing on any hv device shorter than the
+    length its rating is stated for, each named."""
+    devices = channel(netlist, body)
+    short = too_short(devices)
+    if short:
+        raise DeviceError("shorter than the length the kit states the 3.3 V rating for: " +
+                          ", ".join(f"{path} ({model}, L = {um} um)" for path, model, um in short))
+    return devices
+
+
+def worst(values, devices):
     """{(kind, voltage): (volts, 'path (model)')} over devices, from values holding
-    <prefix><voltage><k> for device k; a missing one raises KeyError."""
+    v<voltage><k> for device k; a missing one raises KeyError."""
     found = {}
     for k, (path, model, *_) in enumerate(devices):
         kind = KINDS[model]
         for voltage in VOLTAGES:
-            volts = values[f"{prefix}{voltage}{k}"]
+            volts = values[f"v{voltage}{k}"]
             best = found.get((kind, voltage))
             if best is None or volts > best[0]:
                 found[(kind, voltage)] = (volts, f"{path} ({model})")
