@@ -83,6 +83,9 @@ def deck(state, k, out_raw, header, cells):
 * the driver rail's level as a starting guess: at ss_cold (VDD 3.0 V, where VDRV follows
 * VDD) gmin and source stepping failed from the regulator's start-up state without it
 .nodeset v(xdut.vdrv)={{min(vdd, 1.356*2.3)}}
+* and the bias line's: since the standby cell joined the IBIAS node, the reset state had
+* no operating point at ss_cold without it
+.nodeset v(xdut.vbn)=0.9
 VDDS vdd 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
 VREFS vref_src 0 dc 2.3 ac 1
