@@ -55,8 +55,3 @@ CADC  out 0 5p
 * `ratio` at tt; with it they find it directly (starting guesses helped one case and broke
 * another)
 .option rshunt=1e15
-* the bias line's and the driver rail's levels as starting guesses (as the noise bench
-* has them): since the standby cell's keep-alive joined the IBIAS node, gmin and source
-* stepping failed without them at ff_hot in frame and supply, which then started from
-* ngspice's transient fallback
-.nodeset v(xdut.vbn)=0.9 v(xdut.vdrv)={min(vdd, 1.356*2.3)}

@@ -431,3 +431,14 @@ check could be wrong; low, a document or a margin.
      - None yet (starting guesses on VDRV, VBN and the latches did not mend it); a block
        deck outside CI, whose figures are edge droops and residuals after a 2 us settle
      - ``make crossings``
+   * - L-18 Since the standby cell's keep-alive joined the IBIAS node, ``frame`` and
+       ``supply`` at ff_hot reach their operating point only through ngspice's transient
+       fallback (signoff notes it), and the noise bench's reset state had none at ss_cold
+     - medium
+     - The noise bench: a starting guess for VBN (0.9 V) beside the one for VDRV, which
+       mends its reset state. The channel decks: starting guesses in the fixture for VBN,
+       then VBN and VDRV, moved the failure (the model bench's feedback deck at ss_cold
+       lost its operating point) and were taken out; a plain ``op`` of the same ff_hot
+       deck converges by source stepping. Open, with LF-3, for the issue "A complete noise
+       sum" (no operating point by fallback)
+     - CI: the fallback notes in ``signoff run``'s log; ``noise`` at ss_cold
