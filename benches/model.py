@@ -196,7 +196,10 @@ write {raw}_ac.raw h
 def deck_feedback(bank):
     """SUM held at VREF, CTIA_OUT driven: the current into SUM is C_f's with every stray
     across it (off switches, wiring of the extracted core), the source's is C_L + C_f."""
-    return (preamble(f"C_f and C_L + C_f, {bank}") + gates(False, bank) + """VSUM sum 0 dc 2.3
+    # the bias line's level as a starting guess: with the switches at the rating's lengths
+    # the deck had no operating point at ss_cold without it
+    return (preamble(f"C_f and C_L + C_f, {bank}") + ".nodeset v(vbn)=0.9\n" + gates(False, bank)
+            + """VSUM sum 0 dc 2.3
 VREFS vref 0 dc 2.3
 VCO ctia_out 0 dc 2.3 ac 1
 """ + CORE.format(ota_o="ctia_out") + LOADS + """.control

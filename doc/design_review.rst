@@ -433,12 +433,23 @@ check could be wrong; low, a document or a margin.
      - ``make crossings``
    * - L-18 Since the standby cell's keep-alive joined the IBIAS node, ``frame`` and
        ``supply`` at ff_hot reach their operating point only through ngspice's transient
-       fallback (signoff notes it), and the noise bench's reset state had none at ss_cold
+       fallback (signoff notes it); the noise bench's reset state and the model bench's
+       feedback deck had none at ss_cold
      - medium
-     - The noise bench: a starting guess for VBN (0.9 V) beside the one for VDRV, which
-       mends its reset state. The channel decks: starting guesses in the fixture for VBN,
-       then VBN and VDRV, moved the failure (the model bench's feedback deck at ss_cold
-       lost its operating point) and were taken out; a plain ``op`` of the same ff_hot
-       deck converges by source stepping. Open, with LF-3, for the issue "A complete noise
-       sum" (no operating point by fallback)
-     - CI: the fallback notes in ``signoff run``'s log; ``noise`` at ss_cold
+     - The noise bench and the model bench's feedback deck: a starting guess for VBN
+       (0.9 V), which mends both. The channel decks: starting guesses for VBN and VDRV in
+       the fixture left the ff_hot fallback in CI, though a plain ``op`` of the same deck
+       converges by source stepping, and were taken out. Open, with LF-3, for the issue "A
+       complete noise sum" (no operating point by fallback)
+     - CI: the fallback notes in ``signoff run``'s log; ``noise`` and ``model`` at ss_cold
+   * - L-19 The standby sink's diodes on CTIA_OUT raise the dark output at ff_hot: CTIA_OUT
+       rises 5.9 mV over the integration while SUM stays at VREF (dark_output 5.896 mV
+       against 0.585 mV with the diodes taken out, the switch kept; fs_shift at ff_hot
+       0.33 % FS, 0.02 % before); tt, ss_cold and ss_hot are unchanged (about 1 mV)
+     - medium
+     - None yet: the cause is not found (the keep-alive and the detector are not it: with
+       the keep-alive's output on VSS, or the sink's switch gate on VSS, the figure stays
+       5.896 mV; with the diodes out it is 0.585 mV). Both rows stay met (40 mV, stretch
+       10 mV; 0.5 % FS). A switch above the diodes is the next thing to try
+     - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
+       changed (not project runs)

@@ -267,9 +267,10 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 5. **The longer shifter's outputs came apart.** With every device at the rated length,
    OUT rose 0.23 ns after OUT_B fell (ss_cold, 3.6 V): the larger final inverters slowed
    E's path more than the transmission gate's. Fix: E's NMOS 0.3 to 0.4 um.
-6. **The keep-alive made the channel's operating point harder to find.** With about 5 nA
-   of keep-alive beside the 2 uA source on the IBIAS node, the noise bench's reset state
-   had no operating point at ss_cold and `frame` and `supply` at ff_hot started from the
-   transient fallback. A starting guess for VBN mends the noise bench; in the fixture,
-   guesses for VBN and VDRV moved the failure to another deck and were taken out. Open
+6. **Operating points got harder to find.** With about 5 nA of keep-alive beside the
+   2 uA source on the IBIAS node, the noise bench's reset state had no operating point at
+   ss_cold, and `frame` and `supply` at ff_hot started from the transient fallback; with
+   the longer switches the model bench's feedback deck had none at ss_cold either. A
+   starting guess for VBN mends the noise bench and the feedback deck; in the fixture,
+   guesses for VBN and VDRV left the ff_hot fallback as it was and were taken out. Open
    (review table L-18).
