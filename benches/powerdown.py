@@ -105,6 +105,8 @@ def main():
         devices = rating.rated(netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
+    if devices is None:
+        return
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"}
                   | set(SIGNAL_NETS) | {"vdd", "xdut.vdrv"})
 

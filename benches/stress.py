@@ -52,6 +52,8 @@ def main():
         devices = rating.rated(netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
+    if devices is None:
+        return
     counts = {kind: sum(rating.KINDS[m] == kind for _, m, _, _ in devices) for kind in ("hv", "lv")}
 
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"})

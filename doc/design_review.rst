@@ -323,9 +323,10 @@ check could be wrong; low, a document or a margin.
        most 0.052 mV), the level shifter (W/L kept, one inverter re-balanced) and the
        clamp; the core's switches redrawn (DRC 0, LVS match, ``pm_core_reset`` 70.29 deg,
        strays 2.639 and 0.327 fF). ``stress`` and ``powerdown`` read every device's length
-       from the netlist they simulate and fail on a shorter one before simulating. Planted
-       fault: the core's switch NMOS PCell left at 0.45 um, caught
-     - CI: ``stress`` (the length check, then the row), fault
+       from the netlist they simulate and, on a shorter one, name it and print the count
+       (row ``device_length``, at most 0) in place of a simulation. Planted fault: the
+       core's switch NMOS PCell left at 0.45 um, caught by that row
+     - CI: ``stress`` (rows ``device_length`` and ``stress``), fault
        ``tests/faults/switch_nmos_short.patch``, ``tests/test_devices.py``; the core's
        configuration
    * - PD-1 A photocurrent path at VSS would put VDD across OTA and buffer devices

@@ -48,11 +48,14 @@ def test_a_channel_that_is_not_found_fails():
         devices.channel(CASE, TOP.replace("channel", "nochannel"))
 
 
-def test_stress_fails_before_it_simulates(tmp_path):
+def test_stress_names_short_devices_before_it_simulates(tmp_path):
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                SIGNOFF_NETLIST=CASE, SIGNOFF_DIR=str(tmp_path))
     out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stress.py")], env=env,
                          capture_output=True, text=True, check=False)
-    assert out.returncode != 0
-    assert "xdut.xsh.xn (sg13_hv_nmos, L = 0.45 um)" in out.stderr
+    assert out.returncode == 0
+    assert "xdut.xsh.xn (sg13_hv_nmos, L = 0.45 um)" in out.stdout
+    assert "hv_short_devices = 2" in out.stdout
+    # no rating figure, so the row stress gets no value and fails
+    assert "hv_max_v" not in out.stdout
     assert not any(tmp_path.iterdir())

@@ -72,14 +72,16 @@ def too_short(devices):
 
 
 def rated(netlist, body):
-    """The devices of channel(netlist, body), failing on any hv device shorter than the
-    length its rating is stated for, each named."""
+    """The devices of channel(netlist, body), or None when an hv device is shorter than
+    the length its rating is stated for: then each is named and hv_short_devices, a
+    figure that a row holds at 0, is printed in place of a simulation."""
     devices = channel(netlist, body)
     short = too_short(devices)
-    if short:
-        raise DeviceError("shorter than the length the kit states the 3.3 V rating for: " +
-                          ", ".join(f"{path} ({model}, L = {um} um)" for path, model, um in short))
-    return devices
+    for path, model, um in short:
+        print(f"# shorter than the length the kit states the 3.3 V rating for: {path} "
+              f"({model}, L = {um} um)")
+    print(f"hv_short_devices = {len(short)}")
+    return None if short else devices
 
 
 def worst(values, devices):
