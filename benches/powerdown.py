@@ -106,6 +106,9 @@ def main():
     except rating.DeviceError as exc:
         fail(str(exc))
     if devices is None:
+        # no simulation: name the corner from the header, so the figure is the corner's
+        with open(header, encoding="utf-8") as handle:
+            print(f"# {handle.readline().strip()}")
         return
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"}
                   | set(SIGNAL_NETS) | {"vdd", "xdut.vdrv"})

@@ -53,6 +53,9 @@ def main():
     except rating.DeviceError as exc:
         fail(str(exc))
     if devices is None:
+        # no simulation: name the corner from the header, so the figure is the corner's
+        with open(header, encoding="utf-8") as handle:
+            print(f"# {handle.readline().strip()}")
         return
     counts = {kind: sum(rating.KINDS[m] == kind for _, m, _, _ in devices) for kind in ("hv", "lv")}
 

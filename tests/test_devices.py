@@ -49,7 +49,12 @@ def test_a_channel_that_is_not_found_fails():
 
 
 def test_stress_names_short_devices_before_it_simulates(tmp_path):
-    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+    header = tmp_path / "header" / "header.spice"
+    header.parent.mkdir()
+    header.write_text("* tt\n")
+    tmp_path = tmp_path / "run"
+    tmp_path.mkdir()
+    env = dict(os.environ, SIGNOFF_HEADER=str(header),
                SIGNOFF_NETLIST=CASE, SIGNOFF_DIR=str(tmp_path))
     out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "stress.py")], env=env,
                          capture_output=True, text=True, check=False)
