@@ -102,13 +102,10 @@ def main():
 
     body, _ = deck_text(header, netlist, SHUNTS[0], [])
     try:
-        devices = rating.rated(netlist, body)
+        devices = rating.rated(header, netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
     if devices is None:
-        # no simulation: name the corner from the header, so the figure is the corner's
-        with open(header, encoding="utf-8") as handle:
-            print(f"# {handle.readline().strip()}")
         return
     nets = sorted({n for _, _, terms, _ in devices for n in terms if n != "0"}
                   | set(SIGNAL_NETS) | {"vdd", "xdut.vdrv"})

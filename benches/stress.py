@@ -49,13 +49,10 @@ def main():
         fail("the stress deck includes something this script does not inline")
 
     try:
-        devices = rating.rated(netlist, body)
+        devices = rating.rated(header, netlist, body)
     except rating.DeviceError as exc:
         fail(str(exc))
     if devices is None:
-        # no simulation: name the corner from the header, so the figure is the corner's
-        with open(header, encoding="utf-8") as handle:
-            print(f"# {handle.readline().strip()}")
         return
     counts = {kind: sum(rating.KINDS[m] == kind for _, m, _, _ in devices) for kind in ("hv", "lv")}
 

@@ -71,12 +71,16 @@ def too_short(devices):
     return short
 
 
-def rated(netlist, body):
+def rated(header, netlist, body):
     """The devices of channel(netlist, body), or None when an hv device is shorter than
     the length its rating is stated for: then each is named and hv_short_devices, a
-    figure that a row holds at 0, is printed in place of a simulation."""
+    figure that a row holds at 0, is printed in place of a simulation, under the corner
+    named by the header's first line (so the figure is the corner's)."""
     devices = channel(netlist, body)
     short = too_short(devices)
+    if short:
+        with open(header, encoding="utf-8") as handle:
+            print(f"# {handle.readline().strip()}")
     for path, model, um in short:
         print(f"# shorter than the length the kit states the 3.3 V rating for: {path} "
               f"({model}, L = {um} um)")
