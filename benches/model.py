@@ -16,9 +16,11 @@ extracted where it is drawn) and $SIGNOFF_HEADER:
   pedestal the S/H driven by its level shifter: the HOLD step at opening, full scale
   hold    the hold capacitance
 The noise densities come from the noise bench, run at the same corner in a folder of its
-own: the charge that the reset switch and the VREF source leave frozen on SUM at
-release, the S/H switch's and the buffer's noise are its integrals, taken as they are;
-the OTA's density, input-referred through the int deck's |V(CTIA_OUT)/V(VREF)|, is
+own, each generator in the bench's term (its readouts and ROLES): the charge that the
+reset switch and the VREF source leave frozen on SUM at release, and the terms of the
+core's other devices, the photodiode, the driver rail and shifters, the S/H and the
+buffer (at HOLD and OUT, and frozen at release) are its integrals, taken as they are; the OTA's density (with the bias and
+standby cells'), input-referred through the int deck's |V(CTIA_OUT)/V(VREF)|, is
 fitted as white and 1/f; the reset loop's noise bandwidth f_reset comes from the
 bench's reset-state transfer from VREF to its frozen-charge readout. The model's VREF,
 OTA (frozen at release, at READ and their cross-term: design review LD-4) and current
@@ -46,7 +48,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:] = [path for path in sys.path
                if os.path.abspath(path or ".") != os.path.join(ROOT, "benches")]
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches", "lib")]
-from spice_raw import read_raw  # noqa: E402
+from spice_raw import RawError, read_raw  # noqa: E402
 import command  # noqa: E402
 _spec = importlib.util.spec_from_file_location("noise_bench",
                                                os.path.join(ROOT, "benches", "noise.py"))
@@ -330,18 +332,6 @@ def need(values, name, where):
     return values[name]
 
 
-def spectrum(path):
-    plots = read_raw(path)
-    return noise_bench.plot(plots, "noise spectral")
-
-
-def integrate(vectors, keep):
-    total, found = noise_bench.total_sq(vectors, keep)
-    if found == 0:
-        fail("no generator of the block in a noise spectrum")
-    return total
-
-
 def ota_density_fit(frequency, density, f_cl):
     """Least squares of v_n^2 = white + flicker/f, in relative terms, below f_cl/10."""
     band = (frequency >= F_LOW) & (frequency <= f_cl / 10)
@@ -416,6 +406,12 @@ def block_parameters(spectra, bench, t_int):
     for level, a in zip(LEVELS, gain):
         print(f"# OTA A0 at CTIA_OUT = {level} V: {20 * np.log10(a):.1f} dB")
 
+    try:
+        densities, f_noise = noise_bench.readout_densities(spectra, BLOCK_OF)
+        terms = noise_bench.block_terms(densities, f_noise)
+        v2_reset_frozen = noise_bench.integral(f_noise, densities["frozen"][0]["reset"])
+    except (noise_bench.NoiseError, RawError) as exc:
+        fail(f"the noise bench's spectra: {exc}")
     k, f_cl, idc = {}, None, None
     for bank in ("c1", "c10"):
         values = run(f"int_{bank}", deck_int(bank, f"int_{bank}"))
@@ -426,13 +422,9 @@ def block_parameters(spectra, bench, t_int):
         k[bank] = h_k - 1
         if bank == "c1":
             f_cl, idc = f_bank, need(values, "idc", "int_c1")
-            noise = spectrum(os.path.join(spectra, "noise_int_a.raw"))
-            s_ota, found = noise_bench.spectrum_sq(noise, KEEP_OTA)
-            if found == 0:
-                fail("no OTA generator in the noise bench's integrate-state spectrum")
-            f_noise = np.real(noise["frequency"])
             h_sq = np.interp(f_noise, frequency, np.abs(h) ** 2)
-            white, flicker = ota_density_fit(f_noise, s_ota / h_sq, f_cl)
+            white, flicker = ota_density_fit(f_noise, densities["read"][0]["ota"] / h_sq,
+                                             f_cl)
 
     c_load_f, c_f = {}, {}
     for bank in ("c1", "c10"):
@@ -445,12 +437,6 @@ def block_parameters(spectra, bench, t_int):
     i_leak = float(np.mean([need(leak, f"ileak{i}", "leak") for i in range(len(LEVELS))]))
 
     f_reset = reset_bandwidth(spectra, need(bench, "k", "noise bench"))
-    v2_reset = integrate(spectrum(os.path.join(spectra, "noise_rst_a.raw")),
-                         lambda d: KEEP_RESET(d) or d == "rref")
-    sh_noise = np.sqrt(integrate(spectrum(os.path.join(spectra, "noise_int_h.raw")),
-                                 lambda d: ".xdut.xsh." in d))
-    buffer_noise = np.sqrt(integrate(spectrum(os.path.join(spectra, "noise_int_o.raw")),
-                                     lambda d: ".xdut.xbuf." in d))
 
     inject = run("inject", deck_inject())
     v0, va, vb = (need(inject, n, "inject") for n in ("v0", "va", "vb"))
@@ -475,9 +461,10 @@ def block_parameters(spectra, bench, t_int):
         c_load_f=c_load_f, q_inj=step * c_f["c1"], q_ped=q_ped, c_h=hold,
         i_leak=i_leak, i_dark=FIXTURE.i_dark, t_dark=FIXTURE.t_dark,
         dark_doubling=FIXTURE.doubling, dark=True,
-        q_reset=float(np.sqrt(v2_reset)) * c_f["c1"], f_cl=f_cl, f_reset=f_reset,
+        q_reset=float(np.sqrt(v2_reset_frozen)) * c_f["c1"], f_cl=f_cl, f_reset=f_reset,
         ota_white=white, ota_flicker=flicker, r_ref=FIXTURE.r_ref, c_ref=FIXTURE.c_ref,
-        sh_noise=float(sh_noise), buffer_noise=float(buffer_noise),
+        **{f"{name}_noise": float(np.sqrt(terms.get(name, 0.0)))
+           for name in ("sh", "buffer", "sh_buffer_frozen", "core", "photodiode", "drive")},
         f_low=F_LOW, f_high=F_HIGH)
 
 
@@ -532,7 +519,7 @@ def report(p, frame, bench):
 
 
 def main():
-    global HEADER, CELLS, WORKDIR, KEEP_OTA, KEEP_RESET, FIXTURE, RAIL
+    global HEADER, CELLS, WORKDIR, BLOCK_OF, FIXTURE, RAIL
     try:
         FIXTURE = fixture_values.load()
     except (OSError, fixture_values.FixtureError) as exc:
@@ -543,8 +530,7 @@ def main():
     blocks, _ = noise_bench.core_blocks(CELLS)
     if not blocks["ota"] or not blocks["reset"]:
         fail("the OTA or the reset switch was not found in the ctia cell")
-    KEEP_OTA = noise_bench.generator_filter(blocks["ota"])
-    KEEP_RESET = noise_bench.generator_filter(blocks["reset"])
+    BLOCK_OF = noise_bench.classifier(blocks)
     bench, spectra = noise_bench_run()
     RAIL = need(bench, "int_vdrv_v", "noise bench")
     frame = run("frame", deck_frame())

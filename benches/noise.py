@@ -2,29 +2,45 @@
 """noise: output noise of the channel, 10 nA range, no photocurrent (rows output_noise,
 output_noise_typ). An ESTIMATE: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise of the clocked channel is summed phase by phase
-from .noise runs (architecture, noise estimate; design review DR-1, DR-2, LD-4).
+from .noise runs (architecture, noise estimate; design review DR-1, DR-2, LD-4, LF-2).
 
-  (a) the charge frozen on SUM at release: the reset switch's, the VREF source's and the
-      OTA's own generators in .noise in the reset state, read at
-      V(CTIA_OUT) - (1 + k) V(SUM);
-  (a') the VREF source in the integrate state, unweighted: VREF keeps driving the
-      OTA's input through the integration, and its white noise at READ is not
-      correlated with what it left frozen at release (the seeded transient of DR-2
-      agrees with (a) + (a'), not with (a) alone);
-  (b) the OTA at READ: its generators at CTIA_OUT in the integrate state, the density
-      (1+k)^2 |H_cl|^2 v_n^2, with the bench's DC path taken out (below its pole the
-      path turns the noise gain 1 + k into 1);
-  (b') the OTA's READ sample against its own frozen sample T earlier (cross_term): where
-      both loops are flat, the READ sample carries +(1+k) v_n(T) and the frozen one
-      -k v_n(0), so their covariance is negative; it counts 1/f noise, and white noise
-      not at all;
-  (c) current noise into SUM (dark and leakage shot): (T/C_f)^2 sinc^2(fT) 2 q I,
-      integrated analytically to q I T / C_f^2, I from the integrate operating point;
-  (d) the S/H switch's own generators at HOLD (kT/C_h), track state;
-  (e) the buffer's own generators at OUT on the ADC's 5 pF.
-The OTA's term is (a) + (b) + (b') for its generators; noise_ota_old_uv gives the former
-method beside it (the OTA's integrate-state density alone under the weight
-|(1+k) - k exp(-j 2 pi f T)|^2 / (1+k)^2), and noise_old_uv the total with it.
+Four readouts, each a .noise run: frozen, V(CTIA_OUT) - (1 + k) V(SUM) in the reset
+state, the charge on SUM at release; read, CTIA_OUT in the integrate state; hold, HOLD
+in the integrate state (the S/H tracking); out, OUT there, on the ADC's 5 pF. Every
+generator that they list belongs to one block, and each block at each readout to one
+term, or to none where another readout counts it (ROLES):
+  reset   the reset switch and the VREF source at the frozen readout;
+  vref    the VREF source at READ, unweighted: VREF keeps driving the OTA's input
+          through the integration, and its white noise at READ is not correlated with
+          what it left frozen at release (the seeded transient of DR-2 agrees);
+  ota     the OTA, the bias cell and the standby cell, whose generators reach the output
+          as the OTA's bias does: frozen, at READ, and the cross-term of the two;
+          (b) at READ is the density (1+k)^2 |H_cl|^2 v_n^2 with the bench's DC path
+          taken out (below its pole the path turns the noise gain 1 + k into 1); the
+          cross-term (b'): where both loops are flat, the READ sample carries
+          +(1+k) v_n(T) and the frozen one -k v_n(0), so their covariance is negative;
+          it counts 1/f noise, and white noise not at all;
+  current shot noise into SUM (dark current and leakage) through the integrator,
+          (T/C_f)^2 sinc^2(fT) 2 q I, integrated to q I T / C_f^2, I from the integrate
+          operating point; the photodiode's shot mechanism at READ is this noise, so
+          it is left to this term (through the DC path .noise would weigh it wrongly);
+  core    the core's other devices (range switches and their dummies, the clamp, the
+          MIM capacitors' series resistance), frozen and at READ: the closed range
+          switch is in series with C_f in both phases; and the open reset switch at READ;
+  photodiode  its series resistance (frozen and at READ) and its shot noise at release;
+  drive   the driver rail, the level shifters and their inverters, which reach SUM
+          through the switches' gates, frozen and at READ;
+  sh      the S/H at HOLD, tracking (its kT/C); at READ its effect on CTIA_OUT is
+          inside what HOLD reads;
+  buffer  the buffer at OUT;
+  sh_buffer_frozen  the S/H's and the buffer's generators frozen at release: the S/H
+          tracks CTIA_OUT during reset, so both reach SUM through the closed switches.
+Terms other than the OTA's add their readouts as independent variances (for white
+generators they are). The variance of generators in no block (the bench's own copy of
+the feedback array) is printed as left out, and the bench fails when it exceeds 1 % of
+the total. noise_ota_old_uv gives the former method beside the OTA's term (the
+integrate-state density alone under the weight |(1+k) - k exp(-j 2 pi f T)|^2 /
+(1+k)^2), and noise_old_uv the total with it.
 k is measured on the circuit, |V(CTIA_OUT)/V(VREF)| - 1 at 30 kHz in integrate. The
 integrate operating point comes from a noiseless 100 MOhm across C_f (noisy=0); with
 1 GOhm the operating point of the extracted core failed at ss_cold (ngspice fell back on
@@ -33,8 +49,7 @@ The OTA and the reset switch are found by their terminals in the ctia cell of
 $SIGNOFF_NETLIST, flat or not (design review LR-2): the reset switch is every MOS
 gated by rst or rst_b with its channel between SUM and CTIA_OUT; the OTA is every MOS
 that touches no switch gate, bank plate or CTIA_OUT and not only rails. Their total
-gate widths must agree with the schematic's within 1%. The range switches and the
-anti-saturation clamp (off at both operating points) are in no term.
+gate widths must agree with the schematic's within 1%.
 NOISE_RDC (ohms) and NOISE_F_START (Hz) replace the DC path and the start frequency
 for the recorded checks of DR-1.
 Runs with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits non-zero when a
@@ -58,6 +73,7 @@ R_DC = os.environ.get("NOISE_RDC", "1e8")                 # noiseless DC path in
 F_K = "30k"         # k is read here: 12x the DC path's pole, 1/40 of the loop's bandwidth
 F_STOP = 1e9
 CROSS_PERIODS = 10  # the cross-term's band, 10/T: a tenth of the loops' bandwidths or less
+LEFT_OUT_LIMIT = 0.01  # of the total variance
 PHASE_LIMIT = 15    # degrees: the loops are not flat and real below 10/T beyond this
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -72,6 +88,13 @@ def deck(state, k, out_raw, header, cells):
     rst = "0" if state == "int" else "{vddd}"
     rdc = R_DC if state == "int" else "1e15"
     readout = "xdut.ctia_out" if state == "int" else "obs"
+    hold_and_out = f"""destroy all
+noise v(xdut.hold) vrefs dec 20 {F_START} {F_STOP} 1
+write {out_raw}_h.raw noise1.all
+destroy all
+noise v(out) vrefs dec 20 {F_START} {F_STOP} 1
+write {out_raw}_o.raw noise1.all
+"""
     return f"""* noise estimate, {state} state
 .include {header}
 .include {cells}
@@ -126,13 +149,7 @@ write {out_raw}_g.raw gain
 destroy all
 noise v({readout}) vrefs dec 20 {F_START} {F_STOP} 1
 write {out_raw}_a.raw noise1.all
-destroy all
-noise v(xdut.hold) vrefs dec 20 {F_START} {F_STOP} 1
-write {out_raw}_h.raw noise1.all
-destroy all
-noise v(out) vrefs dec 20 {F_START} {F_STOP} 1
-write {out_raw}_o.raw noise1.all
-.endc
+{hold_and_out if state == "int" else ""}.endc
 .end
 """
 
@@ -374,22 +391,136 @@ def core_blocks(path):
     return blocks, widths
 
 
-def frozen_terms(vectors, keep_reset, keep_ota):
-    """Term (a) from the reset-state spectrum at the frozen-charge readout: the variance
-    (V^2) that the reset switch's and the VREF source resistor's generators leave, and
-    the OTA's density (V^2/Hz), which its cross-term with READ needs apart. Fails when
-    one of the three is missing or a generator is claimed by two."""
-    names = [d for d in devices(vectors, "onoise_") if not d.startswith("total")]
-    for d in names:
-        if keep_reset(d) + keep_ota(d) + (d == "rref") > 1:
-            raise NoiseError(f"generator {d} is in two blocks")
-    s_switch, n_switch = spectrum_sq(vectors, keep_reset)
-    s_source, n_source = spectrum_sq(vectors, lambda d: d == "rref")
-    s_ota, n_ota = spectrum_sq(vectors, keep_ota)
-    if not (n_switch and n_source and n_ota):
-        raise NoiseError(f"reset-state spectrum: {n_switch} reset-switch, {n_source} VREF "
-                         f"source and {n_ota} OTA generators")
-    return integral(np.real(vectors["frequency"]), s_switch + s_source), s_ota
+# GENERATORS AND TERMS
+
+ELSEWHERE = "elsewhere"
+READOUTS = {"frozen": "noise_rst_a", "read": "noise_int_a", "hold": "noise_int_h",
+            "out": "noise_int_o"}
+CELL_BLOCKS = {"xbias": "bias", "xstby": "standby", "xvdrv": "drive", "xlr": "drive",
+               "xls": "drive", "xl1": "drive", "xl10": "drive", "xir": "drive",
+               "xis": "drive", "xsh": "sh", "xbuf": "buffer"}
+ROLES = {
+    "frozen": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "reset", "vref": "reset", "core": "core",
+               "photodiode": "photodiode", "drive": "drive", "sh": "sh_buffer_frozen",
+               "buffer": "sh_buffer_frozen"},
+    "read": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "core", "vref": "vref", "core": "core",
+             "photodiode": "photodiode", "photodiode_shot": "current", "drive": "drive",
+             "sh": ELSEWHERE, "buffer": ELSEWHERE},
+    "hold": {"sh": "sh", **{b: ELSEWHERE for b in ("ota", "bias", "standby", "reset", "vref",
+                                                   "core", "photodiode", "drive", "buffer")}},
+    "out": {"buffer": "buffer", **{b: ELSEWHERE for b in ("ota", "bias", "standby", "reset",
+                                                         "vref", "core", "photodiode", "drive",
+                                                         "sh")}},
+}
+TERMS = ("reset", "vref", "ota", "current", "core", "photodiode", "drive", "sh", "buffer",
+         "sh_buffer_frozen")
+REQUIRED = {"frozen": ("ota", "reset", "vref"), "read": ("ota", "vref"), "hold": ("sh",),
+            "out": ("buffer",)}
+
+
+def classifier(blocks):
+    """The block of a generator (a device of the .noise lists), or None for one of no
+    block: the channel's cells by instance, the core's devices by core_blocks."""
+    keep_ota = generator_filter(blocks["ota"])
+    keep_reset = generator_filter(blocks["reset"])
+
+    def block_of(device):
+        if keep_ota(device) and keep_reset(device):
+            raise NoiseError(f"generator {device} is in two blocks")
+        parts = device.split(".")
+        if device == "rref":
+            return "vref"
+        if parts[1:2] == ["xdpd"]:
+            return "photodiode"
+        if parts[1:2] != ["xdut"] or len(parts) < 4:
+            return None
+        if parts[2] == "xctia":
+            return "ota" if keep_ota(device) else "reset" if keep_reset(device) else "core"
+        return CELL_BLOCKS.get(parts[2])
+    return block_of
+
+
+def assign(vectors, readout, block_of):
+    """The densities (V^2/Hz) of one readout's generators, summed by the term that each
+    belongs to, and the density and names of those in none. At READ the photodiode's
+    shot mechanism goes to the current term, which counts it from the DC current."""
+    if "frequency" not in vectors:
+        raise NoiseError("a noise table with no frequency vector")
+    roles = ROLES[readout]
+    terms, found, left_names = {}, set(), []
+    left_out = np.zeros(np.shape(vectors["frequency"]))
+    for device, vec in devices(vectors, "onoise_").items():
+        if device.startswith("total") or device == "spectrum":
+            continue
+        block = block_of(device)
+        density = np.real(vec) ** 2
+        parts = [(block, density)]
+        if block == "photodiode" and readout == "read":
+            shot = vectors.get(f"onoise_{device}_id")
+            if shot is None:
+                raise NoiseError(f"no shot mechanism for {device} at READ")
+            shot = np.real(shot) ** 2
+            parts = [("photodiode_shot", shot), (block, np.clip(density - shot, 0, None))]
+        for part, value in parts:
+            role = roles.get(part)
+            if role is None:
+                left_out = left_out + value
+                left_names.append(device)
+            elif role != ELSEWHERE:
+                terms[role] = terms.get(role, 0) + value
+            found.add(part)
+    missing = [b for b in REQUIRED[readout] if b not in found]
+    if missing:
+        raise NoiseError(f"{readout} readout: no {', '.join(missing)} generator")
+    return terms, left_out, left_names
+
+
+def check_left_out(v2_left, v2_total):
+    """Fails when the generators in no term hold more than LEFT_OUT_LIMIT of the total."""
+    if not (np.isfinite(v2_left) and np.isfinite(v2_total)) or v2_total <= 0:
+        raise NoiseError(f"left out {v2_left} V^2 of a total {v2_total} V^2")
+    if v2_left > LEFT_OUT_LIMIT * v2_total:
+        raise NoiseError(f"the generators in no term hold {100 * v2_left / v2_total:.3g} % "
+                         f"of the variance, over {100 * LEFT_OUT_LIMIT:g} %")
+
+
+def readout_densities(folder, block_of):
+    """assign() for the four readouts' spectra in folder, on one frequency grid:
+    {readout: (terms, left-out density, left-out names)} and the grid."""
+    out, freq = {}, None
+    for readout, stem in READOUTS.items():
+        spec = plot(read_raw(os.path.join(folder, f"{stem}.raw")), "noise spectral")
+        grid = np.real(spec["frequency"])
+        if freq is None:
+            freq = grid
+        elif grid.shape != freq.shape or not np.allclose(grid, freq, rtol=1e-9):
+            raise NoiseError(f"{stem}: another frequency grid than {READOUTS['frozen']}")
+        out[readout] = assign(spec, readout, block_of)
+    return out, freq
+
+
+def block_terms(densities, freq):
+    """Variances (V^2) of the terms that add their readouts' densities as independent
+    generators: all but the OTA's (frozen, READ and their cross-term) and the current's
+    (analytic). Their cross-terms between release and READ are not taken: white
+    generators have none."""
+    terms = {}
+    for readout, (found, _, _) in densities.items():
+        for term, density in found.items():
+            if term in ("ota", "current"):
+                continue
+            terms[term] = terms.get(term, 0.0) + integral(freq, density)
+    return terms
+
+
+def left_out(densities, freq):
+    """Variance (V^2) of the generators in no term, summed over the readouts, and their
+    names."""
+    v2, names = 0.0, set()
+    for _, density, found in densities.values():
+        v2 += integral(freq, density)
+        names.update(found)
+    return v2, sorted(names)
 
 
 def transfer(path, freq):
@@ -412,48 +543,29 @@ def generator_filter(paths):
 
 def estimate(header, cells, workdir):
     """Run the two decks in workdir and sum the terms: a dict of the figures, the terms
-    (V^2), the OTA's parts and what a transient of the OTA's noise needs (its spectra
-    and the readouts' transfers from VREF)."""
+    (V^2), the OTA's parts, the variance left out and what a transient of the OTA's
+    noise needs (its spectra and the readouts' transfers from VREF)."""
     blocks, widths = core_blocks(cells)
     _, schematic = core_blocks(os.path.join(ROOT, "spice", "ctia.spice"))
     for block in ("ota", "reset"):
         if abs(widths[block] - schematic[block]) > 0.01 * schematic[block]:
             fail(f"{block}: {widths[block] * 1e6:.4g} um of gate in the simulated ctia, "
                  f"{schematic[block] * 1e6:.4g} um in the schematic")
-    keep_ota = generator_filter(blocks["ota"])
-    keep_reset = generator_filter(blocks["reset"])
 
-    # integrate state: k, C_f, leakage, OTA density, S/H and buffer generators
+    # integrate state: k, C_f and the current into SUM; reset state: the frozen charge
     vi = run(os.path.join(workdir, "noise_int.sp"),
              deck("int", 4.0, "noise_int", header, cells), workdir)
     k = need(vi, "kmeas", "integrate run")
     cf = need(vi, "cf", "integrate run")
     idc = abs(need(vi, "idc", "integrate run"))
-    spec = plot(read_raw(os.path.join(workdir, "noise_int_a.raw")), "noise spectral")
-    freq = np.real(spec["frequency"])
-    s_int, n_ota = spectrum_sq(spec, keep_ota)
-    if n_ota == 0:
-        fail("no OTA device in the integrate-state noise spectrum")
-    path = dc_path(freq, k, float(R_DC), cf)
-    g_int = transfer(os.path.join(workdir, "noise_int_g.raw"), freq)
-    v2_vref, n_vref = total_sq(spec, lambda d: d == "rref")
-    if n_vref == 0:
-        fail("no VREF source resistor in the integrate-state noise spectrum")
-    h_sq, n_sh = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_h.raw")),
-                               "noise spectral"), lambda d: ".xdut.xsh." in d)
-    o_sq, n_buf = total_sq(plot(read_raw(os.path.join(workdir, "noise_int_o.raw")),
-                                "noise spectral"), lambda d: ".xdut.xbuf." in d)
-    if n_sh == 0 or n_buf == 0:
-        fail("no S/H or buffer device in the noise totals")
-
-    # reset state: the charge frozen on SUM at release
     vr = run(os.path.join(workdir, "noise_rst.sp"),
              deck("reset", k, "noise_rst", header, cells), workdir)
     need(vr, "kmeas", "reset run")
-    spec_rst = plot(read_raw(os.path.join(workdir, "noise_rst_a.raw")), "noise spectral")
-    if not np.allclose(np.real(spec_rst["frequency"]), freq, rtol=1e-9):
-        fail("the reset and integrate noise runs are on different grids")
-    r_sq, s_frozen = frozen_terms(spec_rst, keep_reset, keep_ota)
+    densities, freq = readout_densities(workdir, classifier(blocks))
+    s_frozen = densities["frozen"][0]["ota"]
+    s_int = densities["read"][0]["ota"]
+    path = dc_path(freq, k, float(R_DC), cf)
+    g_int = transfer(os.path.join(workdir, "noise_int_g.raw"), freq)
     g_frozen = transfer(os.path.join(workdir, "noise_rst_g.raw"), freq)
 
     # the OTA: frozen at release, at READ, and the two together
@@ -462,9 +574,14 @@ def estimate(header, cells, workdir):
         fail(f"the loops' transfers depart {phase:.3g} deg from real and opposite below "
              f"{CROSS_PERIODS}/T: the cross-term's premise fails")
     ota = ota_parts(freq, s_frozen, s_int, k, path)
-    terms = {"reset": r_sq, "vref": v2_vref, "ota": ota["ota"],
-             "current": current_term(idc, cf), "sh": h_sq, "buffer": o_sq}
-    return {"terms": terms, "ota": ota, "switch_frozen": r_sq, "phase": phase, "k": k,
+    found = {**block_terms(densities, freq), "ota": ota["ota"],
+             "current": current_term(idc, cf)}
+    terms = {name: found.get(name, 0.0) for name in TERMS}
+    frozen_parts = {term: integral(freq, density)
+                    for term, density in densities["frozen"][0].items()}
+    v2_left, left_names = left_out(densities, freq)
+    return {"terms": terms, "ota": ota, "frozen_parts": frozen_parts, "left_out": v2_left,
+            "left_names": left_names, "phase": phase, "k": k,
             "cf": cf, "idc": idc, "int_ctia_out_v": need(vi, "v(xdut.ctia_out)", "integrate run"),
             "int_sum_v": need(vi, "v(in)", "integrate run"),
             "int_vdrv_v": need(vi, "v(xdut.vdrv)", "integrate run"), "blocks": blocks, "freq": freq,
@@ -486,7 +603,7 @@ def main():
     for name, v2 in terms.items():
         print(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
     print("# the OTA's parts; the cross part is a covariance, printed as -sqrt(-v2) when negative")
-    print(f"noise_frozen_uv = {np.sqrt(e['switch_frozen'] + ota['frozen']) * 1e6:.4g}")
+    print(f"noise_frozen_uv = {np.sqrt(e['frozen_parts']['reset'] + ota['frozen']) * 1e6:.4g}")
     print(f"noise_ota_frozen_uv = {np.sqrt(ota['frozen']) * 1e6:.4g}")
     print(f"noise_ota_read_uv = {np.sqrt(ota['read']) * 1e6:.4g}")
     print(f"noise_ota_cross_uv = {signed_uv(ota['cross']):.4g}")
@@ -502,7 +619,11 @@ def main():
     print(f"int_vdrv_v = {e['int_vdrv_v']:.5g}")
     print(f"ota_devices = {len(e['blocks']['ota'])}")
     print(f"reset_devices = {len(e['blocks']['reset'])}")
+    print("# generators in no term: " + (", ".join(e["left_names"]) or "none"))
+    print(f"noise_left_out_uv = {np.sqrt(e['left_out']) * 1e6:.4g}")
+    print(f"noise_left_out_pct = {100 * e['left_out'] / total ** 2:.3g}")
     print(f"noise_uv = {total * 1e6:.5g}")
+    check_left_out(e["left_out"], total ** 2)
 
 
 if __name__ == "__main__":

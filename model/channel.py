@@ -171,8 +171,26 @@ def noise_buffer(p):
     return p.buffer_noise ** 2
 
 
+def noise_sh_buffer_frozen(p):
+    return p.sh_buffer_frozen_noise ** 2
+
+
+def noise_core(p):
+    return p.core_noise ** 2
+
+
+def noise_photodiode(p):
+    return p.photodiode_noise ** 2
+
+
+def noise_drive(p):
+    return p.drive_noise ** 2
+
+
 NOISE_TERMS = {"reset": noise_reset, "vref": noise_vref, "ota": noise_ota,
-               "current": noise_current, "sh": noise_sample_hold, "buffer": noise_buffer}
+               "current": noise_current, "core": noise_core, "photodiode": noise_photodiode,
+               "drive": noise_drive, "sh": noise_sample_hold, "buffer": noise_buffer,
+               "sh_buffer_frozen": noise_sh_buffer_frozen}
 OTA_PARTS = {"ota_frozen": noise_ota_frozen, "ota_read": noise_ota_read,
              "ota_cross": noise_ota_cross}
 

@@ -34,6 +34,10 @@ DESCRIPTION = {
     "c_ref": "VREF decoupling capacitance (F)",
     "sh_noise": "rms noise the S/H switch leaves on HOLD (V)",
     "buffer_noise": "rms buffer noise at OUT on the ADC's load (V)",
+    "sh_buffer_frozen_noise": "rms noise of the S/H's and the buffer's generators frozen on SUM at release (V)",
+    "core_noise": "rms noise of the core's devices outside the OTA, frozen and at READ, the open reset switch at READ (V)",
+    "photodiode_noise": "rms noise of the photodiode's series resistance, frozen and at READ, and its shot noise frozen (V)",
+    "drive_noise": "rms noise of the driver rail and the level shifters, frozen and at READ (V)",
     "f_low": "lowest noise frequency, the noise bench's start (Hz)",
     "f_high": "highest noise frequency (Hz)",
 }
@@ -70,6 +74,10 @@ class Parameters:
     c_ref: float
     sh_noise: float
     buffer_noise: float
+    sh_buffer_frozen_noise: float
+    core_noise: float
+    photodiode_noise: float
+    drive_noise: float
     f_low: float
     f_high: float
 

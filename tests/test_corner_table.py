@@ -172,8 +172,9 @@ def test_results_table(tmp_path):
     rows = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in text.splitlines()
             if line.startswith("| `")}
     # worst, where, margin to the nearer bound (negative outside it), netlist
-    assert rows["`gain_error`"][1:] == ["1.5", "ss_hot", "0.5 %", "core extracted, other cells schematic |"]
-    assert rows["`margin`"][1:4] == ["61", "ss_cold", "6 deg"]
+    assert rows["`gain_error`"][1:] == ["1.5 %", "ss_hot", "0.5 %", "core extracted, other cells schematic |"]
+    assert rows["`margin`"][1:4] == ["61 deg", "ss_cold", "6 deg"]
+    assert rows["`logic_errors`"][1:] == ["0", "no corner", "0", "RTL or flow |"]
     assert rows["`ratio`"][1:4] == ["10.07", "tt, 3sigma of 30 samples", "0.03"]
     assert rows["`model_agreement`"][1] == "not measured"
     assert "the run at commit abc1234." in text

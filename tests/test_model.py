@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import math
 import os
 import subprocess
@@ -222,3 +223,11 @@ def test_sinc_without_a_dc_frame_fails():
     frames = {2: (1e3, 1.0), 3: (5e3, 0.9), 4: (8e3, 0.8)}
     with pytest.raises(sinc.SincError):
         sinc.amplitudes(frames)
+
+
+def test_the_model_sums_the_noise_benchs_terms():
+    spec = importlib.util.spec_from_file_location("noise_bench",
+                                                  os.path.join(ROOT, "benches", "noise.py"))
+    noise_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(noise_bench)
+    assert tuple(channel.NOISE_TERMS) == noise_bench.TERMS

@@ -257,25 +257,97 @@ def test_loop_phase_of_real_and_opposite_loops():
     assert noise.loop_phase(freq, np.full(61, 4.7 + 0j), late) == pytest.approx(0, abs=1e-9)
 
 
-def test_frozen_term_takes_the_switch_the_source_and_the_ota():
+OTA = "n.xdut.xctia.x17.nsg13_hv_nmos"
+SWITCH = "n.xdut.xctia.x3.nsg13_hv_pmos"
+RANGE = "n.xdut.xctia.x34.nsg13_hv_pmos"
+BIAS = "n.xdut.xbias.xn0.nsg13_hv_nmos"
+RAIL = "n.xdut.xvdrv.xm1.nsg13_hv_nmos"
+HOLD_SWITCH = "n.xdut.xsh.xm1.nsg13_hv_nmos"
+BUFFER = "n.xdut.xbuf.xp1.nsg13_hv_pmos"
+DIODE = "d.xdpd.d1"
+
+
+def channel_table(freq, **extra):
+    """A made-up readout: one generator of every block, each density a whole number of
+    1e-8 V/sqrt(Hz), the photodiode's with its shot mechanism."""
+    n = len(freq)
+    densities = {OTA: 3, f"{OTA}_flicker": 100, SWITCH: 4, RANGE: 2, "rref": 1, BIAS: 5,
+                 RAIL: 6, HOLD_SWITCH: 7, BUFFER: 8, DIODE: 5, f"{DIODE}_id": 4,
+                 f"{DIODE}_rs": 3, **extra}
+    return table(freq, **{name: np.full(n, 1e-8 * value) for name, value in densities.items()})
+
+
+def blocks_made_up():
+    return noise.classifier({"ota": ["x17"], "reset": ["x3"]})
+
+
+def test_every_generator_goes_to_one_term_at_each_readout():
     freq = np.linspace(1, 1e4, 11)
-    ota = "m.xdut.xctia.x17.nsg13_hv_nmos"
-    switch = "m.xdut.xctia.x3.nsg13_hv_pmos"
-    vectors = table(freq, **{ota: np.full(11, 3e-8), f"{ota}_1overf": np.full(11, 1e-6),
-                             switch: np.full(11, 4e-8), "rref": np.full(11, 1e-8),
-                             "m.xdut.xsh.xm1.nsg13_hv_nmos": np.full(11, 9e-8)})
-    keep_ota = noise.generator_filter(["x17"])
-    keep_reset = noise.generator_filter(["x3"])
-    v2, s_ota = noise.frozen_terms(vectors, keep_reset, keep_ota)
-    assert v2 == pytest.approx(17e-16 * (1e4 - 1), rel=1e-12)  # switch and source, not the S/H
-    assert s_ota == pytest.approx(np.full(11, 9e-16), rel=1e-12)
-    with pytest.raises(noise.NoiseError):  # no OTA generator
-        noise.frozen_terms(vectors, keep_reset, noise.generator_filter(["x99"]))
-    with pytest.raises(noise.NoiseError):  # a generator in two blocks
-        noise.frozen_terms(vectors, keep_reset, noise.generator_filter(["x17", "x3"]))
+    block_of = blocks_made_up()
+    unit = 1e-16
+    frozen, left, names = noise.assign(channel_table(freq), "frozen", block_of)
+    assert set(frozen) == {"ota", "reset", "core", "photodiode", "drive", "sh_buffer_frozen"}
+    assert frozen["sh_buffer_frozen"] == pytest.approx(np.full(11, (49 + 64) * unit))
+    assert frozen["ota"] == pytest.approx(np.full(11, (9 + 25) * unit))   # the bias cell's too
+    assert frozen["reset"] == pytest.approx(np.full(11, (16 + 1) * unit))  # switch and source
+    assert frozen["photodiode"] == pytest.approx(np.full(11, 25 * unit))   # shot and all
+    assert not names and not left.any()
+    read, left, names = noise.assign(channel_table(freq), "read", block_of)
+    assert set(read) == {"ota", "vref", "core", "photodiode", "current", "drive"}
+    assert read["core"] == pytest.approx(np.full(11, (4 + 16) * unit))  # range and reset switch
+    assert read["photodiode"] == pytest.approx(np.full(11, 9 * unit))   # shot left to (c)
+    assert read["current"] == pytest.approx(np.full(11, 16 * unit))
+    hold, _, _ = noise.assign(channel_table(freq), "hold", block_of)
+    out, _, _ = noise.assign(channel_table(freq), "out", block_of)
+    assert set(hold) == {"sh"} and set(out) == {"buffer"}
+
+
+def test_a_generator_of_no_block_is_left_out():
+    freq = np.linspace(1, 1e4, 11)
+    stray = "n.xdut.xnew.xm1.nsg13_hv_nmos"
+    vectors = channel_table(freq, **{stray: 9, "r.xcf.xd0.r1": 2})
+    for readout in noise.READOUTS:
+        _, left, names = noise.assign(vectors, readout, blocks_made_up())
+        assert names == [stray, "r.xcf.xd0.r1"] or names == ["r.xcf.xd0.r1", stray]
+        assert left == pytest.approx(np.full(11, 85e-16))
+    densities = {r: noise.assign(vectors, r, blocks_made_up()) for r in noise.READOUTS}
+    v2, names = noise.left_out(densities, freq)
+    assert v2 == pytest.approx(4 * 85e-16 * (1e4 - 1), rel=1e-12)
+    assert names == sorted([stray, "r.xcf.xd0.r1"])
+    with pytest.raises(noise.NoiseError):
+        noise.check_left_out(v2, 50 * v2)
+    noise.check_left_out(v2, 200 * v2)
+    with pytest.raises(noise.NoiseError):
+        noise.check_left_out(float("nan"), 1.0)
+
+
+def test_a_readout_without_its_blocks_fails():
+    freq = np.linspace(1, 1e4, 11)
+    block_of = blocks_made_up()
+    vectors = channel_table(freq)
     without_source = {n: v for n, v in vectors.items() if n != "onoise_rref"}
     with pytest.raises(noise.NoiseError):
-        noise.frozen_terms(without_source, keep_reset, keep_ota)
+        noise.assign(without_source, "frozen", block_of)
+    with pytest.raises(noise.NoiseError):  # no OTA generator
+        noise.assign(vectors, "read", noise.classifier({"ota": ["x99"], "reset": ["x3"]}))
+    with pytest.raises(noise.NoiseError):  # a generator in two blocks
+        noise.assign(vectors, "frozen", noise.classifier({"ota": ["x17", "x3"], "reset": ["x3"]}))
+    without_shot = {n: v for n, v in vectors.items() if n != f"onoise_{DIODE}_id"}
+    with pytest.raises(noise.NoiseError):
+        noise.assign(without_shot, "read", block_of)
+
+
+def test_block_terms_add_the_readouts():
+    freq = np.linspace(1, 1e4, 11)
+    densities = {r: noise.assign(channel_table(freq), r, blocks_made_up())
+                 for r in noise.READOUTS}
+    terms = noise.block_terms(densities, freq)
+    band = 1e4 - 1
+    assert "ota" not in terms and "current" not in terms
+    assert terms["sh"] == pytest.approx(49e-16 * band, rel=1e-12)
+    assert terms["sh_buffer_frozen"] == pytest.approx((49 + 64) * 1e-16 * band, rel=1e-12)
+    assert terms["photodiode"] == pytest.approx((25 + 9) * 1e-16 * band, rel=1e-12)
+    assert terms["vref"] == pytest.approx(1e-16 * band, rel=1e-12)
 
 
 def test_ota_parts_add_and_keep_the_former_method_beside():

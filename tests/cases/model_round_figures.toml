@@ -22,6 +22,10 @@ r_ref = 1e3
 c_ref = 100e-12
 sh_noise = 30e-6
 buffer_noise = 80e-6
+sh_buffer_frozen_noise = 60e-6
+core_noise = 50e-6
+photodiode_noise = 20e-6
+drive_noise = 5e-6
 f_low = 1
 f_high = 1e9
 

@@ -30,3 +30,9 @@ figure = "loop.pm_deg"
 min = 60
 unit = "deg"
 at = {vdd = 3.0}
+
+[[spec]]
+name = "logic_errors"
+about = "Sequencer mismatches"
+figure = "logic.errors"
+max = 0
