@@ -297,9 +297,18 @@ check could be wrong; low, a document or a margin.
        ``blk_standby``, ``blk_vdrv_pd`` at the corners and crossings
    * - LF-2 The noise sum leaves generators out
      - medium
-     - Not in this step: the issue "A complete noise sum" takes it (every generator in
-       one term, the variance left out printed and held under 1 %)
-     - Next: ``noise`` at every corner, a test with an unassigned generator
+     - Every generator of the four .noise readouts (frozen charge, CTIA_OUT at READ, HOLD,
+       OUT) goes to one term, or to none where another readout counts it: the bias and
+       standby cells with the OTA (frozen, READ, cross-term); new terms for the core's
+       other devices (the closed range switch in series with C_f, 86.0 uV at tt, which the
+       former sum had left out as "off"), the photodiode's series resistance (34.6 uV),
+       the driver rail and shifters (2.3 uV), and the S/H's and buffer's generators frozen
+       at release (60.9 uV); the photodiode's shot at READ left to the analytic current
+       term, which counts it. The variance in no term is printed (``noise_left_out_uv``,
+       0 at every corner) and fails the bench above 1 %. The estimate at tt goes from
+       251.1 to 276.1 uV (ss_hot 333.8 uV); the model follows
+     - CI: ``noise`` and ``model`` at every corner; tests/test_noise_sum.py (a made-up
+       table with a generator of no block, every block's term at each readout)
    * - LF-3 An operating point by transient fallback in CI (``ratio`` at tt, seed 19)
      - medium
      - Not in this step: the issue "A complete noise sum" takes it. The new command
@@ -312,8 +321,9 @@ check could be wrong; low, a document or a margin.
      - The recorded sections' commits
    * - LF-5 The results table has figures with no unit
      - low
-     - Not in this step: the issue "A complete noise sum" takes it
-     - ``make datasheet``
+     - Each worst figure with its unit; "no corner" for the rows of benches without
+       corners (logic, flow), in the README's table and the datasheet's corner table
+     - ``make datasheet``; tests/test_corner_table.py
    * - LF-6 Switches, shifters and the driver rail's clamp were shorter than the rating's
        devices (HV-NMOS 0.6 um, HV-PMOS 0.5 um)
      - high
@@ -399,11 +409,9 @@ check could be wrong; low, a document or a margin.
        frozen readout (44 and 41 uV); the frozen readout above 20 MHz reads about 2 % of the
        OTA's frozen term high
      - low
-     - None yet: how each belongs to the phases (the bias cell's through the OTA, the
-       junction's beside the analytic shot term, the S/H's beside its own kT/C term) is not
-       settled. Added as independent variances they would raise the estimate at tt from
-       251.8 to about 263 uV, inside the 300 uV stretch; no row moves across its limit
-     - ``noise`` per-generator spectra at tt (a trial outside CI, not a project run)
+     - Mended with LF-2: every generator is in one term. The frozen readout's band above
+       20 MHz is still counted as it is
+     - CI: ``noise`` at every corner
    * - L-14 The extracted core gives the reset switch's dummy PMOS (source and drain on
        SUM) a junction of 13.9 um2 and 122.5 um of perimeter, where its drawn diffusion is
        far smaller (13.5 um2 before the longer switches)

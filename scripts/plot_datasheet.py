@@ -19,7 +19,10 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 LEVELS = np.array([0.6, 0.02, 1.0, 0.2, 0.8, 0.4])   # the inl bench's order
-TERMS = ("reset", "vref", "ota", "current", "sh", "buffer")
+TERMS = {"reset": "reset switch,\nVREF (frozen)", "vref": "VREF\n(integrate)",
+         "ota": "OTA, bias\n(frozen, READ,\ncross)", "current": "current\nshot",
+         "core": "range\nswitch,\nclamp", "photodiode": "photo-\ndiode", "drive": "driver\nrail",
+         "sh": "S/H\nkT/C", "buffer": "buffer", "sh_buffer_frozen": "S/H, buffer\n(frozen)"}
 RESIDUALS = re.compile(r"^residuals of range (\d+) in % FS\s*:\s*(.+)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -75,7 +78,7 @@ def plot_inl(spec, run, path):
 
 
 def plot_noise(spec, run, path):
-    fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(8, 3.9), dpi=100)
     width = 0.2
     x = np.arange(len(TERMS))
     for i, corner in enumerate(CORNERS):
@@ -91,8 +94,7 @@ def plot_noise(spec, run, path):
         ax.bar(x + (i - 1.5) * width, bench, width, label=f"{corner} (noise bench)")
         ax.plot(x + (i - 1.5) * width, model, "k_", ms=9,
                 label="model" if i == 0 else None)
-    ax.set_xticks(x, ["reset switch,\nVREF (frozen)", "VREF\n(integrate)",
-                      "OTA (frozen,\nREAD, cross)", "current\nshot", "S/H\nkT/C", "buffer"], fontsize=8)
+    ax.set_xticks(x, list(TERMS.values()), fontsize=7)
     ax.set_ylabel("uV rms at OUT")
     ax.grid(alpha=0.3, axis="y")
     ax.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.22))

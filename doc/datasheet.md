@@ -176,14 +176,24 @@ sections 3.2.5 and 3.3.2):
 - the VREF source through the integration;
 - the OTA at READ, its integrate-state density (1+k)^2 |H_cl|^2 v_n^2, and its
   cross-term with the release sample below 10/T, where both loops pass the same 1/f noise
-  (negative: the sample enters with the opposite sign);
-- the shot noise of the current into SUM, the S/H switch's kT/C, and the buffer on 5 pF.
+  (negative: the sample enters with the opposite sign); the bias and standby cells'
+  generators reach the output as the OTA's bias does and are counted with it;
+- the shot noise of the current into SUM (the photodiode's junction and the switches'
+  leakage, the dark current);
+- the core's other devices, frozen and at READ: mostly the closed range switch, which is in
+  series with C_f in both phases;
+- the photodiode's series resistance, the driver rail and the level shifters;
+- the S/H switch's kT/C, the buffer on 5 pF, and the two together frozen at release (the
+  S/H tracks CTIA_OUT during reset, so both reach SUM through the closed switches).
 
-The `noise` bench sums them from .noise runs of the channel. The model takes the frozen
-charge of the reset switch and VREF, the S/H's and the buffer's noise from those runs,
-and computes the VREF, OTA and current terms itself (a white and 1/f fit of the OTA's
-input-referred density through the two loops' bandwidths, the VREF source's RC, the shot
-noise of its leakage parameter):
+The `noise` bench sums them from .noise runs of the channel at four readouts (the frozen
+charge, CTIA_OUT at READ, HOLD and OUT). Every generator that the runs list goes to one
+term; what goes to none is printed as left out (0 at every corner: only the bench's own
+copy of the feedback array) and fails the bench above 1 % of the variance. The model
+takes the frozen charge of the reset switch and VREF and the block terms from those
+runs, and computes the VREF, OTA and current terms itself (a white and 1/f fit of the
+OTA's input-referred density through the two loops' bandwidths, the VREF source's RC,
+the shot noise of its leakage parameter):
 
 <!-- table noise: begin -->
 | term, bench / model (uV rms at OUT; estimates) | tt | ss_cold | ff_hot | ss_hot |

@@ -274,3 +274,17 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    starting guess for VBN mends the noise bench and the feedback deck; in the fixture,
    guesses for VBN and VDRV left the ff_hot fallback as it was and were taken out. Open
    (review table L-18).
+
+## A complete noise sum
+
+1. **The closed range switch was in no noise term.** The former sum took the core's
+   devices outside the OTA and the reset switch as off at both operating points; the
+   10 nA range's series switch is on in both, in series with C_f, and its thermal noise
+   is frozen at release and seen again at READ: 86.0 uV at tt, the third largest term.
+   Fix: every generator of the .noise runs goes to one term by its block, and the bench
+   fails when the generators in no term hold over 1 % of the variance.
+2. **The S/H's frozen part first went into its kT/C term.** With the S/H's and buffer's
+   generators frozen at release added to their own terms, the model's S/H term read
+   51.8 uV at tt, over the 50 uV share that the row `model_sh_noise` holds for the S/H's
+   kT/C. Fix: a term of its own for what the S/H and the buffer leave frozen on SUM, so
+   the row keeps judging the hold capacitor.
