@@ -34,8 +34,9 @@ XNM1  FN1 D1 VSS VSS sg13_hv_nmos w=3u l=12u m=4           $ bottom mirror, 1 uA
 XNM2  FN2 D1 VSS VSS sg13_hv_nmos w=3u l=12u m=4           $   low gm/Id for noise and for the handover offset step
 * ---- output stage and compensation
 XPO   OUT VBP VDD VDD sg13_hv_pmos w=6u l=4u m=10          $ 10 PMOS units: 10 uA class-A source, ~1.4 V/us rising on 5 pF
-XNO   OUT Y VSS VSS sg13_hv_nmos w=20u l=1u                $ output device, gm ~170 uS: second pole ~5 MHz on 5 pF
-XRZ   Y YZ VSS rhigh w=0.5u l=5.5u                         $ ~16 kOhm nulling resistor: zero into the LHP (13 kOhm left 59 deg at ff_hot)
+XNO   OUT Y VSS VSS sg13_hv_nmos w=20u l=1u                $ output device, gm ~150 uS at tt: second pole ~5 MHz on 5 pF
+XRZ   Y YZ VSS rppd w=0.5u l=46u                           $ nulling resistor, 21 kOhm at ff_hot .. 26 kOhm at ss_hot: zero into the LHP.
+*                                                            rppd spreads 1.2x over the corners, rhigh 2.2x (12 kOhm at ff_hot, 26 at ss_cold)
 XCC   YZ OUT cap_cmim w=58u l=58u                          $ Cc ~5 pF: GBW ~1 MHz, slew 4 uA/5 pF, noise ~kT/Cc; bottom plate on OUT
 XW1   Y VSS cparasitic c=20f                               $ wire load, high-impedance node
 XW2   OUT VSS cparasitic c=20f                             $ wire load
