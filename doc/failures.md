@@ -55,6 +55,17 @@ are schematic simulations (signoff sim at the corner named) unless stated.
 10. **Bias deck printed 2 uA too much**: its total current took the test PMOS's current
     with the wrong sign. Fixed; 6.12 uA.
 
+11. **Phase margin 62.4 deg at ff_hot**, against the 70 deg wanted before the buffer is
+   drawn (the issue "Every leaf drawn", part 1). Cause: in the N pair's range the bottom
+   mirror carries about 1 uA (9.4 uS at ff_hot), a pole-zero pair near the 1 MHz
+   crossover, and rhigh's spread (12 kOhm at ff_hot, 26 at ss_cold) left the nulling
+   zero too high at ff_hot. Three trials: a longer rhigh (8.5 um: 71.8 deg) slowed the
+   settling at ss_cold from 4.0 to 4.5 us; Cc 5.7 pF (72.8 deg) settled in 5.0 us, the
+   whole read; a 60 um output device (68.4 deg) added 5 uV of noise. Fix: the nulling
+   resistor in rppd, 0.5 x 46 um (21 to 26 kOhm): 75.9 deg worst (ff_hot at 3.0 V),
+   settling 4.54 us worst (ff_hot at 3.0 V, weak), the buffer's noise term 85.2 to 93.6 uV
+   at tt.
+
 ## Switches, S/H and level shifters
 
 1. **Level-shifter outputs overlapped.** With OUT and OUT_B taken from the two latch
