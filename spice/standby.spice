@@ -2,7 +2,7 @@
 * (architecture, "Power-down: IBIAS absent"). Unbiased, every PMOS bias line drifts to VDD
 * and every NMOS one to VSS over seconds, so any node between two such devices floats to
 * a rail and puts up to 3.6 V across a gate (PD-1, PD-3). A keep-alive current into IBIAS
-* (4.2 to 5.6 nA over the corners) runs the whole channel at about 1/400 of its bias
+* (4.2 to 5.5 nA over the corners) runs the whole channel at about 1/400 of its bias
 * instead, every node defined as in operation; a detector on VBN switches a sink onto
 * CTIA_OUT that carries up to 1 uA of photocurrent, which the OTA cannot at that bias, at
 * about two thresholds above VSS. Biased, the keep-alive adds 0.25 % to IBIAS, and the
@@ -15,8 +15,13 @@ XKR  KA VSS VREF VREF sg13_hv_pmos w=0.3u l=100u ng=1
 XKD  KA KA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * 1/20: W/L 0.025 against the diode's 0.5
 XKM  KB KA VSS VSS sg13_hv_nmos w=0.3u l=12u ng=1
-XKP  KB KB VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
-XKO  IBIAS KB VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
+* output pair at l = 100 um: with KB pulled to VSS the output gives at most 0.32 uA
+* (tt, ss_cold, ff_hot); at l = 4 um it gave 8.3 uA, four times the bias. KB carries
+* only the 5 nA, so any shunt on it moves it far: in ngspice's gmin stepping the l = 4 um
+* output lifted VBN (0.17 against 0.07 V at 1 uS), and the stepping then met a fold of
+* the level shifters on VDRV (frame and supply at ff_hot took the transient fallback)
+XKP  KB KB VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1
+XKO  IBIAS KB VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1
 * DETECTOR
 * EN is VREF without bias and near VSS with it (10 to 12 mV): one bias unit on VBN sinks
 * 1 uA against the pull-up's 125 nA when biased, a few nA from the keep-alive when not; EN
