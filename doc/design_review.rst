@@ -311,9 +311,10 @@ check could be wrong; low, a document or a margin.
        table with a generator of no block, every block's term at each readout)
    * - LF-3 An operating point by transient fallback in CI (``ratio`` at tt, seed 19)
      - medium
-     - Not in this step: the issue "A complete noise sum" takes it. The new command
-       benches (``powerdown``, ``stress``) fail on a fallback
-     - Next: no fallback note in CI's log
+     - The seed-19 sample took no fallback in a run of all 30 samples at tt; the fallbacks
+       that the standby cell brought (``frame``, ``supply`` at ff_hot) are mended at their
+       cause (L-18). The command benches (``powerdown``, ``stress``) fail on a fallback
+     - CI: no fallback note in ``signoff run``'s log
    * - LF-4 Recorded runs from an older circuit
      - low
      - Planned for the release: every recorded run at one commit, after steps 5 and 6
@@ -446,19 +447,34 @@ check could be wrong; low, a document or a margin.
        feedback deck had none at ss_cold
      - medium
      - The noise bench and the model bench's feedback deck: a starting guess for VBN
-       (0.9 V), which mends both. The channel decks: starting guesses for VBN and VDRV in
-       the fixture left the ff_hot fallback in CI, though a plain ``op`` of the same deck
-       converges by source stepping, and were taken out. Open, with LF-3, for the issue "A
-       complete noise sum" (no operating point by fallback)
+       (0.9 V), which mends both. The channel decks: cause found in the stepping's trace
+       (``set ngdebug``): gmin stepping stalls at 0.978 uS, where the four level shifters
+       on the clamp-held VDRV have two solutions (VDRV 1.619 or 1.555 V at 1 uS; the
+       stepping's shunt on every gate loads the latch node that P1 alone holds). The
+       keep-alive decided the branch: its mirror node KB carries 5 nA, the shunt pulled it
+       low, and the l = 4 um output pair (8.3 uA with its gate on VSS) lifted VBN along the
+       stepping. Fix: that pair at l = 100 um (at most 0.32 uA so disturbed; keep-alive 4.2
+       to 5.5 nA). ``frame`` at ff_hot then converges by gmin stepping; the fallback's start
+       had read frame 1 there 5.3 mV short (gain error 0.72 to 0.40 %). The fold stays:
+       other ff_hot points come from source stepping (L-19)
      - CI: the fallback notes in ``signoff run``'s log; ``noise`` and ``model`` at ss_cold
    * - L-19 The standby sink's diodes on CTIA_OUT raise the dark output at ff_hot: CTIA_OUT
        rises 5.9 mV over the integration while SUM stays at VREF (dark_output 5.896 mV
        against 0.585 mV with the diodes taken out, the switch kept; fs_shift at ff_hot
        0.33 % FS, 0.02 % before); tt, ss_cold and ss_hot are unchanged (about 1 mV)
      - medium
-     - None yet: the cause is not found (the keep-alive and the detector are not it: with
-       the keep-alive's output on VSS, or the sink's switch gate on VSS, the figure stays
-       5.896 mV; with the diodes out it is 0.585 mV). Both rows stay met (40 mV, stretch
-       10 mV; 0.5 % FS). A switch above the diodes is the next thing to try
+     - Cause found, and it is not the sink: at ff_hot the operating point of ``dark`` (and
+       of ``supply``'s 3.6 V point, ``standby`` and ``stress``) fails both gmin stepping
+       methods and comes from ngspice 45's source stepping, which ends with 1e-12 S
+       (gmin) left from every node to ground for the rest of the run, where the other
+       methods put back gshunt (0). Through the on range switch and the reset switch the
+       extra current leaves SUM through that shunt: 21.8 pA against 5.7 pA from a clean
+       start. The same deck with a 0 V source in series with the sink reaches its point
+       by gmin stepping and reads 0.585 mV; adding 1e-12 S from every node
+       (``.option gshunt=1e-12``) brings back 5.896 mV. The sink only decides which
+       route the operating point takes. Tried and withdrawn: the switch above the diodes
+       (no 1 uA at ss_cold), the switch between them (``supply`` at ff_hot then had no
+       operating point), a gated sink with no floating node (the route flipped with the
+       netlist's line order). Open: pending row ``ff_hot_source_stepping``
      - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
        changed (not project runs)

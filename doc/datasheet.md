@@ -418,7 +418,7 @@ of photocurrent (1000 % of the 100 nA range's full scale).
 
 | item | how it is held |
 |---|---|
-| bias | the cell `standby` feeds about 5 nA into IBIAS (4.2 to 5.6 nA over the corners and crossings), so the channel runs at about 1/400 of its bias and no node rests on leakage; biased, it adds 0.25 % to IBIAS |
+| bias | the cell `standby` feeds about 5 nA into IBIAS (4.2 to 5.5 nA over the corners, block deck), so the channel runs at about 1/400 of its bias and no node rests on leakage; biased, it adds 0.25 % to IBIAS |
 | photocurrent | a detector on VBN switches a two-diode sink onto CTIA_OUT below about 200 nA on the IBIAS pin (176 to 256 nA); it carries 1 uA at 1.44 to 1.83 V, and the closed reset and S/H switches and the live buffer hold SUM, HOLD and OUT there too |
 | switch gates | the driver rail without bias: its clamp, one body-biased threshold below VDD (1.95 to 2.10 V at VDD 3.0 V, 2.47 to 2.61 V at 3.6 V), keeps the reset and S/H switches closed |
 

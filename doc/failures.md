@@ -283,8 +283,27 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    ss_cold, and `frame` and `supply` at ff_hot started from the transient fallback; with
    the longer switches the model bench's feedback deck had none at ss_cold either. A
    starting guess for VBN mends the noise bench and the feedback deck; in the fixture,
-   guesses for VBN and VDRV left the ff_hot fallback as it was and were taken out. Open
-   (review table L-18).
+   guesses for VBN and VDRV left the ff_hot fallback as it was and were taken out. Cause,
+   in the stepping's trace (`set ngdebug`): gmin stepping stalls at 0.978 uS, where the
+   four level shifters on the clamp-held VDRV have two solutions; the stepping's shunt on
+   every gate loads the latch node that P1 alone holds, and with VBN crushed the clamp
+   alone holds VDRV. The keep-alive decided the branch: its mirror node KB carries 5 nA,
+   the shunt pulled it low, and its l = 4 um output pair (8.3 uA with its gate on VSS)
+   lifted VBN along the stepping. Fix: that pair at l = 100 um (at most 0.32 uA). `frame`
+   and `supply` at ff_hot then converge by gmin stepping. A `.nodeset` cannot steer gmin
+   stepping (it acts only at the first, 1e-3 S, iterations), and a clamp four times wider
+   moved the fold to ss_cold. The fold stays (item 7).
+7. **The dark output at ff_hot rose with the standby sink, through the simulator.** With
+   the sink's diodes under an off switch, the channel's operating point at ff_hot, 3.6 V,
+   failed both gmin stepping methods and came from ngspice 45's source stepping, which
+   leaves gmin (1e-12 S) from every node to ground for the rest of the run; at SUM it
+   pulls tens of pA, and CTIA_OUT ramped 5.9 mV over an integration (dark 5.896 mV,
+   fs_shift 0.33 % FS). The same deck with a 0 V source in series with the sink reached its
+   point by gmin stepping (0.585 mV), and 1e-12 S added from every node gave 5.896 mV
+   again. Three cells were tried: the switch above the diodes (no 1 uA at ss_cold), the
+   switch between them (`supply` at ff_hot without an operating point), a gated sink with
+   no floating node (the route flipped with the netlist's line order). Open (review table
+   L-19): the cell is kept, both rows are met.
 
 ## A complete noise sum
 
