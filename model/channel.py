@@ -163,34 +163,18 @@ def noise_current(p):
     return ELECTRON * abs(leakage_current(p)) * p.t_int / p.c_f["c1"] ** 2
 
 
-def noise_sample_hold(p):
-    return p.sh_noise ** 2
-
-
-def noise_buffer(p):
-    return p.buffer_noise ** 2
-
-
-def noise_sh_buffer_frozen(p):
-    return p.sh_buffer_frozen_noise ** 2
-
-
-def noise_core(p):
-    return p.core_noise ** 2
-
-
-def noise_photodiode(p):
-    return p.photodiode_noise ** 2
-
-
-def noise_drive(p):
-    return p.drive_noise ** 2
+def taken_from_bench(name):
+    """A term whose rms the noise bench measured, kept as the parameter NAME_noise."""
+    def term(p):
+        return getattr(p, f"{name}_noise") ** 2
+    term.__name__ = f"noise_{name}"
+    return term
 
 
 NOISE_TERMS = {"reset": noise_reset, "vref": noise_vref, "ota": noise_ota,
-               "current": noise_current, "core": noise_core, "photodiode": noise_photodiode,
-               "drive": noise_drive, "sh": noise_sample_hold, "buffer": noise_buffer,
-               "sh_buffer_frozen": noise_sh_buffer_frozen}
+               "current": noise_current,
+               **{name: taken_from_bench(name) for name in
+                  ("core", "photodiode", "drive", "sh", "buffer", "sh_buffer_frozen")}}
 OTA_PARTS = {"ota_frozen": noise_ota_frozen, "ota_read": noise_ota_read,
              "ota_cross": noise_ota_cross}
 
