@@ -478,3 +478,14 @@ check could be wrong; low, a document or a margin.
        netlist's line order). Open: pending row ``ff_hot_source_stepping``
      - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
        changed (not project runs)
+   * - L-20 The buffer's phase margin on 5 pF was 62.4 deg at ff_hot, the thinnest margin
+       of any row (55 deg, 13 %), before the buffer is drawn
+     - medium
+     - Nulling resistor in rppd (0.5 x 46 um, 21 to 26 kOhm over the corners, against
+       rhigh's 12 to 26 kOhm): 76.0 deg at ff_hot, 75.9 deg at ff_hot 3.0 V (block deck at
+       the four corners and four crossings: 75.9 deg worst); current, A0 and the handover
+       step unchanged; settling into 5 pF at most 4.54 us (ff_hot 3.0 V, weak), within
+       the 5 us read; the buffer's noise term 85.2 to 93.6 uV at tt (document Design failures,
+       section Buffer, item 11, with the three trials)
+     - CI: ``pm_buffer``, ``pm_buffer_low_rail``, ``output_noise``; ``make crossings``
+       (``share_buffer_pm``; not rerun in this step)
