@@ -311,9 +311,11 @@ check could be wrong; low, a document or a margin.
        table with a generator of no block, every block's term at each readout)
    * - LF-3 An operating point by transient fallback in CI (``ratio`` at tt, seed 19)
      - medium
-     - The seed-19 sample took no fallback in a run of all 30 samples at tt; the fallbacks
-       that the standby cell brought (``frame``, ``supply`` at ff_hot) are mended at their
-       cause (L-18). The command benches (``powerdown``, ``stress``) fail on a fallback
+     - The seed-19 sample took no fallback in a run of all 30 samples at tt. The fallbacks
+       at ff_hot are traced to their cause (L-18), a fold of the level shifters that gmin
+       stepping meets; the keep-alive's part in it is mended, the fold is not, and ``inl``
+       at ff_hot still falls back in CI. The command benches (``powerdown``, ``stress``)
+       fail on a fallback. Open
      - CI: no fallback note in ``signoff run``'s log
    * - LF-4 Recorded runs from an older circuit
      - low
@@ -454,9 +456,12 @@ check could be wrong; low, a document or a margin.
        keep-alive decided the branch: its mirror node KB carries 5 nA, the shunt pulled it
        low, and the l = 4 um output pair (8.3 uA with its gate on VSS) lifted VBN along the
        stepping. Fix: that pair at l = 100 um (at most 0.32 uA so disturbed; keep-alive 4.2
-       to 5.5 nA). ``frame`` at ff_hot then converges by gmin stepping; the fallback's start
-       had read frame 1 there 5.3 mV short (gain error 0.72 to 0.40 %). The fold stays:
-       other ff_hot points come from source stepping (L-19)
+       to 5.5 nA). ``frame`` and ``supply`` at ff_hot then converged by gmin stepping (the
+       fallback's start had read frame 1 there 5.3 mV short: gain error 0.72 to 0.40 %).
+       The fold stays, and the route moves with the netlist: with the buffer's new
+       resistor (L-20), CI's ``inl`` at ff_hot falls back, and ``frame``, ``supply``,
+       ``dark`` and ``standby`` there come from source stepping (L-19). Open: pending row
+       ``channel_operating_point_fallback``
      - CI: the fallback notes in ``signoff run``'s log; ``noise`` and ``model`` at ss_cold
    * - L-19 The standby sink's diodes on CTIA_OUT raise the dark output at ff_hot: CTIA_OUT
        rises 5.9 mV over the integration while SUM stays at VREF (dark_output 5.896 mV

@@ -290,9 +290,10 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    alone holds VDRV. The keep-alive decided the branch: its mirror node KB carries 5 nA,
    the shunt pulled it low, and its l = 4 um output pair (8.3 uA with its gate on VSS)
    lifted VBN along the stepping. Fix: that pair at l = 100 um (at most 0.32 uA). `frame`
-   and `supply` at ff_hot then converge by gmin stepping. A `.nodeset` cannot steer gmin
-   stepping (it acts only at the first, 1e-3 S, iterations), and a clamp four times wider
-   moved the fold to ss_cold. The fold stays (item 7).
+   and `supply` at ff_hot then converged by gmin stepping, until the buffer's new
+   resistor changed the netlist: in CI `inl` at ff_hot falls back instead. A `.nodeset`
+   cannot steer gmin stepping (it acts only at the first, 1e-3 S, iterations), and a
+   clamp four times wider moved the fold to ss_cold. The fold stays open (item 7).
 7. **The dark output at ff_hot rose with the standby sink, through the simulator.** With
    the sink's diodes under an off switch, the channel's operating point at ff_hot, 3.6 V,
    failed both gmin stepping methods and came from ngspice 45's source stepping, which
