@@ -47,37 +47,45 @@ place of its schematic):
 <!-- results table: begin -->
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| `function_typ` | at most 2 % | 0.58549 | tt | 1.415 % | ctia extracted, other cells schematic |
-| `function` | at most 2 % | 0.591 | tt | 1.409 % | ctia extracted, other cells schematic |
-| `inl_10n` | at most 0.2 % FS | 0.019006 | ff_hot | 0.181 % FS | ctia extracted, other cells schematic |
-| `inl_100n` | at most 0.2 % FS | 0.015912 | ff_hot | 0.1841 % FS | ctia extracted, other cells schematic |
-| `range_ratio` | at least 9.9, at most 10.1 | 9.9558 | tt, 3sigma of 30 samples | 0.05576 | ctia extracted, other cells schematic |
-| `dark_output` | at most 40 mV | 1.07 | tt | 38.93 mV | ctia extracted, other cells schematic |
-| `fs_shift` | at most 0.5 % FS | 0.023593 | ff_hot | 0.4764 % FS | ctia extracted, other cells schematic |
-| `pm_ota_reset` | at least 55 deg | 76.388 | ss_hot | 21.39 deg | ctia extracted, other cells schematic |
-| `pm_ota_int10` | at least 55 deg | 89.599 | ff_hot | 34.6 deg | ctia extracted, other cells schematic |
-| `pm_ota_int100` | at least 55 deg | 86.993 | ss_hot | 31.99 deg | ctia extracted, other cells schematic |
-| `pm_buffer` | at least 55 deg | 62.435 | ff_hot | 7.435 deg | ctia extracted, other cells schematic |
-| `output_noise` | at most 600 uV rms | 305.11 | ss_hot | 294.9 uV rms | ctia extracted, other cells schematic |
-| `supply_current` | at most 90 uA | 57.092 | tt | 32.91 uA | ctia extracted, other cells schematic |
-| `output_noise_typ` (stretch) | at most 300 uV rms | 251.81 | tt | 48.19 uV rms | ctia extracted, other cells schematic |
-| `dark_output_hot` (stretch) | at most 10 mV | 1.028 | ss_hot | 8.972 mV | ctia extracted, other cells schematic |
-| `model_agreement` | at most 1 % | 0.08411 | ff_hot | 0.9159 % | ctia extracted, other cells schematic |
-| `logic_bench` | at most 0 | 0 | tt | 0 | RTL or flow |
-| `logic_reset` | at most 0 | 0 | tt | 0 | RTL or flow |
-| `flow_violations` | at most 0 | 0 | tt | 0 | RTL or flow |
-| `slack_slow` | at least 0 ns | 0.381 | tt | 0.381 ns | RTL or flow |
-| `slack_fast` | at least 0 ns | 0.131 | tt | 0.131 ns | RTL or flow |
-| `stress` | at most 3.3 V | 3.1471 | ff_hot | 0.1529 V | ctia extracted, other cells schematic |
-| `stress_lv` | at most 1.65 V | 1.333 | ff_hot | 0.317 V | ctia extracted, other cells schematic |
-| `powerup_fs_error` | at most 2 % | 0.591 | tt | 1.409 % | ctia extracted, other cells schematic |
-| `pm_buffer_low_rail` | at least 60 deg | 62.455 | ff_hot vdd=3.0 | 2.455 deg | ctia extracted, other cells schematic |
-| `model_sh_noise` | at most 50 uV rms | 33.04 | ss_hot | 16.96 uV rms | ctia extracted, other cells schematic |
-| `pm_core_reset` | at least 55 deg | 71.954 | ss_hot | 16.95 deg | extracted |
-| `core_stray_c1` | at most 3 fF | 2.698 | ff_hot | 0.302 fF | extracted |
-| `core_rst_imbalance` | at most 1 fF | 0.3359 | ff_hot | 0.6641 fF | extracted |
+| `function_typ` | at most 2 % | 0.57611 % | tt | 1.424 % | ctia extracted, other cells schematic |
+| `function` | at most 2 % | 0.72092 % | ff_hot | 1.279 % | ctia extracted, other cells schematic |
+| `inl_10n` | at most 0.2 % FS | 0.019489 % FS | ff_hot | 0.1805 % FS | ctia extracted, other cells schematic |
+| `inl_100n` | at most 0.2 % FS | 0.016315 % FS | ff_hot | 0.1837 % FS | ctia extracted, other cells schematic |
+| `range_ratio` | at least 9.9, at most 10.1 | 9.9575 | tt, 3sigma of 30 samples | 0.05749 | ctia extracted, other cells schematic |
+| `dark_output` | at most 40 mV | 5.896 mV | ff_hot | 34.1 mV | ctia extracted, other cells schematic |
+| `fs_shift` | at most 0.5 % FS | 0.33001 % FS | ff_hot | 0.17 % FS | ctia extracted, other cells schematic |
+| `pm_ota_reset` | at least 55 deg | 74.289 deg | ss_hot | 19.29 deg | ctia extracted, other cells schematic |
+| `pm_ota_int10` | at least 55 deg | 89.298 deg | tt | 34.3 deg | ctia extracted, other cells schematic |
+| `pm_ota_int100` | at least 55 deg | 84.944 deg | ff_hot | 29.94 deg | ctia extracted, other cells schematic |
+| `pm_buffer` | at least 55 deg | 75.961 deg | ff_hot | 20.96 deg | ctia extracted, other cells schematic |
+| `output_noise` | at most 600 uV rms | 336.4 uV rms | ss_hot | 263.6 uV rms | ctia extracted, other cells schematic |
+| `supply_current` | at most 90 uA | 56.847 uA | tt | 33.15 uA | ctia extracted, other cells schematic |
+| `output_noise_typ` (stretch) | at most 300 uV rms | 278.87 uV rms | tt | 21.13 uV rms | ctia extracted, other cells schematic |
+| `dark_output_hot` (stretch) | at most 10 mV | 5.896 mV | ff_hot | 4.104 mV | ctia extracted, other cells schematic |
+| `model_agreement` | at most 1 % | 0.0791 % | ss_hot | 0.9209 % | ctia extracted, other cells schematic |
+| `logic_bench` | at most 0 | 0 | no corner | 0 | RTL or flow |
+| `logic_reset` | at most 0 | 0 | no corner | 0 | RTL or flow |
+| `flow_violations` | at most 0 | 0 | no corner | 0 | RTL or flow |
+| `slack_slow` | at least 0 ns | 0.381 ns | no corner | 0.381 ns | RTL or flow |
+| `slack_fast` | at least 0 ns | 0.131 ns | no corner | 0.131 ns | RTL or flow |
+| `stress` | at most 3.3 V | 3.2118 V | ff_hot | 0.0882 V | ctia extracted, other cells schematic |
+| `device_length` | at most 0 | 0 | ff_hot | 0 | ctia extracted, other cells schematic |
+| `wake_fs_error` | at most 2 % | 0.72195 % | ff_hot | 1.278 % | ctia extracted, other cells schematic |
+| `stress_lv` | at most 1.65 V | 1.3312 V | ff_hot | 0.3188 V | ctia extracted, other cells schematic |
+| `stress_powerdown` | at most 3.3 V | 3.0774 V | ff_hot vdd=3.6 | 0.2226 V | ctia extracted, other cells schematic |
+| `stress_powerdown_lv` | at most 1.65 V | 1.32 V | ff_hot vdd=3.0 | 0.33 V | ctia extracted, other cells schematic |
+| `powerdown_inside_rails` | at least 0 V | 0.87575 V | ff_hot vdd=3.0 | 0.8758 V | ctia extracted, other cells schematic |
+| `powerdown_shunt_shift` | at most 100 mV | 51.55 mV | ss_cold vdd=3.0 | 48.45 mV | ctia extracted, other cells schematic |
+| `standby_current` | at most 1 uA | 0.7676 uA | ff_hot vdd=3.6 | 0.2324 uA | ctia extracted, other cells schematic |
+| `standby_current_vddd` | at most 0.1 uA | 0.023298 uA | ff_hot vdd=3.6 | 0.0767 uA | ctia extracted, other cells schematic |
+| `powerup_fs_error` | at most 2 % | 0.58162 % | tt | 1.418 % | ctia extracted, other cells schematic |
+| `pm_buffer_low_rail` | at least 60 deg | 75.931 deg | ff_hot vdd=3.0 | 15.93 deg | ctia extracted, other cells schematic |
+| `model_sh_noise` | at most 50 uV rms | 32.73 uV rms | ss_hot | 17.27 uV rms | ctia extracted, other cells schematic |
+| `pm_core_reset` | at least 55 deg | 70.294 deg | ss_hot | 15.29 deg | extracted |
+| `core_stray_c1` | at most 3 fF | 2.639 fF | no corner | 0.361 fF | extracted |
+| `core_rst_imbalance` | at most 1 fF | 0.3272 fF | no corner | 0.6728 fF | extracted |
 
-Generated by `scripts/corner_table.py` (`make datasheet`) from `build/signoff/channel/spec/values.csv`, `build/signoff/ctia/spec/values.csv`, the run signoff run signoff/channel.toml and signoff/ctia.toml in CI (.ci/run on a clean clone) at commit 7d6cca9.
+Generated by `scripts/corner_table.py` (`make datasheet`) from `build/signoff/channel/spec/values.csv`, `build/signoff/ctia/spec/values.csv`, the run signoff run signoff/channel.toml and signoff/ctia.toml in CI (.ci/run on a clean clone) at commit 7a04a3e.
 <!-- results table: end -->
 
 **The datasheet, `doc/datasheet.md`, has the pins, the frame timing, every result at
@@ -90,12 +98,13 @@ every corner and the plots.** The other documents:
   noise checks, the sinc response), each with the run that made it.
 
 CI (`.ci/run` on a clean clone beside a copy of the shared lock, with an empty HOME: both
-configurations, the pending list and the tests) took 13.7 min wall time on 8 cores (90 min
-of CPU) at commit 7d6cca9, and ended SIGNOFF PASS for both configurations: the channel's
-rows 624 s, its four planted faults 172 s, the core's DRC, LVS, extraction, rows and fault
-about 15 s, the tests 5 s. Within the rows, one frame costs about 14 s on one core at tt
-with the extracted core, the `stress` bench about 65 s a corner, the model bench about 75 s
-a corner and the sequencer's OpenROAD flow about 90 s.
+configurations, the pending list and the tests) took 23.9 min wall time on 8 cores, which
+other simulations shared for part of it, at commit 7a04a3e, and ended SIGNOFF PASS for
+both configurations: the channel's rows 968 s, its five planted faults 427 s, the core's
+DRC, LVS, extraction, rows and fault about 22 s, the tests 8 s. Within the rows (at commit
+7d6cca9, before the power-down benches), one frame cost about 14 s on one core at tt with
+the extracted core, the `stress` bench about 65 s a corner, the model bench about 75 s a
+corner and the sequencer's OpenROAD flow about 90 s.
 
 ## Using it
 
