@@ -19,9 +19,9 @@ The noise densities come from the noise bench, run at the same corner in a folde
 own, each generator in the bench's term (its readouts and ROLES): the charge that the
 reset switch and the VREF source leave frozen on SUM at release, and the terms of the
 core's other devices, the photodiode, the driver rail and shifters, the S/H and the
-buffer (at HOLD and OUT, and frozen at release) are its integrals, taken as they are; the OTA's density (with the bias and
-standby cells'), input-referred through the int deck's |V(CTIA_OUT)/V(VREF)|, is
-fitted as white and 1/f; the reset loop's noise bandwidth f_reset comes from the
+buffer (at HOLD and OUT, and frozen at release) are its integrals, taken as they are;
+the OTA's density (with the bias and standby cells'), input-referred through the int
+deck's |V(CTIA_OUT)/V(VREF)|, is fitted as white and 1/f; the reset loop's noise bandwidth f_reset comes from the
 bench's reset-state transfer from VREF to its frozen-charge readout. The model's VREF,
 OTA (frozen at release, at READ and their cross-term: design review LD-4) and current
 terms are then its own, printed beside the bench's (DR-3). The integration time T is
