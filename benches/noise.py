@@ -399,18 +399,18 @@ READOUTS = {"frozen": "noise_rst_a", "read": "noise_int_a", "hold": "noise_int_h
 CELL_BLOCKS = {"xbias": "bias", "xstby": "standby", "xvdrv": "drive", "xlr": "drive",
                "xls": "drive", "xl1": "drive", "xl10": "drive", "xir": "drive",
                "xis": "drive", "xsh": "sh", "xbuf": "buffer"}
+BLOCKS = ("ota", "bias", "standby", "reset", "vref", "core", "photodiode", "drive", "sh",
+          "buffer")
+# a block that another readout counts is ELSEWHERE; one absent from a readout is left out
 ROLES = {
-    "frozen": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "reset", "vref": "reset", "core": "core",
-               "photodiode": "photodiode", "drive": "drive", "sh": "sh_buffer_frozen",
-               "buffer": "sh_buffer_frozen"},
-    "read": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "core", "vref": "vref", "core": "core",
-             "photodiode": "photodiode", "photodiode_shot": "current", "drive": "drive",
-             "sh": ELSEWHERE, "buffer": ELSEWHERE},
-    "hold": {"sh": "sh", **{b: ELSEWHERE for b in ("ota", "bias", "standby", "reset", "vref",
-                                                   "core", "photodiode", "drive", "buffer")}},
-    "out": {"buffer": "buffer", **{b: ELSEWHERE for b in ("ota", "bias", "standby", "reset",
-                                                         "vref", "core", "photodiode", "drive",
-                                                         "sh")}},
+    "frozen": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "reset",
+               "vref": "reset", "core": "core", "photodiode": "photodiode", "drive": "drive",
+               "sh": "sh_buffer_frozen", "buffer": "sh_buffer_frozen"},
+    "read": {"ota": "ota", "bias": "ota", "standby": "ota", "reset": "core", "vref": "vref",
+             "core": "core", "photodiode": "photodiode", "photodiode_shot": "current",
+             "drive": "drive", "sh": ELSEWHERE, "buffer": ELSEWHERE},
+    "hold": {**{block: ELSEWHERE for block in BLOCKS}, "sh": "sh"},
+    "out": {**{block: ELSEWHERE for block in BLOCKS}, "buffer": "buffer"},
 }
 TERMS = ("reset", "vref", "ota", "current", "core", "photodiode", "drive", "sh", "buffer",
          "sh_buffer_frozen")
