@@ -409,7 +409,6 @@ def block_parameters(spectra, bench, t_int):
     try:
         densities, f_noise = noise_bench.readout_densities(spectra, BLOCK_OF)
         terms = noise_bench.block_terms(densities, f_noise)
-        v2_reset_frozen = noise_bench.integral(f_noise, densities["frozen"][0]["reset"])
     except (noise_bench.NoiseError, RawError) as exc:
         fail(f"the noise bench's spectra: {exc}")
     k, f_cl, idc = {}, None, None
@@ -461,7 +460,7 @@ def block_parameters(spectra, bench, t_int):
         c_load_f=c_load_f, q_inj=step * c_f["c1"], q_ped=q_ped, c_h=hold,
         i_leak=i_leak, i_dark=FIXTURE.i_dark, t_dark=FIXTURE.t_dark,
         dark_doubling=FIXTURE.doubling, dark=True,
-        q_reset=float(np.sqrt(v2_reset_frozen)) * c_f["c1"], f_cl=f_cl, f_reset=f_reset,
+        q_reset=float(np.sqrt(terms["reset"])) * c_f["c1"], f_cl=f_cl, f_reset=f_reset,
         ota_white=white, ota_flicker=flicker, r_ref=FIXTURE.r_ref, c_ref=FIXTURE.c_ref,
         **{f"{name}_noise": float(np.sqrt(terms.get(name, 0.0)))
            for name in ("sh", "buffer", "sh_buffer_frozen", "core", "photodiode", "drive")},

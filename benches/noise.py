@@ -9,7 +9,8 @@ state, the charge on SUM at release; read, CTIA_OUT in the integrate state; hold
 in the integrate state (the S/H tracking); out, OUT there, on the ADC's 5 pF. Every
 generator that they list belongs to one block, and each block at each readout to one
 term, or to none where another readout counts it (ROLES):
-  reset   the reset switch and the VREF source at the frozen readout;
+  reset   the reset switch and the VREF source at the frozen readout (the reset switch
+          at READ is in core), so this term is all frozen;
   vref    the VREF source at READ, unweighted: VREF keeps driving the OTA's input
           through the integration, and its white noise at READ is not correlated with
           what it left frozen at release (the seeded transient of DR-2 agrees);
@@ -577,10 +578,8 @@ def estimate(header, cells, workdir):
     found = {**block_terms(densities, freq), "ota": ota["ota"],
              "current": current_term(idc, cf)}
     terms = {name: found.get(name, 0.0) for name in TERMS}
-    frozen_parts = {term: integral(freq, density)
-                    for term, density in densities["frozen"][0].items()}
     v2_left, left_names = left_out(densities, freq)
-    return {"terms": terms, "ota": ota, "frozen_parts": frozen_parts, "left_out": v2_left,
+    return {"terms": terms, "ota": ota, "left_out": v2_left,
             "left_names": left_names, "phase": phase, "k": k,
             "cf": cf, "idc": idc, "int_ctia_out_v": need(vi, "v(xdut.ctia_out)", "integrate run"),
             "int_sum_v": need(vi, "v(in)", "integrate run"),
@@ -603,7 +602,7 @@ def main():
     for name, v2 in terms.items():
         print(f"noise_{name}_uv = {np.sqrt(v2) * 1e6:.4g}")
     print("# the OTA's parts; the cross part is a covariance, printed as -sqrt(-v2) when negative")
-    print(f"noise_frozen_uv = {np.sqrt(e['frozen_parts']['reset'] + ota['frozen']) * 1e6:.4g}")
+    print(f"noise_frozen_uv = {np.sqrt(terms['reset'] + ota['frozen']) * 1e6:.4g}")
     print(f"noise_ota_frozen_uv = {np.sqrt(ota['frozen']) * 1e6:.4g}")
     print(f"noise_ota_read_uv = {np.sqrt(ota['read']) * 1e6:.4g}")
     print(f"noise_ota_cross_uv = {signed_uv(ota['cross']):.4g}")

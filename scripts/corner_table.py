@@ -140,6 +140,13 @@ def corner_of(where, corners, path):
     return match.group(1), match.group(2)
 
 
+def cornerless(spec, config):
+    """Whether a row's bench runs no corner (no_corners); signoff files its figure under
+    the first corner."""
+    benches = {bench["name"] for bench in config.get("bench", []) if "no_corners" in bench}
+    return spec.get("figure", "").split(".")[0] in benches
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -164,9 +171,8 @@ def table(inputs, run=None):
         unknown = [name for name in values if name not in specs]
         if unknown:
             raise TableError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
-        cornerless = {bench["name"] for bench in config.get("bench", []) if "no_corners" in bench}
         for name, spec in specs.items():
-            if spec.get("figure", "").split(".")[0] in cornerless:
+            if cornerless(spec, config):
                 spec = {**spec, "corners": [], "no_corner": True}
             rows.append((spec, names, [(value, *corner_of(where, names, values_path), where)
                                        for value, where in values.get(name, [])]))
@@ -228,8 +234,6 @@ def results(inputs, run):
         if unknown:
             raise TableError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
         library = config.get("library", {})
-        # signoff files a bench without corners under the first one
-        cornerless = {bench["name"] for bench in config.get("bench", []) if "no_corners" in bench}
         drawn = [e.get("name") for e in config.get("cell", []) if "layout" in e]
         kinds = {"schematic": (", ".join(drawn) + " extracted, other cells schematic")
                  if drawn and "layout" not in library else "schematic",
@@ -244,7 +248,7 @@ def results(inputs, run):
                     corner_of(where, names, values_path)
                 value, where = worst([(v, w) for v, w, _ in found], spec)
                 netlist = sorted({kinds.get(n, n) for v, w, n in found if (v, w) == (value, where)})
-                if spec.get("figure", "").split(".")[0] in cornerless:
+                if cornerless(spec, config):
                     where = "no corner"
                 line = [label, f"{limit_text(spec)} {spec.get('unit', '')}".strip(),
                         f"{value:.5g} {spec.get('unit', '')}".strip(), where,
