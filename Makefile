@@ -1,6 +1,6 @@
 # Neclume channel: build, main job and checks.
 #   make            build what the decks need (the sequencer's co-simulation library and
-#                   the drawn CTIA core's GDS)
+#                   the drawn cells' GDS)
 #   make acquire    main job: a typical acquisition in both ranges on transistors,
 #                   printing the full-scale swings and plotting one frame
 #   make check      the project's sign-off: signoff run on each configuration in signoff/,
@@ -29,11 +29,13 @@ build/cosim/seq_cosim.so: rtl/sequencer.sv tb/seq_cosim.v
 	  ../../tb/seq_cosim.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "make: $@ was not built"; exit 1; }
 
-layout: build/gds/ctia.gds
+# the drawn cells, one script each in layout/ (the others there are their parts)
+DRAWN := ctia
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/ctia.gds: $(wildcard layout/*.py)
+build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' || { echo "make: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
-	$(LAYOUT_PYTHON) layout/ctia.py
+	$(LAYOUT_PYTHON) layout/$*.py
 
 # the committed picture of the core (doc/ctia_layout.png), after a layout change
 layout-png: build/gds/ctia.gds
