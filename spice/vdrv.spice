@@ -4,11 +4,11 @@
 * diode's 10x mirror, so the gate node is low-impedance and the 15 pF decoupling sets the
 * dominant pole. The diode also limits the pass gate's swing to one V_SG (at most 1.4 V).
 * Without IBIAS (VBN at 0, power-down) the amplifier and the pass are off and the clamp
-* XNB alone holds VDRV, one body-biased threshold below VDD, against the divider: 1.94 to
-* 2.11 V at VDD 3.0 V, 2.46 to 2.63 V at 3.6 V, 0.18 to 0.54 uA from VDD; no device of
-* the cell then sees more than 2.03 V (every corner and crossing). In the channel the
-* standby cell's keep-alive leaves VBN at 0.3 to 0.45 V instead of 0; VDRV is the same
-* within a few mV (2.47 to 2.61 V at 3.6 V).
+* XNB alone holds VDRV, one body-biased threshold below VDD, against the divider: 1.97 to
+* 2.13 V at VDD 3.0 V, 2.49 to 2.65 V at 3.6 V, 0.18 to 0.54 uA from VDD; no device of
+* the cell then sees more than 2.03 V (the four corners). In the channel the standby
+* cell's keep-alive leaves VBN at 0.3 to 0.45 V instead of 0; VDRV is the same within a
+* few mV (2.65 V at ff_hot, 3.6 V).
 * SENSE is the divider's top: the channel ties it to VDRV, and the loop bench injects
 * between the two.
 .subckt vdrv VDD VSS VREF VDRV SENSE VBN
@@ -32,12 +32,14 @@ XPD D D VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XP  VDRV D VDD VDD sg13_hv_pmos w=10u l=1u ng=1
 * CLAMP
 * an NMOS follower from VDD: pulls VDRV after VDD while the loop cannot yet drive (VDD
-* under ~2 V) or the ramp outruns the pass's 10 uA on 15 pF, 1.34 V behind at the end of
-* a 1 us ramp and 0.29 V after 10 us (tt); without bias it is the rail. 0.6 um, the
-* rated length (LF-6), at the W/L of the former 2u/0.5u. In regulation its V_GS is
-* VDD - VDRV (< 0.5 V, against a threshold raised by 3.1 V of source-body bias): 63 fA
-* at ff_hot
-XNB VDD VDD VDRV VSS sg13_hv_nmos w=2.4u l=0.6u ng=1
+* under ~2 V) or the ramp outruns the pass's 10 uA on 15 pF, 1.21 V behind at the end of
+* a 1 us ramp and 0.28 V after 10 us (tt); without bias it is the rail. 0.6 um, the
+* rated length (LF-6). 9.6 um: at 2.4 um it let ngspice's gmin stepping pull VDRV to
+* 1.6 to 1.9 V (the stepping's shunt crushes VBN, and the rail hangs on the clamp) where
+* the shifters' P1 barely holds N1, a fold that the stepping could not pass at ff_hot
+* (L-18). In regulation its V_GS is VDD - VDRV (< 0.5 V, against a threshold raised by
+* 3.1 V of source-body bias)
+XNB VDD VDD VDRV VSS sg13_hv_nmos w=9.6u l=0.6u ng=1
 * DIVIDER
 * rhigh, 6.2 MOhm (0.5 uA, the pass's only static load): R1/R2 = 603/1691 sets 1.356;
 * its sheet spreads -25 %/+25 % with corner and -2300 ppm/K, the ratio not. Without bias
