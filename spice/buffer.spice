@@ -38,6 +38,4 @@ XNO   OUT Y VSS VSS sg13_hv_nmos w=20u l=1u                $ output device, gm ~
 XRZ   Y YZ VSS rppd w=0.5u l=46u                           $ nulling resistor, 21 kOhm at ff_hot .. 26 kOhm at ss_hot: zero into the LHP.
 *                                                            rppd spreads 1.2x over the corners, rhigh 2.2x (12 kOhm at ff_hot, 26 at ss_cold)
 XCC   YZ OUT cap_cmim w=58u l=58u                          $ Cc ~5 pF: GBW ~1 MHz, slew 4 uA/5 pF, noise ~kT/Cc; bottom plate on OUT
-XW1   Y VSS cparasitic c=20f                               $ wire load, high-impedance node
-XW2   OUT VSS cparasitic c=20f                             $ wire load
 .ends buffer
