@@ -1,4 +1,8 @@
 * sh bench: pedestal vs input level, droop in 5 us, tracking lag on a 15 mV/us ramp
+* the bias cell, driver rail and level shifter are bench copies of the channel's cells
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/vdrv.spice
+.include $ROOT/spice/lvlshift.spice
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
