@@ -32,6 +32,7 @@ build/cosim/seq_cosim.so: rtl/sequencer.sv tb/seq_cosim.v
 # the drawn cells, one script each in layout/ (the others there are their parts)
 DRAWN := ctia
 DRAWN += sh
+DRAWN += bias
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
