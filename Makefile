@@ -31,6 +31,8 @@ build/cosim/seq_cosim.so: rtl/sequencer.sv tb/seq_cosim.v
 
 # the drawn cells, one script each in layout/ (the others there are their parts)
 DRAWN := ctia
+DRAWN += sh
+DRAWN += bias
 DRAWN += buffer
 DRAWN += lvinv
 DRAWN += vdrv
