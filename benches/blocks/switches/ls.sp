@@ -80,6 +80,11 @@ echo "delay_out_fall_ns = $&d_f"
 echo "delay_outb_rise_ns = $&d_fb"
 echo "skew_rise_ps = $&skew_r_ps"
 echo "skew_fall_ps = $&skew_f_ps"
+let skews = vector(2)
+let skews[0] = abs(skew_r_ps)
+let skews[1] = abs(skew_f_ps)
+let skew_ps = vecmax(skews)
+echo "skew_max_ps = $&skew_ps"
 echo "vcross_up_v = $&vcross1"
 echo "vcross_dn_v = $&vcross2"
 * supply current, static and per edge; VQ carries the shifter's VDRV current
