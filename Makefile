@@ -36,6 +36,7 @@ DRAWN += bias
 DRAWN += buffer
 DRAWN += lvinv
 DRAWN += vdrv
+DRAWN += standby
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
