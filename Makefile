@@ -37,6 +37,7 @@ DRAWN += buffer
 DRAWN += lvinv
 DRAWN += vdrv
 DRAWN += lvlshift
+DRAWN += standby
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
