@@ -7,16 +7,26 @@
 .param tclk=1u tframe=115u t0=5.5u
 .func tf(n) {t0 + n*tframe}
 
+* POWER-UP
+* A transient starts from the unpowered channel: VDD, VDDD, VREF and IBIAS rise together
+* over the first microsecond, so its operating point at t = 0 is all zeros and no deck rests
+* on ngspice's search for the powered point, which met folds of the driver rail and the
+* level shifters that moved with the netlist (review table L-18). Frame 1, the first that
+* decks read, starts 119.5 us later. A deck whose operating point is the powered channel
+* (stress, powerdown) alters the four ramps into steps at t = 0.
+.param tramp=1u
+.csparam tramp={tramp} vdd_level={vdd} vddd_level={vddd}
+
 * supplies: VDD through 0.5 Ohm of rail resistance, the photodiode's cathode on VDD
-VDDS vdd_src 0 {vdd}
+VDDS vdd_src 0 pwl(0 0 {tramp} {vdd})
 RVDD vdd_src vdd 0.5
-VDDD vddd 0 {vddd}
+VDDD vddd 0 pwl(0 0 {tramp} {vddd})
 
 * references through real source impedances (architecture, decision 4)
-VREFS vref_src 0 2.3
+VREFS vref_src 0 pwl(0 0 {tramp} 2.3)
 RREF  vref_src vref 1k
 CREF  vref 0 100p
-IBIAS vdd ibias 2u
+IBIAS vdd ibias pwl(0 0 {tramp} 2u)
 
 * bench photodiode (decision 3, DR-6): p+/n-well diode, cathode on VDD, anode on IN.
 * 2 pF junction capacitance, the kit's p+/n-well junction for its forward clamp, and a

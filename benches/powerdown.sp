@@ -18,10 +18,13 @@ VRNG  range 0 0
 IPH   vdd in 0
 .nodeset v(xdut.xlr.n1)=2 v(xdut.xlr.n2)=0 v(xdut.xls.n1)=2 v(xdut.xls.n2)=0
 .nodeset v(xdut.xl1.n1)=2 v(xdut.xl1.n2)=0 v(xdut.xl10.n1)=2 v(xdut.xl10.n2)=0
-.csparam vddd_level={vddd}
 .control
 set num_threads=1
-alter ibias dc=0
+* supplies and reference at their levels from t = 0: the fixture's ramps as steps
+alter @vdds[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+alter @vddd[pwl] = [ 0 $&vddd_level 1 $&vddd_level ]
+alter @vrefs[pwl] = [ 0 2.3 1 2.3 ]
+alter @ibias[pwl] = [ 0 0 1 0 ]
 op
 echo "case i0_on"
 alter iph dc=1u

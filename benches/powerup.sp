@@ -18,7 +18,6 @@
 .include $ROOT/spice/cap_array.spice
 .param dark=1
 .option method=gear reltol=1e-4
-.csparam vdd_level={vdd} vddd_level={vddd}
 VRNG  range 0 0
 IPH   vdd in 10n
 XCF   0 cf1 cf10 0 cap_array

@@ -10,7 +10,7 @@
 VRNG  range 0 pwl(0 0 {tf(3)-10u} 0 {tf(3)-10u+1n} {vddd})
 IPH   vdd in pwl(0 1n {tf(2)+1u} 1n {tf(2)+1.01u} 9n {tf(3)+1u} 9n {tf(3)+1.01u} 10n
 +                {tf(4)+1u} 10n {tf(4)+1.01u} 90n)
-IBIAS2 vdd ibias 0
+IBIAS2 vdd ibias pwl(0 0 {tramp} 0)
 .control
 set num_threads=1
 save out read rst
@@ -18,7 +18,7 @@ let ratio = vector(2)
 let r = 0
 foreach extra 0 2u
   reset
-  alter ibias2 dc=$extra
+  alter @ibias2[pwl] = [ 0 0 $&tramp $extra ]
   * five frames: tf(5) = 580.5 us
   tran 20n 580.5u 0 100n
   let fs = vector(5)

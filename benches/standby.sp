@@ -1,5 +1,5 @@
 * standby: supply currents with the bias taken away (row standby_current, at 3.6 V)
-* The channel starts at its operating point with RST_N held low (the sequencer's safe
+* The channel powers up with the fixture's ramp and RST_N held low (the sequencer's safe
 * state, RST = SH = 1) and IBIAS on; IBIAS stops at 10 us, in the order of the
 * architecture's part "Power-down: IBIAS absent" (RST_N low first, then IBIAS). idd_ua is
 * VDD's current beside the photocurrent (none, dark current zero) and the stopped IBIAS,
@@ -14,7 +14,7 @@ IPH   vdd in 0
 set num_threads=1
 save i(vdds) i(vddd) v(xdut.vdrv) v(in) v(xdut.ctia_out)
 alter @vrstn[pwl] = [ 0 0 1 0 ]
-alter @ibias[pwl] = [ 0 2u 10u 2u 10.1u 0 ]
+alter @ibias[pwl] = [ 0 0 $&tramp 2u 10u 2u 10.1u 0 ]
 tran 20n 70u 0 100n
 meas tran iavg avg i(vdds) from=60u to=70u
 meas tran idavg avg i(vddd) from=60u to=70u

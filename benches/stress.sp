@@ -18,7 +18,7 @@
 .param dark=1
 .option method=gear reltol=1e-4
 .func tw(n) {tf(n) + 5u}
-.csparam vddd_level={vddd} tw1={tw(1)} tw2={tw(2)} tend={tw(4) + 7u}
+.csparam tw1={tw(1)} tw2={tw(2)} tend={tw(4) + 7u}
 VRNG  range 0 pwl(0 0 {tw(2)+50u} 0 {tw(2)+50.01u} {vddd} {tw(3)+50u} {vddd}
 +     {tw(3)+50.01u} 0)
 IPH   vdd in pwl(0 1n {tw(1)+1u} 1n {tw(1)+1.01u} 10n {tw(2)+1u} 10n {tw(2)+1.01u} 100n
@@ -29,6 +29,10 @@ VCF10 cf10 0 pwl(0 0 1u 0 1.1u 1)
 .control
 set num_threads=1
 save out read rst in v(xdut.ctia_out) v(xdut.vdrv) v(xdut.g_rst) v(xdut.g_sh) i(vcf1)
+* supplies and reference at their levels from t = 0: the fixture's ramps as steps
+alter @vdds[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+alter @vddd[pwl] = [ 0 $&vddd_level 1 $&vddd_level ]
+alter @vrefs[pwl] = [ 0 2.3 1 2.3 ]
 alter @ibias[pwl] = [ 0 0 2.7u 0 2.8u 2u ]
 alter @vrstn[pwl] = [ 0 0 7.7u 0 7.701u $&vddd_level ]
 * from the powered-down state through frames 0 to 4, to 1 us past frame 4's release
