@@ -2,8 +2,10 @@
 """powerdown: the channel powered down (IBIAS absent, RST_N low, VREF kept) at DC
 operating points (benches/powerdown.sp): photocurrent 0 and 1 uA, VDDD on and off, with
 the fixture's shunt at 1e15 Ohm and again at 1e17 Ohm (architecture, "Power-down: IBIAS
-absent"; design review LF-1, PD-1 to PD-3). An operating point that ngspice reaches only by
-its transient fallback fails the bench: it need not be the state that lasts.
+absent"; design review LF-1, PD-1 to PD-3). The fourth point (1 uA, VDDD off) comes from a
+second deck that starts at the third's solution (benches/powerdown.sp says why). An
+operating point that ngspice reaches only by its transient fallback fails the bench: it
+need not be the state that lasts.
 
 Prints hv_max_v and lv_max_v (the largest |V_GS| or |V_GD| of any device of each kind over
 the four points, against the kit's 3.3 V and 1.65 V; rows stress_powerdown and
@@ -25,8 +27,15 @@ import devices as rating  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "powerdown.sp")
-# photocurrent 0 and 1 uA, VDDD on (operating points) and off (the last point of a sweep)
-CASES = ("i0_on", "i1u_on", "i1u_off", "i0_off")
+# photocurrent 0 and 1 uA, VDDD on and off: the photocurrent (uA) of each, and whether it
+# is the last point of a sweep; i1u_off comes from the second deck
+CASES = {"i0_on": (0, False), "i1u_on": (1, True), "i1u_off": (1, True), "i0_off": (0, True)}
+SECOND = ("i1u_off",)
+# the second deck's analysis, after the first deck's set-up (its lines before the first op)
+OFF_AT_1UA = """alter @vddd[pwl] = [ 0 0 1 0 ]
+dc iph 0 1u 50n
+echo "case i1u_off"
+"""
 SHUNTS = ("1e15", "1e17")
 # nets where a junction to the substrate or to a VDD well sits (architecture: SUM,
 # CTIA_OUT, HOLD and OUT between VSS and VDD)
@@ -36,13 +45,23 @@ fail = partial(command.fail, "powerdown")
 env = partial(command.env, "powerdown")
 
 
-def deck_text(header, netlist, shunt, nets):
+def deck_text(header, netlist, shunt, nets, start=None):
     """(body, deck): the deck with its includes inlined, the fixture's shunt set, and a
-    print of every net in nets (as n<k>_<case>) after each point."""
+    print of every net in nets (as n<k>_<case>) after each point. With start ({net: volts},
+    the first deck's i0_off point), the second deck: every net of start as a nodeset in
+    place of the deck's own, and the sweep to 1 uA with VDDD at 0."""
     deck = open(DECK, encoding="utf-8").read()
     head, _, rest = deck.partition(".control")
     control, _, _ = rest.partition(".endc")
     body = head.split("\n", 1)[1]
+    if start is not None:
+        if control.count("\nop\n") != 1:
+            fail("the powerdown deck has no single op after its set-up")
+        control = control.split("\nop\n")[0] + "\n" + OFF_AT_1UA
+        lines = [line for line in body.split("\n") if not line.lower().startswith(".nodeset")]
+        lines += [f".nodeset {rating.node(net)}={volts:.6g}" for net, volts in start.items()
+                  if net != "0"]
+        body = "\n".join(lines)
     fixture = command.fixture()
     if fixture.count(".option rshunt=1e15") != 1:
         fail("the fixture sets no single shunt of 1e15 Ohm for this bench to change")
@@ -52,13 +71,13 @@ def deck_text(header, netlist, shunt, nets):
                         open(os.path.join(ROOT, "spice", "channel.spice"), encoding="utf-8").read())
     if "$ROOT" in body or ".include" in body.lower():
         fail("the powerdown deck includes something this script does not inline")
-    for case in CASES:
+    for case in (SECOND if start is not None else [c for c in CASES if c not in SECOND]):
         line = f'echo "case {case}"'
         if control.count(line) != 1:
             fail(f"the powerdown deck has no single line {line!r} to print the nodes after")
-        # a sweep's last point is VDDD off
-        at = "[length(v(vddd)) - 1]" if case.endswith("_off") else ""
-        prints = [f"let idd_ua = -i(vdds){at}*1e6 - @iph[dc]*1e6", f"let iddd_ua = -i(vddd){at}*1e6",
+        photocurrent, swept = CASES[case]
+        at = "[length(v(vddd)) - 1]" if swept else ""
+        prints = [f"let idd_ua = -i(vdds){at}*1e6 - {photocurrent}", f"let iddd_ua = -i(vddd){at}*1e6",
                   f'echo "idd_ua_{case} = $&idd_ua"', f'echo "iddd_ua_{case} = $&iddd_ua"']
         for k, net in enumerate(nets):
             prints.append(f"let n{k} = {rating.node(net)}{at}")
@@ -115,6 +134,13 @@ def main():
         path = os.path.join(workdir, f"powerdown_{shunt}.sp")
         values = command.run_deck("powerdown", path, deck_text(header, netlist, shunt, nets)[1],
                                   workdir)
+        try:
+            start = voltages(values, nets, "i0_off")
+        except KeyError as exc:
+            fail(f"no value for {exc.args[0]}; see {path[:-3]}.log")
+        path = os.path.join(workdir, f"powerdown_{shunt}_off.sp")
+        values.update(command.run_deck("powerdown", path,
+                                       deck_text(header, netlist, shunt, nets, start)[1], workdir))
         try:
             points[shunt] = [voltages(values, nets, case) for case in CASES]
             currents[shunt] = {name: max(values[f"{name}_{case}"] for case in CASES)

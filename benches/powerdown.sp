@@ -8,8 +8,12 @@
 * with it on, so that each level shifter's latch keeps the state that RST_N set, as it does
 * when VDDD falls; the co-simulated sequencer's outputs stay at the logic's level through
 * the sweep, which leaves lvinv's output at 0 as an unpowered sequencer would. The nodesets
-* start each latch in that state. benches/powerdown.py runs the deck with the fixture's
-* shunt at 1e15 and at 1e17 Ohm and adds a print of every device node after each point.
+* start each latch in that state. The fourth point, 1 uA with VDDD off, is reached from the
+* third by benches/powerdown.py: a second deck starts at the third point's solution
+* (every device node as a nodeset) and sweeps the photocurrent up with VDDD at 0, since an
+* operating point solved afresh with VDDD at 0 leaves the latches undecided. The script
+* runs both with the fixture's shunt at 1e15 and at 1e17 Ohm and adds a print of every
+* device node after each point.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/channel.spice
 .param dark=1
@@ -27,12 +31,10 @@ alter @vrefs[pwl] = [ 0 2.3 1 2.3 ]
 alter @ibias[pwl] = [ 0 0 1 0 ]
 op
 echo "case i0_on"
-alter iph dc=1u
-op
+* 1 uA along a sweep of the photocurrent from that point: a direct operating point at
+* 1 uA found none at ss_cold, 3.6 V, with every leaf extracted
+dc iph 0 1u 50n
 echo "case i1u_on"
-dc vddd $&vddd_level 0 -0.02
-echo "case i1u_off"
-alter iph dc=0
 dc vddd $&vddd_level 0 -0.02
 echo "case i0_off"
 .endc
