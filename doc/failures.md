@@ -319,3 +319,57 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    51.8 uV at tt, over the 50 uV share that the row `model_sh_noise` holds for the S/H's
    kT/C. Fix: a term of its own for what the S/H and the buffer leave frozen on SUM, so
    the row keeps judging the hold capacitor.
+3. **The powered operating point was a matter of luck (LF-3).** Items 6 and 7 of
+   "Ratings in every state" left the fold open, and every change of netlist moved it: a
+   clamp four times wider took every deck at ff_hot through gmin stepping, but with the
+   leaves extracted `frame`, `inl`, `ratio`, `dark` and `standby` fell back at ss_hot and
+   `dark` at tt; the former clamp failed `frame` and `dark` at tt instead. The search from
+   zero with every bias line crushed by the stepping's shunt is what folds, not the
+   circuit. Fix: every channel deck that runs a frame now starts from the unpowered
+   channel, the fixture's supplies, reference and bias ramping up over the first
+   microsecond, as a chip powers up; its operating point at t = 0 has every supply at 0.
+   The clamp stays four times wider (VDRV nearer VDD while the stepping loads it) for
+   the benches that still need the powered point.
+4. **The power-down bench's 1 uA point had no operating point.** With every leaf
+   extracted, at ss_cold and 3.6 V, the point at 1 uA of photocurrent failed every
+   stepping method and the transient fallback (the keep-alive's 5 nA nodes and the sink's
+   detector under the stepping's shunt); with the former clamp the 0 uA point fell back
+   instead. Fix: 1 uA is reached along a sweep of the photocurrent from the 0 uA point,
+   and the point with VDDD off from a second deck that starts at the VDDD-off solution
+   (every device node as a nodeset) and sweeps the photocurrent up with VDDD at 0.
+
+## Every leaf drawn
+
+Leaves drawn by their own scripts in `layout/`, each checked alone by `signoff run
+signoff/BLOCK.toml` (DRC, LVS, its own row on the extracted cell).
+
+1. **Well enclosure of the ties inside thick oxide (NW.e1), in four cells.** The kit's
+   ntap1 has 0.24 um of N-well round it, and 0.5 um was drawn in places, where the rule
+   inside ThickGateOx asks 0.62 um (buffer: 10 errors; vdrv, standby). Fix: 0.62 to 1.0 um
+   of well round every tie.
+2. **pSD notches between PMOS PCells (buffer, 21 errors).** The fill between neighbouring
+   PMOS stopped 0.18 um past the diffusion, but the PCell's pSD reaches 0.4 um past its
+   ends: 0.22 um notches. Fix: the fill spans -0.4 to W + 0.4.
+3. **The buffer's high-impedance node Y at 47 fF.** Y and OUT first ran down a channel
+   on the far side from the cascodes and the output device: three Metal2 wires of about
+   80 um on Y. Fix: that channel, with the resistor and the Miller MIM, on the devices'
+   side; Y 13 fF (the schematic estimated 20), and 0.2 deg more margin at ff_hot.
+4. **The S/H's pedestal doubled by its gate wiring.** The first cut gave -0.087 mV against
+   -0.039 mV on the schematic (tt): EN's contacts and line sat nearer the HOLD strips than
+   EN_B's (0.130 against 0.096 fF to HOLD). Fix: all four gate contacts at one height
+   beside the row, the EN and EN_B lines further off: 0.108 against 0.093 fF, -0.059 mV.
+5. **Contacts too close where tie strips abut (bias, Cnt.b), and an nBuLay notch
+   (NBL.b).** Fix: the side strips stop 0.5 um short and Metal1 joins them; nBuLay drawn
+   across the gap.
+6. **The driver rail's decoupling plates in three nets (LVS).** Four MIMs 52 um apart left
+   0.8 um between neighbouring bottom plates. Fix: Metal5 straps across both gaps.
+7. **The driver rail's divider off the 5 nm grid.** 1691 / 17 = 99.471 um put every
+   segment top off the grid (18 DRC rule sets). Fix: 16 x 99.47 and one 99.48 um segment.
+8. **Metal1 under its minimum area at single vias on 0.3 um strips (standby, M1.d), and
+   the latch-up rule (LU.a).** The far ends of the 100 um PMOS lay more than 20 um from the
+   only well tie. Fix: 0.4 x 0.3 um pads at such vias; a tie along the whole VREF well.
+9. **The shifter's output skew after extraction.** The rise skew moved 40 to 60 ps toward
+   OUT being late at every corner: -110 ps at ss_cold against the 120 ps row, mostly the
+   3.3 fF of wiring on X (about 20 ps) and the extracted junctions (about 20 ps). Moving
+   X's run from Metal2 to Metal4 did not lower its load and was undone. Met, with 10 ps of
+   margin.
