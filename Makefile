@@ -38,6 +38,7 @@ DRAWN += lvinv
 DRAWN += vdrv
 DRAWN += lvlshift
 DRAWN += standby
+DRAWN += channel
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
