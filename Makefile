@@ -39,11 +39,18 @@ DRAWN += vdrv
 DRAWN += lvlshift
 DRAWN += standby
 DRAWN += channel
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/spice/channel.spice
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' || { echo "make: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
 	$(LAYOUT_PYTHON) layout/$*.py
+
+# the drawn channel's schematic, for its LVS: the parent without its estimated wiring
+# (the layout holds the real one), with every block's schematic included
+build/spice/channel.spice: spice/channel.spice
+	mkdir -p build/spice
+	{ for cell in bias ctia sh buffer vdrv standby lvinv lvlshift; do echo ".include spice/$$cell.spice"; done; \
+	  grep -v cparasitic $<; } > $@
 
 # the committed picture of the core (doc/ctia_layout.png), after a layout change
 layout-png: build/gds/ctia.gds
