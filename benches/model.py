@@ -74,9 +74,9 @@ def preamble(title, dark=1, rail_cell=False):
     """Models, supplies, bias, and the driver rail vdrv, the switch gates' high level: the
     vdrv cell itself where gates move (rail_cell), else a source at the level that the
     channel's rail takes at this corner in the noise bench's integrating deck. The rail's
-    level is the cell's starting guess, as in the noise bench: at ss_cold (VDD 3.0 V, the
-    pass fully on) gmin and source stepping failed without it, and in the static decks
-    with it too, in some of them."""
+    level is the cell's starting guess: at ss_cold (VDD 3.0 V, the pass fully on) gmin
+    and source stepping failed without it (the transient decks that use the cell start
+    from their own operating point, not from a transient's end)."""
     rail = ("XVDRV vdd 0 vref vdrv vdrv vbn vdrv\n"
             ".nodeset v(vdrv)={min(vdd, 1.356*2.3)}" if rail_cell
             else f"VDRVS vdrv 0 {RAIL:.6g}")
@@ -198,9 +198,7 @@ write {raw}_ac.raw h
 def deck_feedback(bank):
     """SUM held at VREF, CTIA_OUT driven: the current into SUM is C_f's with every stray
     across it (off switches, wiring of the extracted core), the source's is C_L + C_f."""
-    # the bias line's level as a starting guess: with the switches at the rating's lengths
-    # the deck had no operating point at ss_cold without it
-    return (preamble(f"C_f and C_L + C_f, {bank}") + ".nodeset v(vbn)=0.9\n" + gates(False, bank)
+    return (preamble(f"C_f and C_L + C_f, {bank}") + gates(False, bank)
             + """VSUM sum 0 dc 2.3
 VREFS vref 0 dc 2.3
 VCO ctia_out 0 dc 2.3 ac 1
@@ -321,9 +319,15 @@ print fs100 tint
 
 # RUNS
 
-def run(name, text):
-    """The deck's printed figures, by name; a failed or transient operating point fails."""
-    return command.run_deck("model", os.path.join(WORKDIR, f"{name}.sp"), text, WORKDIR)
+def run(name, text, powered=True):
+    """The deck's printed figures, by name; a failed or transient operating point fails.
+    Its operating point starts from the end of its own transient (command.powered_start),
+    unless powered is False: a deck on the channel's fixture starts unpowered, and a
+    transient whose sources move within 30 us would give the end of its own run."""
+    path = os.path.join(WORKDIR, f"{name}.sp")
+    if powered:
+        text = command.powered_start("model", path, text, WORKDIR)
+    return command.run_deck("model", path, text, WORKDIR)
 
 
 def need(values, name, where):
@@ -437,14 +441,14 @@ def block_parameters(spectra, bench, t_int):
 
     f_reset = reset_bandwidth(spectra, need(bench, "k", "noise bench"))
 
-    inject = run("inject", deck_inject())
+    inject = run("inject", deck_inject(), powered=False)
     v0, va, vb = (need(inject, n, "inject") for n in ("v0", "va", "vb"))
     slope = (vb - va) / 4e-6                     # leakage ramp after release
     step = va - slope * 2e-6 - v0                # back to the release at 3 us
 
     hold = need(run("hold", deck_hold()), "ch", "hold")
     level = 2.3 - channel.FULL_SCALE["c10"] * t_int / c_f["c10"]
-    ped = run("pedestal", deck_pedestal(level))
+    ped = run("pedestal", deck_pedestal(level), powered=False)
     q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
 
 
@@ -532,7 +536,7 @@ def main():
     BLOCK_OF = noise_bench.classifier(blocks)
     bench, spectra = noise_bench_run()
     RAIL = need(bench, "int_vdrv_v", "noise bench")
-    frame = run("frame", deck_frame())
+    frame = run("frame", deck_frame(), powered=False)
     p = block_parameters(spectra, bench, need(frame, "tint", "frame"))
     dump(p, os.path.join(WORKDIR, "model_parameters.toml"),
          "Model parameters written by the model bench (benches/model.py) from its block\n"

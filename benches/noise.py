@@ -84,11 +84,8 @@ fail = partial(command.fail, "noise")
 env = partial(command.env, "noise")
 
 
-def deck(state, k, out_raw, header, cells, start=None):
-    """One deck: the channel with static phases; state 'int' or 'reset'. With start
-    None, the power-up transient of that deck (supplies, VREF and IBIAS ramped over
-    1 us, 30 us long) that writes every node at its end to {out_raw}_start.raw; else the
-    noise runs, from start ({node: volts}, that transient's end) as nodesets."""
+def deck(state, k, out_raw, header, cells):
+    """One deck: the channel with static phases; state 'int' or 'reset'."""
     rst = "0" if state == "int" else "{vddd}"
     rdc = R_DC if state == "int" else "1e15"
     readout = "xdut.ctia_out" if state == "int" else "obs"
@@ -99,7 +96,7 @@ destroy all
 noise v(out) vrefs dec 20 {F_START} {F_STOP} 1
 write {out_raw}_o.raw noise1.all
 """
-    text = f"""* noise estimate, {state} state
+    return f"""* noise estimate, {state} state
 .include {header}
 .include {cells}
 .include {ROOT}/spice/channel.spice
@@ -107,11 +104,19 @@ write {out_raw}_o.raw noise1.all
 * 1e15 Ohm from every node to ground (2.3 fA at SUM) lets the operating point converge
 * at ss_cold on the extracted core, where gmin and source stepping fail
 .option rshunt=1e15
-{sources(start)}RREF  vref_src vref 1k
+VDDS vdd 0 {{vdd}}
+VDDD vddd 0 {{vddd}}
+VREFS vref_src 0 dc 2.3 ac 1
+RREF  vref_src vref 1k
 CREF  vref 0 100p
+IBIAS vdd ibias 2u
 CPD   vdd in 2p
 XDPD  in vdd dpantenna w=20u l=20u
-{phases(rst, start)}VS10  sel10 0 0
+BDARK vdd in I = {{dark}}*20p*pwr(2, (temper-85)/10)
+VRST  rst 0 {rst}
+VSH   sh 0 {{vddd}}
+VS1   sel1 0 {{vddd}}
+VS10  sel10 0 0
 XDUT  vdd 0 vddd in vref ibias out rst sh sel1 sel10 channel
 CADC  out 0 5p
 * bench only: noiseless DC path across C_f, and the frozen-charge read-out
@@ -142,69 +147,6 @@ write {out_raw}_a.raw noise1.all
 {hold_and_out if state == "int" else ""}.endc
 .end
 """
-    if start is None:
-        text = text.split(".control")[0] + f""".option method=gear reltol=1e-4
-.control
-set num_threads=1
-set filetype=ascii
-tran 20n 30u 29.8u 100n
-write {out_raw}_start.raw
-.endc
-.end
-"""
-    return text
-
-
-def phases(rst, start):
-    """The static phases, ramped with VDDD in the power-up transient."""
-    level = "{vddd}" if start is not None else "pwl(0 0 1u {vddd})"
-    reset = level if rst != "0" else "0"
-    return f"""VRST  rst 0 {reset}
-VSH   sh 0 {level}
-VS1   sel1 0 {level}
-"""
-
-
-def sources(start):
-    """The supplies, VREF and IBIAS: ramped for the power-up transient, else at their
-    levels, with every node of start as a nodeset. The operating point searched from
-    scratch folded on gmin stepping's path with every leaf extracted (the reset state at
-    tt fell back on a transient one; review table L-18): the power-up's end, a solution
-    of the same circuit, starts it instead."""
-    dark = "{dark}*20p*pwr(2, (temper-85)/10)"
-    if start is None:
-        # the dark current too: into the unpowered SUM it left the operating point at
-        # t = 0 to the transient fallback
-        return f"""VDDS vdd 0 pwl(0 0 1u {{vdd}})
-VDDD vddd 0 pwl(0 0 1u {{vddd}})
-VREFS vref_src 0 pwl(0 0 1u 2.3)
-IBIAS vdd ibias pwl(0 0 1u 2u)
-BDARK vdd in I = {dark}*min(1, time/1u)
-"""
-    nodesets = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in sorted(start.items()))
-    return nodesets + f"""VDDS vdd 0 {{vdd}}
-VDDD vddd 0 {{vddd}}
-VREFS vref_src 0 dc 2.3 ac 1
-IBIAS vdd ibias 2u
-BDARK vdd in I = {dark}
-"""
-
-
-def powered(path):
-    """{node: volts} at the end of a power-up transient's raw file: every node voltage,
-    not a device's internal node (name with '#') or a branch current."""
-    try:
-        vectors = plot(read_raw(path), "tran")
-    except (OSError, RawError) as exc:
-        fail(f"{path}: {exc}")
-    start = {}
-    for name, values in vectors.items():
-        name = name.lower()
-        if name.startswith("v(") and name.endswith(")") and "#" not in name:
-            start[name[2:-1]] = float(np.real(values[-1]))
-    if not start:
-        fail(f"{path}: no node voltage")
-    return start
 
 
 def run(path, text, workdir):
@@ -212,11 +154,10 @@ def run(path, text, workdir):
 
 
 def run_state(state, k, name, header, cells, workdir):
-    """The state's power-up transient, then its noise runs from the transient's end."""
-    run(os.path.join(workdir, f"{name}_start.sp"), deck(state, k, name, header, cells), workdir)
-    start = powered(os.path.join(workdir, f"{name}_start.raw"))
-    return run(os.path.join(workdir, f"{name}.sp"),
-               deck(state, k, name, header, cells, start), workdir)
+    """The state's noise runs, from the end of its own transient (command.powered_start)."""
+    path = os.path.join(workdir, f"{name}.sp")
+    return run(path, command.powered_start("noise", path, deck(state, k, name, header, cells),
+                                           workdir), workdir)
 
 
 def need(vals, name, where):

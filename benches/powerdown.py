@@ -2,10 +2,10 @@
 """powerdown: the channel powered down (IBIAS absent, RST_N low, VREF kept) at DC
 operating points (benches/powerdown.sp): photocurrent 0 and 1 uA, VDDD on and off, with
 the fixture's shunt at 1e15 Ohm and again at 1e17 Ohm (architecture, "Power-down: IBIAS
-absent"; design review LF-1, PD-1 to PD-3). The fourth point (1 uA, VDDD off) comes from a
-second deck that starts at the third's solution (benches/powerdown.sp says why). An
-operating point that ngspice reaches only by its transient fallback fails the bench: it
-need not be the state that lasts.
+absent"; design review LF-1, PD-1 to PD-3), in three decks that each start from the last
+one's solution (the comment above STAGES says why). An operating point that ngspice
+reaches only by its transient fallback fails the bench: it need not be the state that
+lasts.
 
 Prints hv_max_v and lv_max_v (the largest |V_GS| or |V_GD| of any device of each kind over
 the four points, against the kit's 3.3 V and 1.65 V; rows stress_powerdown and
@@ -27,15 +27,31 @@ import devices as rating  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "powerdown.sp")
-# photocurrent 0 and 1 uA, VDDD on and off: the photocurrent (uA) of each, and whether it
-# is the last point of a sweep; i1u_off comes from the second deck
-CASES = {"i0_on": (0, False), "i1u_on": (1, True), "i1u_off": (1, True), "i0_off": (0, True)}
-SECOND = ("i1u_off",)
-# the second deck's analysis, after the first deck's set-up (its lines before the first op)
-OFF_AT_1UA = """alter @vddd[pwl] = [ 0 0 1 0 ]
+# photocurrent 0 and 1 uA, VDDD on and off: the photocurrent (uA) of each, whether it is
+# the last point of a sweep, and the deck that gives it (start: the supply deck's end)
+CASES = {"start": (0, True, "supply"), "i0_on": (0, False, "first"),
+         "i1u_on": (1, True, "first"), "i1u_off": (1, True, "second"),
+         "i0_off": (0, True, "first")}
+POINTS = ("i0_on", "i1u_on", "i1u_off", "i0_off")
+# Three decks, each after the deck's set-up (its control lines before the first op). The
+# supply deck solves the point with no photocurrent afresh at one VDD and sweeps VDD to
+# the corner's level; the first deck runs the deck's own analyses, from the supply deck's
+# end (every device node as a nodeset); the second, 1 uA with VDDD at 0, from the first's
+# i0_off. With every leaf extracted the point searched afresh at tt, at 3.0 and 3.6 V,
+# found none (every stepping method failed, and so did the transient fallback), while at
+# 3.3 V it converged; which level converges moves with the netlist, so the supply deck
+# takes the first of START_VDD that does.
+START_VDD = (None, 3.3, 3.0, 3.6)   # None: the corner's own level
+SUPPLY = """alter @vdds[pwl] = [ 0 {start} 1 {start} ]
+dc vdds {start} {target} {step}
+echo "case start"
+"""
+STAGES = {
+    "second": """alter @vddd[pwl] = [ 0 0 1 0 ]
 dc iph 0 1u 50n
 echo "case i1u_off"
-"""
+""",
+}
 SHUNTS = ("1e15", "1e17")
 # nets where a junction to the substrate or to a VDD well sits (architecture: SUM,
 # CTIA_OUT, HOLD and OUT between VSS and VDD)
@@ -45,19 +61,22 @@ fail = partial(command.fail, "powerdown")
 env = partial(command.env, "powerdown")
 
 
-def deck_text(header, netlist, shunt, nets, start=None):
+def deck_text(header, netlist, shunt, nets, stage="first", start=None, stages=STAGES):
     """(body, deck): the deck with its includes inlined, the fixture's shunt set, and a
-    print of every net in nets (as n<k>_<case>) after each point. With start ({net: volts},
-    the first deck's i0_off point), the second deck: every net of start as a nodeset in
-    place of the deck's own, and the sweep to 1 uA with VDDD at 0."""
+    print of every net in nets (as n<k>_<case>) after each point, at one of three stages
+    (STAGES); with start ({net: volts}), every net of start as a nodeset in place of the
+    deck's own."""
     deck = open(DECK, encoding="utf-8").read()
     head, _, rest = deck.partition(".control")
     control, _, _ = rest.partition(".endc")
     body = head.split("\n", 1)[1]
+    if control.count("\nop\n") != 1:
+        fail("the powerdown deck has no single op after its set-up")
+    if stage != "first":
+        control = control.split("\nop\n")[0] + "\n" + stages[stage]
+        if stage == "supply" and "alter @vdds[pwl]" not in control:
+            fail("the powerdown deck's set-up does not set VDDS for the supply deck to move")
     if start is not None:
-        if control.count("\nop\n") != 1:
-            fail("the powerdown deck has no single op after its set-up")
-        control = control.split("\nop\n")[0] + "\n" + OFF_AT_1UA
         lines = [line for line in body.split("\n") if not line.lower().startswith(".nodeset")]
         lines += [f".nodeset {rating.node(net)}={volts:.6g}" for net, volts in start.items()
                   if net != "0"]
@@ -71,11 +90,11 @@ def deck_text(header, netlist, shunt, nets, start=None):
                         open(os.path.join(ROOT, "spice", "channel.spice"), encoding="utf-8").read())
     if "$ROOT" in body or ".include" in body.lower():
         fail("the powerdown deck includes something this script does not inline")
-    for case in (SECOND if start is not None else [c for c in CASES if c not in SECOND]):
+    for case in [c for c in CASES if CASES[c][2] == stage]:
         line = f'echo "case {case}"'
         if control.count(line) != 1:
             fail(f"the powerdown deck has no single line {line!r} to print the nodes after")
-        photocurrent, swept = CASES[case]
+        photocurrent, swept, _ = CASES[case]
         at = "[length(v(vddd)) - 1]" if swept else ""
         prints = [f"let idd_ua = -i(vdds){at}*1e6 - {photocurrent}", f"let iddd_ua = -i(vddd){at}*1e6",
                   f'echo "idd_ua_{case} = $&idd_ua"', f'echo "iddd_ua_{case} = $&iddd_ua"']
@@ -114,6 +133,34 @@ def shunt_shift(first, second):
     return max((abs(a[net] - b[net]), net) for a, b in zip(first, second) for net in a)
 
 
+def supply_start(header, netlist, shunt, nets, workdir):
+    """(values, point): the supply deck's figures and its end, from the first level of
+    START_VDD whose point converges without the transient fallback."""
+    target = float(env("SIGNOFF_VDD"))
+    tried = []
+    for level in START_VDD:
+        level = target if level is None else level
+        if level in tried:
+            continue
+        tried.append(level)
+        step = 0.05 if level <= target else -0.05
+        stages = dict(STAGES, supply=SUPPLY.format(start=level, target=target, step=step))
+        path = os.path.join(workdir, f"powerdown_{shunt}_supply_{level:g}.sp")
+        text = deck_text(header, netlist, shunt, nets, "supply", stages=stages)[1]
+        try:
+            values = command.run_deck("powerdown", path, text, workdir)
+        except SystemExit:
+            # this level's run failed (its log says why); the next level is tried
+            continue
+        try:
+            return values, voltages(values, nets, "start")
+        except KeyError as exc:
+            fail(f"no value for {exc.args[0]}; see {path[:-3]}.log")
+    fail(f"no supply level of {tried} V gave the powered-down point without a fallback; "
+         f"see {workdir}/powerdown_{shunt}_supply_*.log")
+    return None
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -131,19 +178,18 @@ def main():
 
     points, currents = {}, {}
     for shunt in SHUNTS:
-        path = os.path.join(workdir, f"powerdown_{shunt}.sp")
-        values = command.run_deck("powerdown", path, deck_text(header, netlist, shunt, nets)[1],
-                                  workdir)
+        values, start = supply_start(header, netlist, shunt, nets, workdir)
+        for stage in ("first", "second"):
+            path = os.path.join(workdir, f"powerdown_{shunt}_{stage}.sp")
+            text = deck_text(header, netlist, shunt, nets, stage, start)[1]
+            values.update(command.run_deck("powerdown", path, text, workdir))
+            try:
+                start = voltages(values, nets, "i0_off")
+            except KeyError as exc:
+                fail(f"no value for {exc.args[0]}; see {path[:-3]}.log")
         try:
-            start = voltages(values, nets, "i0_off")
-        except KeyError as exc:
-            fail(f"no value for {exc.args[0]}; see {path[:-3]}.log")
-        path = os.path.join(workdir, f"powerdown_{shunt}_off.sp")
-        values.update(command.run_deck("powerdown", path,
-                                       deck_text(header, netlist, shunt, nets, start)[1], workdir))
-        try:
-            points[shunt] = [voltages(values, nets, case) for case in CASES]
-            currents[shunt] = {name: max(values[f"{name}_{case}"] for case in CASES)
+            points[shunt] = [voltages(values, nets, case) for case in POINTS]
+            currents[shunt] = {name: max(values[f"{name}_{case}"] for case in POINTS)
                                for name in ("idd_ua", "iddd_ua")}
         except KeyError as exc:
             fail(f"no value for {exc.args[0]}; see {path[:-3]}.log")
@@ -152,7 +198,7 @@ def main():
     table = rating.worst(device_values(devices, base), devices)
     rating.print_worst(table)
     print(f"rail_distance_v = {rail_distance(base):.5g}")
-    for case, point in zip(CASES, base):
+    for case, point in zip(POINTS, base):
         print(f"# {case}: VDRV {point['xdut.vdrv']:.4g} V, SUM {point['in']:.4g} V, "
               f"CTIA_OUT {point['xdut.ctia_out']:.4g} V, HOLD {point['xdut.hold']:.4g} V, "
               f"OUT {point['out']:.4g} V")

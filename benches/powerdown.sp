@@ -8,12 +8,13 @@
 * with it on, so that each level shifter's latch keeps the state that RST_N set, as it does
 * when VDDD falls; the co-simulated sequencer's outputs stay at the logic's level through
 * the sweep, which leaves lvinv's output at 0 as an unpowered sequencer would. The nodesets
-* start each latch in that state. The fourth point, 1 uA with VDDD off, is reached from the
-* third by benches/powerdown.py: a second deck starts at the third point's solution
-* (every device node as a nodeset) and sweeps the photocurrent up with VDDD at 0, since an
-* operating point solved afresh with VDDD at 0 leaves the latches undecided. The script
-* runs both with the fixture's shunt at 1e15 and at 1e17 Ohm and adds a print of every
-* device node after each point.
+* start each latch in that state. benches/powerdown.py runs it from the end of a deck
+* that finds the point with no photocurrent (at 3.3 V if not at the corner's level, then
+* swept there), and takes the fourth point, 1 uA with VDDD off, from a second deck that
+* starts at the third point's solution and sweeps the photocurrent up with VDDD at 0, since
+* an operating point solved afresh with VDDD at 0 leaves the latches undecided. It runs
+* them with the fixture's shunt at 1e15 and at 1e17 Ohm and adds a print of every device
+* node after each point.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/spice/channel.spice
 .param dark=1

@@ -312,10 +312,14 @@ check could be wrong; low, a document or a margin.
    * - LF-3 An operating point by transient fallback in CI (``ratio`` at tt, seed 19)
      - medium
      - The seed-19 sample took no fallback in a run of all 30 samples at tt. The fallbacks
-       at ff_hot are traced to their cause (L-18), a fold of the level shifters that gmin
-       stepping meets; the keep-alive's part in it is mended, the fold is not, and ``inl``
-       at ff_hot still falls back in CI. The command benches (``powerdown``, ``stress``)
-       fail on a fallback. Open
+       at ff_hot were traced to a fold on gmin stepping's path (L-18), and every netlist
+       change moved it to another deck or corner. Fix: every channel deck that runs a frame
+       starts from the unpowered channel (the fixture's supplies, reference and bias ramp
+       up over the first microsecond), so its operating point at t = 0 has every supply at
+       0; the noise bench starts each state's operating point from the end of that
+       state's own power-up transient; ``powerdown`` reaches its 1 uA points along
+       photocurrent sweeps, its VDDD-off one from a second deck that starts at the VDDD-off
+       solution. ``stress`` and ``powerdown`` fail on a fallback
      - CI: no fallback note in ``signoff run``'s log
    * - LF-4 Recorded runs from an older circuit
      - low
@@ -448,21 +452,15 @@ check could be wrong; low, a document or a margin.
        fallback (signoff notes it); the noise bench's reset state and the model bench's
        feedback deck had none at ss_cold
      - medium
-     - The noise bench and the model bench's feedback deck: a starting guess for VBN
-       (0.9 V), which mends both. The channel decks: cause found in the stepping's trace
-       (``set ngdebug``): gmin stepping stalls at 0.978 uS, where the four level shifters
-       on the clamp-held VDRV have two solutions (VDRV 1.619 or 1.555 V at 1 uS; the
-       stepping's shunt on every gate loads the latch node that P1 alone holds). The
-       keep-alive decided the branch: its mirror node KB carries 5 nA, the shunt pulled it
-       low, and the l = 4 um output pair (8.3 uA with its gate on VSS) lifted VBN along the
-       stepping. Fix: that pair at l = 100 um (at most 0.32 uA so disturbed; keep-alive 4.2
-       to 5.5 nA). ``frame`` and ``supply`` at ff_hot then converged by gmin stepping (the
-       fallback's start had read frame 1 there 5.3 mV short: gain error 0.72 to 0.40 %).
-       The fold stays, and the route moves with the netlist: with the buffer's new
-       resistor (L-20), CI's ``inl`` at ff_hot falls back, and ``frame``, ``supply``,
-       ``dark`` and ``standby`` there come from source stepping (L-19). Open: pending row
-       ``channel_operating_point_fallback``
-     - CI: the fallback notes in ``signoff run``'s log; ``noise`` and ``model`` at ss_cold
+     - The keep-alive's output pair at l = 100 um (the l = 4 um pair lifted VBN along the
+       stepping: 8.3 uA with its gate on VSS), and the driver rail's clamp four times
+       wider (VDRV nearer VDD while the stepping's shunt loads it). Neither held once the
+       leaves were extracted: the fold lies on the stepping's path, where its shunt crushes
+       every bias line, and it moved to ss_hot and tt. Fix (LF-3): the channel decks start
+       from the unpowered channel and power up as a chip does; the noise bench starts its
+       operating points from its own power-up transients, in place of its guesses for VBN
+       and VDRV. The model bench's feedback deck keeps its guess for VBN (0.9 V)
+     - CI: no fallback note in ``signoff run``'s log; ``noise`` and ``model`` at every corner
    * - L-19 The standby sink's diodes on CTIA_OUT raise the dark output at ff_hot: CTIA_OUT
        rises 5.9 mV over the integration while SUM stays at VREF (dark_output 5.896 mV
        against 0.585 mV with the diodes taken out, the switch kept; fs_shift at ff_hot
@@ -480,7 +478,9 @@ check could be wrong; low, a document or a margin.
        route the operating point takes. Tried and withdrawn: the switch above the diodes
        (no 1 uA at ss_cold), the switch between them (``supply`` at ff_hot then had no
        operating point), a gated sink with no floating node (the route flipped with the
-       netlist's line order). Open: pending row ``ff_hot_source_stepping``
+       netlist's line order). Fix: with the channel decks started from the unpowered
+       channel (LF-3) no operating point takes source stepping; ``dark`` at ff_hot reads
+       0.57 mV and ``fs_shift`` 0.03 % FS
      - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
        changed (not project runs)
    * - L-20 The buffer's phase margin on 5 pF was 62.4 deg at ff_hot, the thinnest margin

@@ -1,9 +1,12 @@
-"""What the project's command benches share: failing plainly, signoff's variables, and
-an ngspice run whose exit code and log are checked."""
+"""What the project's command benches share: failing plainly, signoff's variables, an
+ngspice run whose exit code and log are checked, and a static deck started from the end
+of its own transient."""
 import os
 import re
 import subprocess
 import sys
+
+from spice_raw import RawError, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -95,3 +98,56 @@ def fixture():
     itself, with $ROOT, which signoff replaces in its own decks, replaced."""
     with open(os.path.join(ROOT, "benches", "fixture.inc"), encoding="utf-8") as handle:
         return handle.read().replace("$ROOT", ROOT)
+
+
+# the transient that starts a static deck: every node at 0 (uic), the sources at their
+# levels, 30 us in steps of at most 20 ns (at 100 ns the photodiode's junction stalled the
+# noise bench's start at tt), the last points written
+START = """.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set filetype=ascii
+{setup}tran 20n 30u 29.8u 20n uic
+write {raw}
+.endc
+.end
+"""
+
+
+def settled(bench, path):
+    """{node: volts} at the end of a transient's raw file: every node voltage, not a
+    device's internal node (a name with '#') or a branch current."""
+    try:
+        plots = read_raw(path)
+    except (OSError, RawError) as exc:
+        fail(bench, f"{path}: {exc}")
+    vectors = next((p["vectors"] for p in plots if "tran" in p["name"].lower()), {})
+    start = {}
+    for name, values in vectors.items():
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")") and "#" not in name and len(values):
+            start[name[2:-1]] = float(values[-1].real)
+    if not start:
+        fail(bench, f"{path}: no node voltage at the transient's end")
+    return start
+
+
+def powered_start(bench, deck, text, workdir, setup=""):
+    """text (a static deck: op, ac, noise) with a nodeset on every node at the end of a
+    30 us transient of the same circuit from every node at 0, after the control lines of
+    setup (alters that set the deck's state). With the leaves extracted
+    the operating point searched from scratch folded on gmin stepping's path, which
+    crushes every bias line, and the fold moved with the netlist (review table L-18,
+    LF-3); the transient's end is a solution of the same circuit to start from. The
+    deck's own nodesets give way to these."""
+    head, found, rest = text.partition(".control")
+    if not found:
+        fail(bench, f"{deck}: no .control section")
+    body = "\n".join(line for line in head.split("\n")
+                     if not line.lower().startswith(".nodeset")).rstrip("\n") + "\n"
+    start = deck[:-3] + "_start.sp"
+    raw = os.path.basename(start)[:-3] + ".raw"
+    run_deck(bench, start, body + START.format(raw=raw, setup=setup), workdir)
+    volts = settled(bench, os.path.join(workdir, raw))
+    nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(volts.items()))
+    return body + nodesets + found + rest
