@@ -424,8 +424,10 @@ check could be wrong; low, a document or a margin.
        far smaller (13.5 um2 before the longer switches)
      - medium
      - None yet: the extraction may overstate SUM's junction leakage and capacitance in
-       every channel deck (the dark and noise rows read it as it stands); to be read
-       against the drawn diffusion when the leaves are drawn (step 5)
+       every channel deck (the dark and noise rows read it as it stands). The drawn
+       leaves show the same kind of junction on dummies whose terminals are all on a rail
+       (L-21); on SUM it is not yet read against the drawing. Open: pending row
+       ``extraction_sum_junction``
      - ``signoff extract signoff/ctia.toml ctia`` (the netlist's as/ps on that device)
    * - L-15 A fresh operating point of the standby block deck at 2 uA found a false
        solution at ss_hot (VBN at 5.6e16 V)
@@ -457,9 +459,12 @@ check could be wrong; low, a document or a margin.
        wider (VDRV nearer VDD while the stepping's shunt loads it). Neither held once the
        leaves were extracted: the fold lies on the stepping's path, where its shunt crushes
        every bias line, and it moved to ss_hot and tt. Fix (LF-3): the channel decks start
-       from the unpowered channel and power up as a chip does; the noise bench starts its
-       operating points from its own power-up transients, in place of its guesses for VBN
-       and VDRV. The model bench's feedback deck keeps its guess for VBN (0.9 V)
+       from the unpowered channel and power up as a chip does; the noise and model
+       benches' static decks start from the end of a 30 us transient of the same circuit,
+       in place of their guesses for VBN and VDRV (the model's transient decks on the
+       driver rail cell keep the VDRV guess); the power-down bench finds its first point
+       at the corner's VDD or else at 3.3 V and sweeps VDD, then the photocurrent and
+       VDDD, each deck starting from the last one's solution
      - CI: no fallback note in ``signoff run``'s log; ``noise`` and ``model`` at every corner
    * - L-19 The standby sink's diodes on CTIA_OUT raise the dark output at ff_hot: CTIA_OUT
        rises 5.9 mV over the integration while SUM stays at VREF (dark_output 5.896 mV
@@ -494,3 +499,18 @@ check could be wrong; low, a document or a margin.
        section Buffer, item 11, with the three trials)
      - CI: ``pm_buffer``, ``pm_buffer_low_rail``, ``output_noise``; ``make crossings``
        (``share_buffer_pm``; not rerun in this step)
+   * - L-21 The drawn leaves' extractions give some dummies a junction far larger than
+       their diffusion: Magic puts a net's tie-strip diffusion on one device of that net
+       (a VSS dummy in the buffer 422 um2, a 0.3/12 dummy in the standby cell 122 um2,
+       a VDD dummy in the driver rail 37 um2)
+     - low
+     - None needed where every terminal of the device is on its rail (all the cases
+       found); the one on SUM is L-14
+     - ``signoff extract signoff/BLOCK.toml`` (the as/ps of those devices)
+   * - L-22 The level shifter's output skew, extracted, is 110 ps at ss_cold against the
+       cell's 120 ps (the schematic gave 70 ps): the wiring on X and the extracted
+       junctions each add about 20 ps
+     - low
+     - Met; X's run on Metal4 in place of Metal2 lowered nothing and was undone. The
+       crossings are not yet run on the extracted cell
+     - ``signoff run signoff/lvlshift.toml`` (row ``lvlshift_skew``)

@@ -8,10 +8,13 @@ pin. It runs from a 3.0 to 3.6 V rail at -40 to 85 C, on the kit's sg13_hv devic
 integrate-reset-hold acquisition sequenced by a SystemVerilog block in the 1.2 V domain.
 Transfer: Vout = Vreset - I*T/C_f*|sinc(fT)|, T = 100 us.
 
-Every block is on transistors. The CTIA core (OTA, reset and range switches, the
-feedback capacitor array and their wiring) is drawn, checked and extracted as one cell,
-and every channel row is judged on that extracted core; the other blocks (bias, S/H,
-buffer, driver rail, level shifters, standby) are schematics with estimated wire loads.
+Every block is on transistors and drawn. The CTIA core (OTA, reset and range switches,
+the feedback capacitor array and their wiring) is drawn, checked and extracted as one
+cell; each other leaf (bias, S/H, buffer, driver rail, level shifter, its input inverter,
+standby) is drawn by its own script and checked alone with a row of its own; every
+channel row is judged on all eight extracted, with the wiring between them estimated
+from the assembled channel, which is drawn, checked, extracted as one netlist and
+abstracted as a LEF block.
 The switch gates swing on a driver rail of at most 3.2 V, every 3.3 V device is drawn at
 least as long as the kit's rating is stated for, and with its bias taken away (powered
 down) the channel idles on a keep-alive of about 5 nA with a sink for the photocurrent,
@@ -123,15 +126,16 @@ pending list.
                           # packages, then this)
 
 Both build what they need from source (the sequencer's co-simulation library through
-Verilator, the core's GDS through KLayout's Python module, `$PYTHON_EXE`) and install
-the Python packages of `requirements.txt`. Magic, netgen and KLayout serve the core's
+Verilator, the drawn cells' GDS through KLayout's Python module, `$PYTHON_EXE`) and install
+the Python packages of `requirements.txt`. Magic, netgen and KLayout serve the drawn cells'
 DRC, LVS and extraction inside `signoff`.
 
 Single benches while designing: `signoff sim signoff/channel.toml BENCH --corner tt`.
 Block-level decks: `make block B=blk_ota_loop C=tt` (list in `benches/blocks/blocks.toml`;
-not run by CI). The drawn core: `make layout` writes its GDS, `signoff run
-signoff/ctia.toml` checks it, `signoff extract signoff/ctia.toml ctia` writes its
-extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about six
+not run by CI). The drawn cells: `make layout` writes every GDS (and the assembled
+channel's LEF), `signoff run signoff/CELL.toml` checks one (ctia, bias, sh, buffer,
+lvinv, vdrv, lvlshift, standby, and channel_top for the assembled channel), `signoff
+extract signoff/CELL.toml CELL` writes its extracted netlist. Recorded runs: `make recorded-runs` (or one of its targets), about six
 hours of CPU in all, of which `make ota-noise` takes three and a half (an hour on four
 cores). The model from a parameter file (the `model` bench writes
 one for its corner, `model_parameters.toml` in its run folder): `python3 -m model FILE`.
@@ -141,13 +145,14 @@ signoff/channel.toml logic --corner tt` (Icarus) and `... flow --corner tt` (Ope
 
 ## Layout of the repository
 
-`spice/` cells; `layout/` the core's drawing scripts (`ctia.py` and its blocks, `kit.py`
-the kit's PCells and layers); `benches/` ngspice decks and command benches
+`spice/` cells; `layout/` the drawing scripts, one a cell (`ctia.py` with its parts
+`ota.py`, `switch.py` and `cap_array.py`; one script for each other leaf; `channel.py`
+the assembled channel and its LEF; `kit.py` the kit's PCells and layers); `benches/` ngspice decks and command benches
 (`benches/blocks/` the block-level decks and the crossings); `rtl/` the sequencer, `tb/`
 its Icarus benches and co-simulation top; `scripts/` the plots, the datasheet's corner
 table and the recorded runs' generator;
 `model/` the numpy model; `flow/` the sequencer's OpenROAD script and constraints;
-`signoff/` the two configurations, the locked limits (copies) and `pending`; `tests/`
+`signoff/` the configurations (the channel, the core, each leaf, the assembled channel), the locked limits (copies) and `pending`; `tests/`
 pytest tests, their inputs (`cases/`) and the planted faults (`faults/`); `doc/` the
 datasheet, the review table, the design failures, the recorded runs and the plots. Design reasoning: the
 comments beside each cell's devices.

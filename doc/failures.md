@@ -323,20 +323,26 @@ are schematic simulations (signoff sim at the corner named) unless stated.
    "Ratings in every state" left the fold open, and every change of netlist moved it: a
    clamp four times wider took every deck at ff_hot through gmin stepping, but with the
    leaves extracted `frame`, `inl`, `ratio`, `dark` and `standby` fell back at ss_hot and
-   `dark` at tt; the former clamp failed `frame` and `dark` at tt instead. The search from
-   zero with every bias line crushed by the stepping's shunt is what folds, not the
-   circuit. Fix: every channel deck that runs a frame now starts from the unpowered
-   channel, the fixture's supplies, reference and bias ramping up over the first
-   microsecond, as a chip powers up; its operating point at t = 0 has every supply at 0.
-   The clamp stays four times wider (VDRV nearer VDD while the stepping loads it) for
-   the benches that still need the powered point.
-4. **The power-down bench's 1 uA point had no operating point.** With every leaf
-   extracted, at ss_cold and 3.6 V, the point at 1 uA of photocurrent failed every
-   stepping method and the transient fallback (the keep-alive's 5 nA nodes and the sink's
-   detector under the stepping's shunt); with the former clamp the 0 uA point fell back
-   instead. Fix: 1 uA is reached along a sweep of the photocurrent from the 0 uA point,
-   and the point with VDDD off from a second deck that starts at the VDDD-off solution
-   (every device node as a nodeset) and sweeps the photocurrent up with VDDD at 0.
+   `dark` at tt; the former clamp failed `frame` and `dark` at tt instead. Swapping any
+   one extracted leaf for its schematic flipped the power-down point between converging
+   and not. The fold lies on the stepping's path, where its shunt crushes every bias
+   line. Fix: every channel deck that runs a frame starts from the unpowered channel, the
+   fixture's supplies, reference and bias ramping up over the first microsecond, as a
+   chip powers up; its operating point at t = 0 has every supply at 0. The noise and
+   model benches' static decks start from the end of a 30 us transient of the same
+   circuit (every node as a nodeset); at 100 ns steps that transient stalled on the
+   photodiode's junction at tt, at 20 ns it runs. The clamp stays four times wider (VDRV
+   nearer VDD while the stepping loads it).
+4. **The power-down bench's points had no operating point.** With every leaf extracted,
+   the point at 1 uA failed at ss_cold, 3.6 V, and the point with no photocurrent at tt,
+   3.0 and 3.6 V: every stepping method and the transient fallback (the keep-alive's 5 nA
+   nodes under the stepping's shunt). A start from the end of a transient after IBIAS
+   stops did not help (20 us there is far from the state that settles over seconds),
+   nor did a sweep of IBIAS to 0 (it stalled at 0.23 uA, inside the range where the
+   standby detector switches, 176 to 256 nA).
+   Fix: the point with no photocurrent is found at the corner's VDD or else at 3.3 V and
+   swept there; 1 uA is reached along a sweep of the photocurrent; the point with VDDD
+   off and 1 uA from a second deck that starts at the VDDD-off solution.
 
 ## Every leaf drawn
 
