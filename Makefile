@@ -77,7 +77,8 @@ check: all deps
 DATASHEET_RUN ?= signoff run signoff/channel.toml at commit $(shell git rev-parse --short HEAD)
 datasheet: deps
 	$(PYTHON) scripts/corner_table.py doc/datasheet.md build/signoff/channel/spec/values.csv \
-	  build/signoff/ctia/spec/values.csv --results README.md --run "$(DATASHEET_RUN)"
+	  $(foreach c,ctia $(filter-out ctia channel,$(DRAWN)) channel_top,build/signoff/$(c)/spec/values.csv) \
+	  --results README.md --run "$(DATASHEET_RUN)"
 	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.md build/signoff/channel/spec "$(DATASHEET_RUN)"
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/channel/spec "$(DATASHEET_RUN)"
 

@@ -73,12 +73,8 @@ ARRAY = {}
 def preamble(title, dark=1, rail_cell=False):
     """Models, supplies, bias, and the driver rail vdrv, the switch gates' high level: the
     vdrv cell itself where gates move (rail_cell), else a source at the level that the
-    channel's rail takes at this corner in the noise bench's integrating deck. The rail's
-    level is the cell's starting guess: at ss_cold (VDD 3.0 V, the pass fully on) gmin
-    and source stepping failed without it (the transient decks that use the cell start
-    from their own operating point, not from a transient's end)."""
-    rail = ("XVDRV vdd 0 vref vdrv vdrv vbn vdrv\n"
-            ".nodeset v(vdrv)={min(vdd, 1.356*2.3)}" if rail_cell
+    channel's rail takes at this corner in the noise bench's integrating deck."""
+    rail = ("XVDRV vdd 0 vref vdrv vdrv vbn vdrv" if rail_cell
             else f"VDRVS vdrv 0 {RAIL:.6g}")
     return f"""* model: {title}
 .include {HEADER}
@@ -319,14 +315,18 @@ print fs100 tint
 
 # RUNS
 
-def run(name, text, powered=True):
+def run(name, text, powered=True, held=None):
     """The deck's printed figures, by name; a failed or transient operating point fails.
     Its operating point starts from the end of its own transient (command.powered_start),
-    unless powered is False: a deck on the channel's fixture starts unpowered, and a
-    transient whose sources move within 30 us would give the end of its own run."""
+    unless powered is False (a deck on the channel's fixture starts unpowered); held names
+    the source of a shifter's input edge, which that transient holds at VDDD."""
     path = os.path.join(WORKDIR, f"{name}.sp")
     if powered:
-        text = command.powered_start("model", path, text, WORKDIR)
+        setup = ""
+        if held is not None:
+            vddd = float(env("SIGNOFF_VDDD"))
+            setup = f"alter @{held}[pwl] = [ 0 {vddd:g} 1 {vddd:g} ]\n"
+        text = command.powered_start("model", path, text, WORKDIR, setup)
     return command.run_deck("model", path, text, WORKDIR)
 
 
@@ -441,14 +441,14 @@ def block_parameters(spectra, bench, t_int):
 
     f_reset = reset_bandwidth(spectra, need(bench, "k", "noise bench"))
 
-    inject = run("inject", deck_inject(), powered=False)
+    inject = run("inject", deck_inject(), held="vrstd")
     v0, va, vb = (need(inject, n, "inject") for n in ("v0", "va", "vb"))
     slope = (vb - va) / 4e-6                     # leakage ramp after release
     step = va - slope * 2e-6 - v0                # back to the release at 3 us
 
     hold = need(run("hold", deck_hold()), "ch", "hold")
     level = 2.3 - channel.FULL_SCALE["c10"] * t_int / c_f["c10"]
-    ped = run("pedestal", deck_pedestal(level), powered=False)
+    ped = run("pedestal", deck_pedestal(level), held="vshd")
     q_ped = (need(ped, "v1", "pedestal") - need(ped, "v0", "pedestal")) * hold
 
 

@@ -263,24 +263,9 @@ def draw(layout):
     return cell, ports
 
 
-def picture(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 800, 640)
-
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    gds = os.path.join(ROOT, 'build', 'gds', 'bias.gds')
-    kit.write(layout, cell, gds)
-    if '--png' in sys.argv[1:]:
-        picture(gds, os.path.join(ROOT, 'doc', 'bias_layout.png'))
+    kit.main('bias', draw)
 
 
 if __name__ == '__main__':

@@ -533,13 +533,7 @@ def lef(layout, cell, ports, path_out):
 
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    kit.write(layout, cell, 'build/gds/channel.gds')
-    lef(layout, cell, ports, 'build/lef/channel.lef')
-    if '--png' in sys.argv[1:]:
-        ctia.picture('build/gds/channel.gds', 'doc/channel_layout.png')
+    kit.main('channel', draw, lambda layout, cell, ports: lef(layout, cell, ports, 'build/lef/channel.lef'))
 
 
 if __name__ == '__main__':

@@ -196,23 +196,9 @@ def centre_y(box):
     return (box[1] + box[3]) / 2
 
 
-def picture(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 800, 640)
-
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    kit.write(layout, cell, 'build/gds/ctia.gds')
-    if '--png' in sys.argv[1:]:
-        picture('build/gds/ctia.gds', 'doc/ctia_layout.png')
+    kit.main('ctia', draw)
 
 
 if __name__ == '__main__':

@@ -90,3 +90,29 @@ def label_pins(cell, pins):
 def write(layout, cell, path):
     os.makedirs(os.path.dirname(path) or '.', exist_ok=True)
     layout.write(path)
+
+
+def picture(gds, png):
+    """The cell's picture for the docs, 800 x 640 pixels."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 640)
+
+
+def main(name, draw, then=None, show=picture):
+    """Draw the cell, label its ports and write build/gds/NAME.gds from the project's root;
+    then(layout, cell, ports) adds other views; with --png, doc/NAME_layout.png."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    layout = new_layout()
+    cell, ports = draw(layout)
+    label_pins(cell, ports)
+    gds = os.path.join(root, 'build', 'gds', f'{name}.gds')
+    write(layout, cell, gds)
+    if then is not None:
+        then(layout, cell, ports)
+    if '--png' in sys.argv[1:]:
+        show(gds, os.path.join(root, 'doc', f'{name}_layout.png'))

@@ -8,7 +8,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from ctia import picture  # noqa: E402
 from kit import rect  # noqa: E402
 
 LEFT, RIGHT = -1.2, 1.6     # the cell's edges
@@ -57,12 +56,7 @@ def draw(layout):
 
 
 def main():
-    layout = kit.new_layout()
-    cell, pins = draw(layout)
-    kit.label_pins(cell, pins)
-    kit.write(layout, cell, 'build/gds/lvinv.gds')
-    if '--png' in sys.argv[1:]:
-        picture('build/gds/lvinv.gds', 'doc/lvinv_layout.png')
+    kit.main('lvinv', draw)
 
 
 if __name__ == '__main__':

@@ -15,7 +15,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from ctia import picture  # noqa: E402
 from kit import rect  # noqa: E402
 from ota import Row, stack, tap  # noqa: E402
 
@@ -294,13 +293,7 @@ def draw(layout):
 
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    gds = os.path.join(ROOT, 'build', 'gds', 'lvlshift.gds')
-    kit.write(layout, cell, gds)
-    if '--png' in sys.argv[1:]:
-        picture(gds, os.path.join(ROOT, 'doc', 'lvlshift_layout.png'))
+    kit.main('lvlshift', draw)
 
 
 if __name__ == '__main__':

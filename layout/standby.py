@@ -193,13 +193,7 @@ def picture(gds, png):
 
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    gds = os.path.join(ROOT, 'build', 'gds', 'standby.gds')
-    kit.write(layout, cell, gds)
-    if '--png' in sys.argv[1:]:
-        picture(gds, os.path.join(ROOT, 'doc', 'standby_layout.png'))
+    kit.main('standby', draw, show=picture)
 
 
 if __name__ == '__main__':

@@ -12,7 +12,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-from ctia import picture  # noqa: E402
 from kit import rect  # noqa: E402
 from ota import Row, band, stack, strap, tap, tie, trunk  # noqa: E402
 
@@ -232,12 +231,7 @@ def draw(layout):
 
 
 def main():
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    kit.label_pins(cell, ports)
-    kit.write(layout, cell, 'build/gds/vdrv.gds')
-    if '--png' in sys.argv[1:]:
-        picture('build/gds/vdrv.gds', 'doc/vdrv_layout.png')
+    kit.main('vdrv', draw)
 
 
 if __name__ == '__main__':

@@ -235,9 +235,13 @@ def results(inputs, run):
             raise TableError(f"{values_path}: rows {', '.join(unknown)} are not in {config_path}")
         library = config.get("library", {})
         drawn = [e.get("name") for e in config.get("cell", []) if "layout" in e]
+        every = "layout" in library or set(library.get("cells", [])) <= set(drawn)
         kinds = {"schematic": (", ".join(drawn) + " extracted, other cells schematic")
                  if drawn and "layout" not in library else "schematic",
-                 "layout": "extracted", "configured": "RTL or flow"}
+                 "layout": "extracted",
+                 # signoff's word when each cell ran as configured: with every cell drawn,
+                 # extracted, except for a bench that no corner bears on (RTL or a flow)
+                 "configured": "every cell extracted" if every else "RTL or flow"}
         for name, spec in specs.items():
             label = f"`{name}`" + (" (stretch)" if spec.get("stretch") else "")
             found = values.get(name, [])
@@ -250,6 +254,7 @@ def results(inputs, run):
                 netlist = sorted({kinds.get(n, n) for v, w, n in found if (v, w) == (value, where)})
                 if cornerless(spec, config):
                     where = "no corner"
+                    netlist = ["RTL or flow" if n == kinds["configured"] else n for n in netlist]
                 line = [label, f"{limit_text(spec)} {spec.get('unit', '')}".strip(),
                         f"{value:.5g} {spec.get('unit', '')}".strip(), where,
                         margin_text(value, spec), ", ".join(netlist)]

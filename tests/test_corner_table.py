@@ -191,3 +191,26 @@ def test_results_without_markers_writes_neither(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
     assert result.returncode == 1
     assert out.read_text() == before and readme.read_text() == "# no markers\n"
+
+
+def test_every_cell_drawn_reads_extracted(tmp_path):
+    # signoff writes "configured" for every row when each cell runs as configured: with
+    # every cell drawn that is the extracted netlist, but still RTL for a cornerless bench
+    config = tmp_path / "corner.toml"
+    text = open(os.path.join(ROOT, CONFIG), encoding="utf-8").read()
+    config.write_text(text.replace('schematic = "spice/{cell}.spice"\n',
+                                   'schematic = "spice/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n'))
+    values = tmp_path / "values.csv"
+    rows = open(os.path.join(ROOT, VALUES), encoding="utf-8").read()
+    values.write_text(rows.replace(",schematic\n", ",configured\n"))
+    out = datasheet(tmp_path)
+    readme = tmp_path / "README.md"
+    shutil.copy(os.path.join(ROOT, CASES, "readme.md"), readme)
+    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{config}={values}",
+                             "--results", str(readme), "--run", "at commit abc1234"],
+                            cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
+    assert result.returncode == 0, result.stderr
+    table = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in readme.read_text().splitlines()
+             if line.startswith("| `")}
+    assert table["`gain_error`"][-1] == "every cell extracted |"
+    assert table["`logic_errors`"][-1] == "RTL or flow |"
