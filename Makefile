@@ -52,10 +52,10 @@ build/spice/channel.spice: spice/channel.spice
 	{ for cell in bias ctia sh buffer vdrv standby lvinv lvlshift; do echo ".include spice/$$cell.spice"; done; \
 	  grep -v cparasitic $<; } > $@
 
-# the committed picture of the core (doc/ctia_layout.png), after a layout change
-layout-png: build/gds/ctia.gds
+# the committed pictures of the drawn cells (doc/CELL_layout.png), after a layout change
+layout-png: layout
 	mkdir -p doc
-	$(LAYOUT_PYTHON) layout/ctia.py --png
+	for c in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$c.py --png || exit 1; done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
