@@ -44,51 +44,60 @@ simulations at each corner and is held to the transistors. What is not met stand
 ## Results
 
 Each row of the sign-off configurations, its limit, its worst figure over the corners,
-where, the margin to the limit and the netlist it ran on (extracted: the drawn core in
-place of its schematic):
+where, the margin to the limit and the netlist it ran on (every cell extracted: each drawn
+cell's extracted netlist in place of its schematic; extracted: the cell's own
+configuration):
 
 <!-- results table: begin -->
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| `function_typ` | at most 2 % | 0.57611 % | tt | 1.424 % | ctia extracted, other cells schematic |
-| `function` | at most 2 % | 0.72092 % | ff_hot | 1.279 % | ctia extracted, other cells schematic |
-| `inl_10n` | at most 0.2 % FS | 0.019489 % FS | ff_hot | 0.1805 % FS | ctia extracted, other cells schematic |
-| `inl_100n` | at most 0.2 % FS | 0.016315 % FS | ff_hot | 0.1837 % FS | ctia extracted, other cells schematic |
-| `range_ratio` | at least 9.9, at most 10.1 | 9.9575 | tt, 3sigma of 30 samples | 0.05749 | ctia extracted, other cells schematic |
-| `dark_output` | at most 40 mV | 5.896 mV | ff_hot | 34.1 mV | ctia extracted, other cells schematic |
-| `fs_shift` | at most 0.5 % FS | 0.33001 % FS | ff_hot | 0.17 % FS | ctia extracted, other cells schematic |
-| `pm_ota_reset` | at least 55 deg | 74.289 deg | ss_hot | 19.29 deg | ctia extracted, other cells schematic |
-| `pm_ota_int10` | at least 55 deg | 89.298 deg | tt | 34.3 deg | ctia extracted, other cells schematic |
-| `pm_ota_int100` | at least 55 deg | 84.944 deg | ff_hot | 29.94 deg | ctia extracted, other cells schematic |
-| `pm_buffer` | at least 55 deg | 75.961 deg | ff_hot | 20.96 deg | ctia extracted, other cells schematic |
-| `output_noise` | at most 600 uV rms | 336.4 uV rms | ss_hot | 263.6 uV rms | ctia extracted, other cells schematic |
-| `supply_current` | at most 90 uA | 56.847 uA | tt | 33.15 uA | ctia extracted, other cells schematic |
-| `output_noise_typ` (stretch) | at most 300 uV rms | 278.87 uV rms | tt | 21.13 uV rms | ctia extracted, other cells schematic |
-| `dark_output_hot` (stretch) | at most 10 mV | 5.896 mV | ff_hot | 4.104 mV | ctia extracted, other cells schematic |
-| `model_agreement` | at most 1 % | 0.0791 % | ss_hot | 0.9209 % | ctia extracted, other cells schematic |
+| `function_typ` | at most 2 % | 0.57494 % | tt | 1.425 % | every cell extracted |
+| `function` | at most 2 % | 0.51311 % | ss_cold | 1.487 % | every cell extracted |
+| `inl_10n` | at most 0.2 % FS | 0.019824 % FS | ff_hot | 0.1802 % FS | every cell extracted |
+| `inl_100n` | at most 0.2 % FS | 0.01673 % FS | ff_hot | 0.1833 % FS | every cell extracted |
+| `range_ratio` | at least 9.9, at most 10.1 | 9.9584 | tt, 3sigma of 30 samples | 0.05845 | every cell extracted |
+| `dark_output` | at most 40 mV | 1.049 mV | tt | 38.95 mV | every cell extracted |
+| `fs_shift` | at most 0.5 % FS | 0.025467 % FS | ff_hot | 0.4745 % FS | every cell extracted |
+| `pm_ota_reset` | at least 55 deg | 74.606 deg | ss_hot | 19.61 deg | every cell extracted |
+| `pm_ota_int10` | at least 55 deg | 89.412 deg | tt | 34.41 deg | every cell extracted |
+| `pm_ota_int100` | at least 55 deg | 85.102 deg | ff_hot | 30.1 deg | every cell extracted |
+| `pm_buffer` | at least 55 deg | 75.106 deg | ff_hot | 20.11 deg | every cell extracted |
+| `output_noise` | at most 600 uV rms | 335.18 uV rms | ss_hot | 264.8 uV rms | every cell extracted |
+| `supply_current` | at most 90 uA | 56.847 uA | tt | 33.15 uA | every cell extracted |
+| `output_noise_typ` (stretch) | at most 300 uV rms | 277.93 uV rms | tt | 22.07 uV rms | every cell extracted |
+| `dark_output_hot` (stretch) | at most 10 mV | 0.968 mV | ss_hot | 9.032 mV | every cell extracted |
+| `model_agreement` | at most 1 % | 0.08182 % | ff_hot | 0.9182 % | every cell extracted |
 | `logic_bench` | at most 0 | 0 | no corner | 0 | RTL or flow |
 | `logic_reset` | at most 0 | 0 | no corner | 0 | RTL or flow |
 | `flow_violations` | at most 0 | 0 | no corner | 0 | RTL or flow |
 | `slack_slow` | at least 0 ns | 0.381 ns | no corner | 0.381 ns | RTL or flow |
 | `slack_fast` | at least 0 ns | 0.131 ns | no corner | 0.131 ns | RTL or flow |
-| `stress` | at most 3.3 V | 3.2118 V | ff_hot | 0.0882 V | ctia extracted, other cells schematic |
-| `device_length` | at most 0 | 0 | ff_hot | 0 | ctia extracted, other cells schematic |
-| `wake_fs_error` | at most 2 % | 0.72195 % | ff_hot | 1.278 % | ctia extracted, other cells schematic |
-| `stress_lv` | at most 1.65 V | 1.3312 V | ff_hot | 0.3188 V | ctia extracted, other cells schematic |
-| `stress_powerdown` | at most 3.3 V | 3.0774 V | ff_hot vdd=3.6 | 0.2226 V | ctia extracted, other cells schematic |
-| `stress_powerdown_lv` | at most 1.65 V | 1.32 V | ff_hot vdd=3.0 | 0.33 V | ctia extracted, other cells schematic |
-| `powerdown_inside_rails` | at least 0 V | 0.87575 V | ff_hot vdd=3.0 | 0.8758 V | ctia extracted, other cells schematic |
-| `powerdown_shunt_shift` | at most 100 mV | 51.55 mV | ss_cold vdd=3.0 | 48.45 mV | ctia extracted, other cells schematic |
-| `standby_current` | at most 1 uA | 0.7676 uA | ff_hot vdd=3.6 | 0.2324 uA | ctia extracted, other cells schematic |
-| `standby_current_vddd` | at most 0.1 uA | 0.023298 uA | ff_hot vdd=3.6 | 0.0767 uA | ctia extracted, other cells schematic |
-| `powerup_fs_error` | at most 2 % | 0.58162 % | tt | 1.418 % | ctia extracted, other cells schematic |
-| `pm_buffer_low_rail` | at least 60 deg | 75.931 deg | ff_hot vdd=3.0 | 15.93 deg | ctia extracted, other cells schematic |
-| `model_sh_noise` | at most 50 uV rms | 32.73 uV rms | ss_hot | 17.27 uV rms | ctia extracted, other cells schematic |
+| `stress` | at most 3.3 V | 3.2148 V | ff_hot | 0.0852 V | every cell extracted |
+| `device_length` | at most 0 | 0 | ff_hot | 0 | every cell extracted |
+| `wake_fs_error` | at most 2 % | 0.75363 % | ss_hot | 1.246 % | every cell extracted |
+| `stress_lv` | at most 1.65 V | 1.3278 V | ff_hot | 0.3222 V | every cell extracted |
+| `stress_powerdown` | at most 3.3 V | 3.0777 V | ff_hot vdd=3.6 | 0.2223 V | every cell extracted |
+| `stress_powerdown_lv` | at most 1.65 V | 1.32 V | ff_hot vdd=3.0 | 0.33 V | every cell extracted |
+| `powerdown_inside_rails` | at least 0 V | 0.87574 V | ff_hot vdd=3.0 | 0.8757 V | every cell extracted |
+| `powerdown_shunt_shift` | at most 100 mV | 53.65 mV | ss_cold vdd=3.0 | 46.35 mV | every cell extracted |
+| `standby_current` | at most 1 uA | 0.76988 uA | ff_hot vdd=3.6 | 0.2301 uA | every cell extracted |
+| `standby_current_vddd` | at most 0.1 uA | 0.023219 uA | ff_hot vdd=3.6 | 0.07678 uA | every cell extracted |
+| `powerup_fs_error` | at most 2 % | 0.58042 % | tt | 1.42 % | every cell extracted |
+| `pm_buffer_low_rail` | at least 60 deg | 75.089 deg | ff_hot vdd=3.0 | 15.09 deg | every cell extracted |
+| `model_sh_noise` | at most 50 uV rms | 32.27 uV rms | ss_hot | 17.73 uV rms | every cell extracted |
 | `pm_core_reset` | at least 55 deg | 70.294 deg | ss_hot | 15.29 deg | extracted |
 | `core_stray_c1` | at most 3 fF | 2.639 fF | no corner | 0.361 fF | extracted |
 | `core_rst_imbalance` | at most 1 fF | 0.3272 fF | no corner | 0.6728 fF | extracted |
+| `sh_pedestal` | at most 1 mV | 0.068 mV | ff_hot | 0.932 mV | extracted |
+| `bias_unit_current` | at least 0.99, at most 1.01 uA | 1.0003 uA | ss_cold | 0.00973 uA | extracted |
+| `buffer_phase_margin` | at least 55 deg | 78.438 deg | ff_hot | 23.44 deg | extracted |
+| `inv_safe` | at most 100 mV | 9.9804e-05 mV | ff_hot | 100 mV | extracted |
+| `vdrv_phase_margin` | at least 55 deg | 75.677 deg | ss_hot | 20.68 deg | extracted |
+| `lvlshift_skew` | at most 120 ps | 110 ps | ss_cold | 10 ps | extracted |
+| `standby_keep_alive` | at least 4, at most 6 nA | 4.1615 nA | ss_cold | 0.1615 nA | extracted |
+| `function` | at most 2 % | 0.55811 % | tt | 1.442 % | extracted |
 
-Generated by `scripts/corner_table.py` (`make datasheet`) from `build/signoff/channel/spec/values.csv`, `build/signoff/ctia/spec/values.csv`, the run signoff run signoff/channel.toml and signoff/ctia.toml in CI (.ci/run on a clean clone) at commit 7a04a3e.
+Generated by `scripts/corner_table.py` (`make datasheet`) from `build/signoff/channel/spec/values.csv`, `build/signoff/ctia/spec/values.csv`, `build/signoff/sh/spec/values.csv`, `build/signoff/bias/spec/values.csv`, `build/signoff/buffer/spec/values.csv`, `build/signoff/lvinv/spec/values.csv`, `build/signoff/vdrv/spec/values.csv`, `build/signoff/lvlshift/spec/values.csv`, `build/signoff/standby/spec/values.csv`, `build/signoff/channel_top/spec/values.csv`, the run signoff run on every configuration in CI (.ci/run on a clean clone) at commit 6597c3b.
 <!-- results table: end -->
 
 **The datasheet, `doc/datasheet.md`, has the pins, the frame timing, every result at
@@ -100,14 +109,16 @@ every corner and the plots.** The other documents:
 - `doc/recorded_runs.md`: runs beyond CI (crossings, mismatch, over-range, power-up, the
   noise checks, the sinc response), each with the run that made it.
 
-CI (`.ci/run` on a clean clone beside a copy of the shared lock, with an empty HOME: both
-configurations, the pending list and the tests) took 23.9 min wall time on 8 cores, which
-other simulations shared for part of it, at commit 7a04a3e, and ended SIGNOFF PASS for
-both configurations: the channel's rows 968 s, its five planted faults 427 s, the core's
-DRC, LVS, extraction, rows and fault about 22 s, the tests 8 s. Within the rows (at commit
-7d6cca9, before the power-down benches), one frame cost about 14 s on one core at tt with
-the extracted core, the `stress` bench about 65 s a corner, the model bench about 75 s a
-corner and the sequencer's OpenROAD flow about 90 s.
+CI (`.ci/run` on a clean clone beside a copy of the shared lock, with an empty HOME: every
+configuration, the pending list and the tests) took 46.6 min wall time on 8 cores at commit
+6597c3b: the channel's rows 1680 s and its five planted faults 827 s, the assembled
+channel's DRC, LVS, LEF and frames about 3 min, each leaf's configuration under half a
+minute, the tests 6 s. That run failed on one planted fault (the S/H's, whose slip was in
+the schematic alone while the decks simulate the drawn S/H); the fault was moved into the
+layout script and schematic alike, and every other check passed. With every cell extracted
+the `frame` deck (three frames) took 129 s wall at tt with the other corners' runs on the
+same cores, about 43 s a frame; its cost on one idle core was not measured here (14 s a
+frame at commit 7d6cca9 with only the core extracted).
 
 ## Using it
 
