@@ -484,8 +484,11 @@ check could be wrong; low, a document or a margin.
        (no 1 uA at ss_cold), the switch between them (``supply`` at ff_hot then had no
        operating point), a gated sink with no floating node (the route flipped with the
        netlist's line order). Fix: with the channel decks started from the unpowered
-       channel (LF-3) no operating point takes source stepping; ``dark`` at ff_hot reads
-       0.57 mV and ``fs_shift`` 0.03 % FS
+       channel (LF-3) none of them takes source stepping; ``dark`` at ff_hot reads
+       0.572 mV and ``fs_shift`` 0.025 % FS (CI at 6597c3b). Left: ``stress`` at ss_hot
+       starts its wake-up from a powered-down point that source stepping found, so its
+       transient carries 1e-12 S from every node; its figures are device voltages and a
+       full-scale error, which picoamperes do not move
      - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
        changed (not project runs)
    * - L-20 The buffer's phase margin on 5 pF was 62.4 deg at ff_hot, the thinnest margin
