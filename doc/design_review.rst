@@ -487,8 +487,9 @@ check could be wrong; low, a document or a margin.
        channel (LF-3) none of them takes source stepping; ``dark`` at ff_hot reads
        0.572 mV and ``fs_shift`` 0.025 % FS (CI at 6597c3b). Left: ``stress`` at ss_hot
        starts its wake-up from a powered-down point that source stepping found, so its
-       transient carries 1e-12 S from every node; its figures are device voltages and a
-       full-scale error, which picoamperes do not move
+       transient carries 1e-12 S from every node: 2.3 pA at SUM, about 0.35 mV on C1 over
+       100 us (0.02 % FS), beside its 0.754 % wake-up error; the device voltages it reads
+       are not moved by picoamperes (not run without the shunt)
      - CI: ``dark`` and ``supply`` at ff_hot; trials of ``dark`` at ff_hot with the cell
        changed (not project runs)
    * - L-20 The buffer's phase margin on 5 pF was 62.4 deg at ff_hot, the thinnest margin
