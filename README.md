@@ -110,14 +110,14 @@ every corner and the plots.** The other documents:
   noise checks, the sinc response), each with the run that made it.
 
 CI (`.ci/run` on a clean clone beside a copy of the shared lock, with an empty HOME: every
-configuration, the pending list and the tests) took 46.6 min wall time on 8 cores at commit
-6597c3b: the channel's rows 1680 s and its five planted faults 827 s, the assembled
-channel's DRC, LVS, LEF and frames about 3 min, each leaf's configuration under half a
-minute, the tests 6 s. That run failed on one planted fault (the S/H's, whose slip was in
-the schematic alone while the decks simulate the drawn S/H); the fault was moved into the
-layout script and schematic alike, and every other check passed. With every cell extracted
-the `frame` deck (three frames) took 129 s wall at tt with the other corners' runs on the
-same cores, about 43 s a frame; its cost on one idle core was not measured here (14 s a
+configuration, the pending list and the tests) took 44.9 min wall time on 8 cores at commit
+017088d and ended SIGNOFF PASS for every configuration: the channel's rows 1620 s and its
+five planted faults 783 s, the assembled channel's DRC, LVS, LEF and frames about 3 min,
+each leaf's configuration under half a minute, the tests 6 s. The tables above come from
+the run before it, at commit 6597c3b (46.6 min), which differed only in the S/H's planted
+fault (its slip was then in the schematic alone, while the decks simulate the drawn S/H).
+With every cell extracted the `frame` deck (three frames) took 129 s wall at tt there, with
+the other corners' runs on the same cores, about 43 s a frame; its cost on one idle core was not measured here (14 s a
 frame at commit 7d6cca9 with only the core extracted).
 
 ## Using it
