@@ -77,10 +77,7 @@ def deck_text(header, netlist, shunt, nets, stage="first", start=None, stages=ST
         if stage == "supply" and "alter @vdds[pwl]" not in control:
             fail("the powerdown deck's set-up does not set VDDS for the supply deck to move")
     if start is not None:
-        lines = [line for line in body.split("\n") if not line.lower().startswith(".nodeset")]
-        lines += [f".nodeset {rating.node(net)}={volts:.6g}" for net, volts in start.items()
-                  if net != "0"]
-        body = "\n".join(lines)
+        body = command.with_nodesets(body, start)
     fixture = command.fixture()
     if fixture.count(".option rshunt=1e15") != 1:
         fail("the fixture sets no single shunt of 1e15 Ohm for this bench to change")

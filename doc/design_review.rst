@@ -460,9 +460,10 @@ check could be wrong; low, a document or a margin.
        leaves were extracted: the fold lies on the stepping's path, where its shunt crushes
        every bias line, and it moved to ss_hot and tt. Fix (LF-3): the channel decks start
        from the unpowered channel and power up as a chip does; the noise and model
-       benches' static decks start from the end of a 30 us transient of the same circuit,
-       in place of their guesses for VBN and VDRV (the model's transient decks on the
-       driver rail cell keep the VDRV guess); the power-down bench finds its first point
+       benches' decks start from the end of a 30 us transient of the same circuit, in
+       place of their guesses for VBN and VDRV (the model's two transient decks on the
+       driver rail cell with their shifter's input edge held off in it); the power-down
+       bench finds its first point
        at the corner's VDD or else at 3.3 V and sweeps VDD, then the photocurrent and
        VDDD, each deck starting from the last one's solution
      - CI: no fallback note in ``signoff run``'s log; ``noise`` and ``model`` at every corner

@@ -160,17 +160,24 @@ def test_markers_missing_fails(tmp_path, edit):
     assert out.read_text() == before
 
 
-def test_results_table(tmp_path):
+def results(tmp_path, config, values):
+    """(text, rows): the README's table of results written from config and values, each
+    row's cells after its name."""
     out = datasheet(tmp_path)
     readme = tmp_path / "README.md"
     shutil.copy(os.path.join(ROOT, CASES, "readme.md"), readme)
-    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{CONFIG}={VALUES}",
+    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{config}={values}",
                              "--results", str(readme), "--run", "at commit abc1234"],
                             cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
     assert result.returncode == 0, result.stderr
     text = readme.read_text()
     rows = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in text.splitlines()
             if line.startswith("| `")}
+    return text, rows
+
+
+def test_results_table(tmp_path):
+    text, rows = results(tmp_path, CONFIG, VALUES)
     # worst, where, margin to the nearer bound (negative outside it), netlist
     assert rows["`gain_error`"][1:] == ["1.5 %", "ss_hot", "0.5 %", "core extracted, other cells schematic |"]
     assert rows["`margin`"][1:4] == ["61 deg", "ss_cold", "6 deg"]
@@ -203,14 +210,6 @@ def test_every_cell_drawn_reads_extracted(tmp_path):
     values = tmp_path / "values.csv"
     rows = open(os.path.join(ROOT, VALUES), encoding="utf-8").read()
     values.write_text(rows.replace(",schematic\n", ",configured\n"))
-    out = datasheet(tmp_path)
-    readme = tmp_path / "README.md"
-    shutil.copy(os.path.join(ROOT, CASES, "readme.md"), readme)
-    result = subprocess.run([sys.executable, SCRIPT, str(out), f"{config}={values}",
-                             "--results", str(readme), "--run", "at commit abc1234"],
-                            cwd=ROOT, capture_output=True, text=True, check=False, timeout=60)
-    assert result.returncode == 0, result.stderr
-    table = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in readme.read_text().splitlines()
-             if line.startswith("| `")}
+    _, table = results(tmp_path, config, values)
     assert table["`gain_error`"][-1] == "every cell extracted |"
     assert table["`logic_errors`"][-1] == "RTL or flow |"

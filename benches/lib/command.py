@@ -143,11 +143,18 @@ def powered_start(bench, deck, text, workdir, setup=""):
     head, found, rest = text.partition(".control")
     if not found:
         fail(bench, f"{deck}: no .control section")
-    body = "\n".join(line for line in head.split("\n")
-                     if not line.lower().startswith(".nodeset")).rstrip("\n") + "\n"
+    body = with_nodesets(head, {})
     start = deck[:-3] + "_start.sp"
     raw = os.path.basename(start)[:-3] + ".raw"
     run_deck(bench, start, body + START.format(raw=raw, setup=setup), workdir)
-    volts = settled(bench, os.path.join(workdir, raw))
-    nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(volts.items()))
-    return body + nodesets + found + rest
+    return with_nodesets(head, settled(bench, os.path.join(workdir, raw))) + found + rest
+
+
+def with_nodesets(body, volts):
+    """A deck's text before its .control, its own nodesets replaced by one on every node
+    of volts ({node: volts}; ground left out)."""
+    lines = [line for line in body.rstrip("\n").split("\n")
+             if not line.lower().startswith(".nodeset")]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(volts.items())
+              if node not in ("0", "gnd")]
+    return "\n".join(lines) + "\n"
