@@ -519,3 +519,8 @@ check could be wrong; low, a document or a margin.
      - Met; X's run on Metal4 in place of Metal2 lowered nothing and was undone. The
        crossings are not yet run on the extracted cell
      - ``signoff run signoff/lvlshift.toml`` (row ``lvlshift_skew``)
+   * - L-23 The documents did not say that the 5 pF on OUT is static; a capacitor
+       switched on only for READ does not settle (fails INL)
+     - low
+     - Datasheet and README say so; no circuit change
+     - None (documents only)

@@ -41,6 +41,9 @@ simulations at each corner and is held to the transistors. What is not met stand
                                                 +--> READ, RNG_Q (ADC strobe, range of the frame read)
 ```
 
+Every figure holds with the ADC's 5 pF on OUT as a static load; a sampling capacitor
+switched onto OUT only during READ does not settle within the strobe and fails the INL row.
+
 ## Results
 
 Each row of the sign-off configurations, its limit, its worst figure over the corners,

@@ -62,7 +62,7 @@ shows the reset level during reset, a free reference for correlated double sampl
 | IN | analog | input | photodiode anode, the summing node; photocurrent flows in |
 | VREF | 2.3 V | input | reference of the summing node and the reset level; 1 kOhm and 100 pF source in the benches; on whenever VDD is, powered down too (0.2 to 0.3 uA) |
 | IBIAS | analog | input | 2 uA sunk by the bias cell, from a current source at VDD; absent: powered down (section Power-down) |
-| OUT | analog | output | held result, unity-gain buffer, for up to 5 pF (the ADC) |
+| OUT | analog | output | held result, unity-gain buffer, for up to 5 pF (the ADC), static: a capacitor switched onto OUT only during READ does not settle within the strobe (fails INL) |
 | CLK | VDDD | input | 1 MHz frame clock; must run (see Limitations) |
 | RST_N | VDDD | input | asynchronous reset, active low: safe state at once, released through two flops |
 | RANGE | VDDD | input | 0: 10 nA full scale (C1); 1: 100 nA (C10); synchronised, taken at cycle 0 |
@@ -88,7 +88,7 @@ release and hold edges (document Recorded runs, section Crossings).
 | temperature | -40 to 85 C |
 | CLK | 1 MHz, 115 cycles a frame (115 us) |
 | photodiode | 2 pF; dark current 20 pA at 85 C, halving every 10 C (the benches' model) |
-| load on OUT | 5 pF |
+| load on OUT | 5 pF, static: every figure here holds with the ADC's 5 pF kept on OUT; a capacitor switched onto OUT only during READ does not settle within the strobe (fails INL) |
 
 ## Frame timing
 
